@@ -1,0 +1,46 @@
+# culwakeref: the flow's entry points. `make` builds and signs off; `make test` runs the tests first.
+# Python runs from src/ (PYTHONPATH), so a patched copy of the project builds from its own sources.
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+RUN := PYTHONPATH=src $(PYTHON)
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+CELLS := cwr_npn_cc cwr_rppd_array
+
+.PHONY: all test venv gds views update-views layoutcheck signoff pending clean
+all: views signoff
+
+# The Python packages of pyproject.toml (dependencies and the test extra), in a venv under build/.
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $$(python3 -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
+	touch $@
+venv: $(VENV)/.installed
+
+gds: venv
+	$(RUN) -m culwakeref.cli gds
+
+views: venv
+	$(RUN) -m culwakeref.cli views
+
+# Copies the views just built over the committed ones; signoff's [[rebuilt]] holds them equal.
+update-views: views
+	cp $(foreach c,$(CELLS),build/views/$(c).spice build/views/$(c).lef) views/
+
+layoutcheck: venv
+	$(RUN) -m culwakeref.layoutcheck build/gds/cwr_npn_cc.gds
+
+signoff:
+	signoff run signoff/bandgap.toml
+
+pending:
+	@echo "signoff/pending: what is not met or not built yet"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+test: venv
+	$(RUN) -m pytest -q
+	$(MAKE) views signoff
+
+clean:
+	rm -rf build/gds build/views build/devices build/signoff

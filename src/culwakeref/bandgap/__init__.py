@@ -1,0 +1,1 @@
+"""The current-mode (Banba) bandgap: parameters, device list and views."""

@@ -1,0 +1,120 @@
+"""Typed parameters of the bandgap's cells. Each validates itself; a value out of range is an InputError.
+
+Defaults stand until the sizing step sets them (architecture, section 1, first study).
+"""
+from dataclasses import dataclass, fields
+
+from culwakeref.errors import InputError
+from culwakeref.kit import check_kit_name
+
+# The kit's npn13G2 PCell at Nx = 1 draws one emitter of le x we.
+NPN_LE_UM = 0.9
+NPN_WE_UM = 0.07
+# rppd sheet resistance: the kit's rppd PCell states Rspec = 260 ohm/sq.
+RPPD_SHEET_OHM = 260.0
+
+
+def _positive_int(name: str, value, low: int = 1, high: int | None = None) -> None:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise InputError(f"{name} = {value!r} is not a whole number")
+    if value < low or (high is not None and value > high):
+        span = f"{low} to {high}" if high is not None else f"at least {low}"
+        raise InputError(f"{name} = {value} is out of range: {span}")
+
+
+def _positive_um(name: str, value, low: float, high: float) -> None:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise InputError(f"{name} = {value!r} is not a number")
+    if not low <= value <= high:
+        raise InputError(f"{name} = {value} um is out of range: {low} to {high} um")
+
+
+@dataclass(frozen=True)
+class NpnCcParams:
+    """cwr_npn_cc: Q1:Q2 = 1:8 in a 3x3 common-centroid array of sites, a dummy ring and a p+ guard ring.
+
+    Q1 holds the centre site, Q2 the eight around it; each site holds k units of npn13G2 (Nx = 1).
+    k = 32 by default: the spread budget's HBT share is 0.37% at 288 active units (design review DR5).
+    """
+    kit: str = "ihp-sg13g2"
+    k: int = 32
+    ratio: int = 8
+    guard_gap_um: float = 1.0     # dummy units' Activ ring to the guard ring's Activ
+    guard_width_um: float = 0.6   # guard ring's Activ and Metal1 width
+
+    def __post_init__(self):
+        check_kit_name(self.kit)
+        _positive_int("k", self.k, 1, 64)
+        if self.ratio != 8:
+            raise InputError(f"ratio = 1:{self.ratio} is not supported: the 3x3 common centroid gives 1:8 only")
+        _positive_um("guard_gap_um", self.guard_gap_um, 0.5, 5.0)
+        _positive_um("guard_width_um", self.guard_width_um, 0.5, 2.0)
+
+    @property
+    def site_rows(self) -> int:
+        """Rows of units in one site: the largest divisor of k not above sqrt(k), so a site is near square."""
+        return max(d for d in range(1, self.k + 1) if self.k % d == 0 and d * d <= self.k)
+
+    @property
+    def site_cols(self) -> int:
+        return self.k // self.site_rows
+
+
+@dataclass(frozen=True)
+class RppdArrayParams:
+    """cwr_rppd_array: R0, R1a, R1b and R3 from one unit rppd segment, interdigitated, a dummy at each end.
+
+    Unit w = 0.5 um, l = 26 um: 13.52 kohm from the sheet value, 13.34 kohm in ngspice at tt, 27 C
+    (tests/test_rppd_unit.py). R0 = 4 units (53 kohm), R1a = R1b = 28 (R1/R0 = 7.0), R3 = 17 (227 kohm),
+    after the first study (R0 54 kohm, R1 7.0 R0, R3 232 kohm).
+    """
+    kit: str = "ihp-sg13g2"
+    w_um: float = 0.5
+    l_um: float = 26.0
+    n_r0: int = 4
+    n_r1: int = 28        # each of R1a and R1b
+    n_r3: int = 17
+    n_dummy: int = 1      # dummy segments at each end
+    pitch_um: float = 1.4  # segment to segment, centre to centre
+    guard_gap_um: float = 1.0
+    guard_width_um: float = 0.6
+
+    def __post_init__(self):
+        check_kit_name(self.kit)
+        _positive_um("w_um", self.w_um, 0.5, 10.0)
+        _positive_um("l_um", self.l_um, 0.5, 200.0)
+        for name in ("n_r0", "n_r1", "n_r3", "n_dummy"):
+            _positive_int(name, getattr(self, name), 1, 200)
+        _positive_um("pitch_um", self.pitch_um, self.w_um + 0.9, 20.0)
+        _positive_um("guard_gap_um", self.guard_gap_um, 0.5, 5.0)
+        _positive_um("guard_width_um", self.guard_width_um, 0.5, 2.0)
+
+    @property
+    def unit_ohm(self) -> float:
+        """Nominal unit resistance from the sheet value; the kit's model adds its head resistance."""
+        return RPPD_SHEET_OHM * self.l_um / self.w_um
+
+    @property
+    def counts(self) -> dict[str, int]:
+        return {"R0": self.n_r0, "R1A": self.n_r1, "R1B": self.n_r1, "R3": self.n_r3}
+
+
+def from_overrides(cls, overrides: dict):
+    """Build a parameter set from 'name=value' overrides; an unknown name is an InputError."""
+    known = {f.name: f.type for f in fields(cls)}
+    values = {}
+    for name, text in overrides.items():
+        if name not in known:
+            raise InputError(f"{cls.__name__} has no parameter {name!r}")
+        values[name] = _parse(name, text, known[name])
+    return cls(**values)
+
+
+def _parse(name: str, text: str, kind):
+    kind = kind if isinstance(kind, type) else {"int": int, "float": float, "str": str}.get(kind, str)
+    if kind is str:
+        return text
+    try:
+        return kind(text) if kind is float else int(text, 10)
+    except ValueError:
+        raise InputError(f"{name} = {text!r} is not a {'whole number' if kind is int else 'number'}") from None

@@ -1,0 +1,138 @@
+"""Parameters -> device lists (circuit.py) -> SPICE (netlist.py); no klayout needed."""
+from collections import Counter
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from culwakeref.bandgap import circuit, netlist
+from culwakeref.bandgap.params import NpnCcParams, RppdArrayParams
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# k -> (site_rows, site_cols); hand values: rows = largest divisor of k not above sqrt(k)
+SITES = {32: (4, 8), 1: (1, 1), 2: (1, 2), 6: (2, 3)}
+
+
+def roles(devices: dict) -> Counter:
+    return Counter(d["role"] for d in devices["devices"])
+
+
+def centroid(devices: dict, role: str) -> tuple[Fraction, Fraction]:
+    grid = [d["grid"] for d in devices["devices"] if d["role"] == role]
+    return (Fraction(sum(g[0] for g in grid), len(grid)), Fraction(sum(g[1] for g in grid), len(grid)))
+
+
+# --- cwr_npn_cc ---
+
+def test_npn_cc_default_hand_values():
+    # k = 32: site 4 rows x 8 cols, lattice 26 x 14, 2(26 + 14) - 4 = 76 dummies, 26 x 14 = 364 devices
+    devices = circuit.npn_cc_devices(NpnCcParams())
+    assert (devices["layout"]["nx"], devices["layout"]["ny"]) == (26, 14)
+    assert roles(devices) == {"Q1": 32, "Q2": 256, "QD": 76}
+    assert len(devices["devices"]) == 364
+
+
+@pytest.mark.parametrize("k", list(SITES))
+def test_npn_cc_counts_and_pins(k):
+    rows, cols = SITES[k]
+    p = NpnCcParams(k=k)
+    assert (p.site_rows, p.site_cols) == (rows, cols)
+    nx, ny = 3 * cols + 2, 3 * rows + 2
+    devices = circuit.npn_cc_devices(p)
+    assert roles(devices) == {"Q1": k, "Q2": 8 * k, "QD": 2 * (nx + ny) - 4}
+    net = {"Q1": "QA", "Q2": "QB", "QD": "VSS"}
+    for d in devices["devices"]:
+        # diode-connected: c = b on the role's net; a dummy has every pin on VSS
+        assert d["pins"] == {"c": net[d["role"]], "b": net[d["role"]], "e": "VSS", "bn": "VSS"}, d["name"]
+
+
+@pytest.mark.parametrize("k", list(SITES))
+def test_npn_cc_common_centroid_and_dummy_ring(k):
+    devices = circuit.npn_cc_devices(NpnCcParams(k=k))
+    nx, ny = devices["layout"]["nx"], devices["layout"]["ny"]
+    assert centroid(devices, "Q1") == centroid(devices, "Q2")
+    ring = {(c, r) for c in range(nx) for r in range(ny) if c in (0, nx - 1) or r in (0, ny - 1)}
+    dummies = [tuple(d["grid"]) for d in devices["devices"] if d["role"] == "QD"]
+    assert sorted(dummies) == sorted(ring)
+
+
+# --- interdigitate ---
+
+@pytest.mark.parametrize("counts", [{"A": 2, "B": 6}, {"A": 6, "B": 2}, {"A": 4, "B": 4},
+                                    {"R0": 4, "R1A": 28, "R1B": 28, "R3": 17}])
+def test_interdigitate_is_mirror_symmetric(counts):
+    order = circuit.interdigitate(counts)
+    assert Counter(order) == counts
+    assert order == order[::-1]
+    centre = Fraction(len(order) - 1, 2)
+    for name in counts:
+        slots = [i for i, n in enumerate(order) if n == name]
+        assert Fraction(sum(slots), len(slots)) == centre, name
+
+
+def test_interdigitate_refuses_two_odd_counts():
+    with pytest.raises(ValueError):
+        circuit.interdigitate({"A": 3, "B": 5})
+
+
+# --- cwr_rppd_array ---
+
+def chain_length(devices: dict, res: str) -> int:
+    """Units on the one series chain from RES_1 to RES_2; asserts the units form that chain and nothing else."""
+    units = [d for d in devices["devices"] if d["role"] == res]
+    pins: dict[str, list[int]] = {}
+    for i, d in enumerate(units):
+        for t in ("1", "2"):
+            pins.setdefault(d["pins"][t], []).append(i)
+    ends = {f"{res}_1", f"{res}_2"}
+    for net, joined in pins.items():
+        # an end is one pin; an internal net joins exactly two
+        assert len(joined) == (1 if net in ends else 2), (net, joined)
+    assert ends <= set(pins)
+    net, seen = f"{res}_1", []
+    while net != f"{res}_2":
+        i = next(j for j in pins[net] if j not in seen)
+        seen.append(i)
+        a, b = units[i]["pins"]["1"], units[i]["pins"]["2"]
+        net = b if a == net else a
+    assert len(seen) == len(units)  # every unit is on the chain: no loop beside it
+    return len(seen)
+
+
+def test_rppd_array_default_counts_and_chains():
+    p = RppdArrayParams()
+    devices = circuit.rppd_array_devices(p)
+    assert roles(devices) == {"R0": 4, "R1A": 28, "R1B": 28, "R3": 17, "RD": 2}
+    for res, n in p.counts.items():
+        assert chain_length(devices, res) == n, res
+    assert chain_length(devices, "R1A") == chain_length(devices, "R1B")
+    for d in devices["devices"]:
+        if d["role"] == "RD":
+            assert d["pins"] == {"1": "VSS", "2": "VSS", "bn": "VSS"}, d["name"]
+    assert p.counts["R1A"] / p.counts["R0"] == 7.0
+
+
+def test_rppd_unit_ohm_hand_value():
+    # 260 ohm/sq x 26 um / 0.5 um
+    assert RppdArrayParams().unit_ohm == pytest.approx(13520.0, abs=0.1)
+
+
+# --- netlist.subckt ---
+
+LINE = {"npn13G2": "npn13G2 Nx=1 le=0.9u we=0.07u", "rppd": "rppd w=0.5u l=26u"}
+
+
+@pytest.mark.parametrize("cell, make", [(circuit.NPN_CC, lambda: circuit.npn_cc_devices(NpnCcParams())),
+                                        (circuit.RPPD_ARRAY, lambda: circuit.rppd_array_devices(RppdArrayParams()))])
+def test_subckt_lines_and_committed_view(cell, make):
+    devices = make()
+    text = netlist.subckt(devices, source=f"culwakeref views --cell {cell}")
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith(".subckt")] == [f".subckt {cell} " + " ".join(devices["ports"])]
+    x_lines = [line for line in lines if line.startswith("X")]
+    assert [line.split()[0] for line in x_lines] == ["X" + d["name"] for d in devices["devices"]]
+    for line, d in zip(x_lines, devices["devices"]):
+        assert line.endswith(" " + LINE[d["model"]]), line
+    # the committed view is this code's output
+    assert text == (ROOT / "views" / f"{cell}.spice").read_text()

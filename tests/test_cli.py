@@ -1,0 +1,108 @@
+"""culwakeref's command line on bad input: one line on stderr, exit 2, no file written; and one good build."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from culwakeref.bandgap.params import NpnCcParams
+from culwakeref.errors import InputError
+
+ROOT = Path(__file__).resolve().parents[1]
+NPN = "cwr_npn_cc"
+RPPD = "cwr_rppd_array"
+FAST = f"--set={NPN}.k=1"  # k = 1: a 5 x 5 lattice, about 3 s of klayout
+
+
+def _env(**changes: str | None) -> dict:
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    env.setdefault("PDK_ROOT", "/opt/pdk")  # as the Makefile sets it
+    for name, value in changes.items():
+        if value is None:
+            env.pop(name, None)
+        else:
+            env[name] = value
+    return env
+
+
+def run_cli(build: Path, *args: str, env: dict | None = None) -> subprocess.CompletedProcess:
+    # cwd is the test's own folder, so a stray relative path never lands in the project
+    return subprocess.run([sys.executable, "-m", "culwakeref.cli", *args, "--build", str(build)],
+                          capture_output=True, text=True, env=env or _env(), cwd=build.parent, timeout=300)
+
+
+def files_under(folder: Path) -> list[Path]:
+    return [Path(d) / f for d, _, names in os.walk(folder) for f in names]
+
+
+def assert_refused(run: subprocess.CompletedProcess, build: Path, names: str) -> None:
+    lines = [line for line in run.stderr.splitlines() if line.strip()]
+    assert run.returncode == 2, run.stdout + run.stderr
+    assert len(lines) == 1, run.stderr
+    assert names in lines[0], lines[0]
+    assert files_under(build) == []
+
+
+# --- limits of NpnCcParams, without a build ---
+
+@pytest.mark.parametrize("k", [1, 64])
+def test_k_at_the_limits_is_accepted(k):
+    assert NpnCcParams(k=k).k == k
+
+
+@pytest.mark.parametrize("k", [0, 65])
+def test_k_past_the_limits_is_refused_by_params(k):
+    with pytest.raises(InputError, match=f"^k = {k} "):
+        NpnCcParams(k=k)
+
+
+# --- bad input through the command line: (arguments, what the one stderr line names) ---
+
+BAD = {
+    "k=0": ([f"--cell={NPN}", f"--set={NPN}.k=0"], "k = 0"),
+    "k=65": ([f"--cell={NPN}", f"--set={NPN}.k=65"], "k = 65"),
+    "ratio=4": ([f"--cell={NPN}", FAST, f"--set={NPN}.ratio=4"], "ratio"),
+    "ratio=9": ([f"--cell={NPN}", FAST, f"--set={NPN}.ratio=9"], "ratio"),
+    "n_r0=0": ([f"--cell={RPPD}", f"--set={RPPD}.n_r0=0"], "n_r0"),
+    "n_r1=0": ([f"--cell={RPPD}", f"--set={RPPD}.n_r1=0"], "n_r1"),
+    "n_r3=0": ([f"--cell={RPPD}", f"--set={RPPD}.n_r3=0"], "n_r3"),
+    "kit": ([f"--cell={NPN}", FAST, "--kit=nokit"], "nokit"),
+    "k=abc": ([f"--cell={NPN}", f"--set={NPN}.k=abc"], "abc"),
+    "unknown name": ([f"--cell={NPN}", FAST, f"--set={NPN}.size=3"], "size"),
+    "no '='": ([f"--cell={NPN}", f"--set={NPN}.k"], f"{NPN}.k"),
+    "no '.'": ([f"--cell={NPN}", "--set=k=1"], "k=1"),
+    # one bad cell stops both: validation of every cell comes before any file
+    "both cells": ([f"--cell={NPN}", f"--cell={RPPD}", FAST, f"--set={RPPD}.n_r3=0"], "n_r3"),
+    # a parameter for a cell that is not built is refused, not dropped unread
+    "cell not asked": ([f"--cell={NPN}", FAST, f"--set={RPPD}.n_r3=0"], RPPD),
+}
+
+
+@pytest.mark.parametrize("step", ["gds", "views"])
+@pytest.mark.parametrize("case", list(BAD))
+def test_bad_input_is_refused(case, step, tmp_path):
+    args, names = BAD[case]
+    build = tmp_path / "build"
+    assert_refused(run_cli(build, step, *args), build, names)
+
+
+def test_missing_pdk_root_is_refused(tmp_path):
+    build = tmp_path / "build"
+    run = run_cli(build, "gds", f"--cell={NPN}", FAST, env=_env(PDK_ROOT=None))
+    assert_refused(run, build, "PDK_ROOT")
+
+
+def test_missing_klayout_is_refused(tmp_path):
+    # PATH holds only the Python's own folder, which has no klayout
+    build = tmp_path / "build"
+    run = run_cli(build, "gds", f"--cell={NPN}", FAST, env=_env(PATH=str(Path(sys.executable).parent)))
+    assert_refused(run, build, "klayout")
+
+
+def test_views_at_k1_writes_every_file(tmp_path):
+    build = tmp_path / "build"
+    run = run_cli(build, "views", f"--cell={NPN}", FAST)
+    assert run.returncode == 0, run.stdout + run.stderr
+    for path in (f"devices/{NPN}.json", f"gds/{NPN}.gds", f"views/{NPN}.spice", f"views/{NPN}.lef"):
+        assert (build / path).is_file(), path

@@ -1,0 +1,29 @@
+# Review table
+
+One line per finding of the design review of the plan (DR1 to DR9): the finding, the test or run that
+the project keeps for it, and its state. "Not built" names the build step (architecture, section 11) that
+builds the covering test; its row stands in signoff/pending.
+
+| ID | finding | covering test or run | state |
+|---|---|---|---|
+| DR1 | The start-up row passes a core that never starts (VREF "settles" at 5 uV). | A schematic bench case with the start-up device removed prints a failed measure; fault no_startup_device caught by spec:startup. | Not built: step 3 (benches), step 4 (fault). Pending: culwakeref:benches, culwakeref:fault:no_startup_device. |
+| DR2 | The start-up can release into a second state when it senses A, not Q1's conduction. | Row startup_mc (10 fixed seeds, ss_wcs and ff_bcs) in every signoff run; `make mc` adds 100 start-up samples. | Not built: step 3. Pending: bandgap:spec:startup_mc, culwakeref:mc_target. |
+| DR3 | CI cannot finish as budgeted. | .ci/run prints the whole run's time on its last line; tests/test_budget counts runs per row from the configuration. | Time line built here (docs/cells.md gives the run). tests/test_budget not built: step 3, when the benches exist. Pending: culwakeref:benches. |
+| DR4 | Faults not rebuilt; `says` texts in clean output; ngspice under PDK=sky130A loads no model. | Both layout faults have `build = "make gds"`, never plain `make`. tests/test_layoutcheck.py asserts that no passing case prints "guard ring open" or "dummy missing". tests/test_rppd_unit.py runs ngspice with PDK=ihp-sg13g2, the kit's .spiceinit in its run folder and an empty HOME. | Layout part built here; both faults caught in signoff run (docs/cells.md). The sg13_lv_nmos gm test with PDK=sky130A in the caller's environment is not built: step 2 (ngspice.py). Pending: culwakeref:gmid. |
+| DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | HBT share sized here: k = 32 units a site, 288 active npn13G2 (cwr_npn_cc). Prediction and Monte Carlo not built: step 3. Pending: bandgap:spec:vref_spread, culwakeref:sizing. |
+| DR6 | Power-down as first planned draws 10 to 33 uA. | pd bench at every corner, supply and temperature; a schematic case that grounds the load's gate fails ipd. | Not built: step 3. Pending: bandgap:spec:ipd, culwakeref:benches. |
+| DR7 | No plain deck can measure the loop's phase margin after extraction. | loopgain.py on a two-pole case with a hand-calculated phase margin, within 2 deg. | Not built: step 3. Pending: bandgap:spec:pm, culwakeref:benches. |
+| DR8 | A one-stage amplifier has no headroom at ss_wcs, -40 C, 1.08 V. | psrr and loop rows at ss_wcs, 1.08 V, -40 C; a sizing test just past the headroom inequality refuses the design. | Not built: step 3. Pending: bandgap:spec:psrr, bandgap:spec:pm, culwakeref:sizing. |
+| DR9 | The noise stretch row is out of reach by about 3x. | The noise bench's figure against a hand calculation of R3's share at one point. | Not built: step 3. Pending: culwakeref:benches. |
+
+## Second review of the plan
+
+Cases found by reading the plan and the specification. Each was held against the plan; what was run is
+named. All three held for the plan. None of the parts they touch (start-up, power-down, benches, the
+specification's load) is built yet, so each rule goes into the part's pending row.
+
+| case | what was run or worked | held | rule, and where it stands |
+|---|---|---|---|
+| 1. Power-down leaves the start-up's sense node charged; no bench wakes the block twice. | docs/review/case1_replica_discharge.sp (stand-in: one diode-connected npn13G2 on 0.2 pF from 0.70 V, source off, -40 C, hbt_typ), run by hand with ngspice 45: 0.644 V after 1 us, 0.598 V after 10 us. A sense that reads 0.49 V as conducting still reads this as conducting. | yes | PD discharges every start-up state node, the V_BE replica included. The startup bench runs active, pulses PD high for 10 us, releases it and times the second wake. Pending: culwakeref:sizing:pd_startup_nodes, culwakeref:benches:startup_second_wake. |
+| 2. Start-up time against the end of a 20 us window lets a slow tail pass. | Worked by hand: VREF 3% low decaying with tau = 20 us is 1.10% low at 20 us; against that value it enters the 1% band at 7.1 us; against the settled value it is 1.82% low at 10 us and enters the band at 22 us. | yes | Final VREF comes from an active operating point at the same corner, supply, temperature and seed; t_start_us is the last entry into its +-1% band; a transient that ends outside the band fails. Pending: culwakeref:benches:startup_final_from_op. |
+| 3. VREF is an unbuffered 232 kohm node with no load stated or simulated. | Worked by hand: 232 kohm x 10 pF gives tau = 2.32 us and 1% settling from zero in 4.6 tau = 10.7 us; 30 nA x 232 kohm = 7.0 mV, 1.1% of 0.646 V. | yes | The largest load capacitance and DC current at VREF, agreed with the radio blocks, are stated in the project's specification (specs/bandgap.toml) and the datasheet; every bench carries that load; a buffer is added if rows then fail. Pending: culwakeref:sizing:vref_load. |
