@@ -4,8 +4,8 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
+# ngspice with the kit's .spiceinit needs PDK=ihp-sg13g2, whatever the caller's environment says.
 export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
 CELLS := cwr_npn_cc cwr_rppd_array
 
 .PHONY: all test venv gds views update-views layoutcheck signoff pending clean

@@ -41,19 +41,9 @@ DBU_UM = 0.001
 PITCH_X_NM = 6700
 PITCH_Y_NM = 7110
 
-# layer/datatype
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-EMWIND = (33, 0)
-METAL1_TEXT = (8, 25)
-METAL2_TEXT = (10, 25)
-METAL3_TEXT = (30, 25)
+# layer/datatype: the check's own, so the cases draw on what it reads
+from culwakeref.layoutcheck import (ACTIV, CONT, EMWIND, METAL1, METAL1_TEXT, METAL2,  # noqa: E402
+                                    METAL2_TEXT, METAL3, METAL3_TEXT, PSD, VIA1, VIA2)
 
 # unit geometry relative to the emitter centre, nm
 EMWIND_BOX = (-35, -450, 35, 450)

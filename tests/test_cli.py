@@ -17,7 +17,6 @@ FAST = f"--set={NPN}.k=1"  # k = 1: a 5 x 5 lattice, about 3 s of klayout
 
 def _env(**changes: str | None) -> dict:
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    env.setdefault("PDK_ROOT", "/opt/pdk")  # as the Makefile sets it
     for name, value in changes.items():
         if value is None:
             env.pop(name, None)
