@@ -33,6 +33,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+# Layers: the check's own, so the cases draw on what it reads.
+from culwakeref.layoutcheck import (ACTIV, CONT, EMWIND, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3,
+                                    METAL3_TEXT, PSD, VIA1, VIA2)
+
 CASE_DIR = Path(__file__).parent / "cases" / "layoutcheck"
 
 CELL = "cwr_npn_cc"
@@ -40,10 +44,6 @@ UNIT_CELL = "npn13G2_unit"
 DBU_UM = 0.001
 PITCH_X_NM = 6700
 PITCH_Y_NM = 7110
-
-# layer/datatype: the check's own, so the cases draw on what it reads
-from culwakeref.layoutcheck import (ACTIV, CONT, EMWIND, METAL1, METAL1_TEXT, METAL2,  # noqa: E402
-                                    METAL2_TEXT, METAL3, METAL3_TEXT, PSD, VIA1, VIA2)
 
 # unit geometry relative to the emitter centre, nm
 EMWIND_BOX = (-35, -450, 35, 450)

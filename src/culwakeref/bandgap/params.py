@@ -110,11 +110,11 @@ def from_overrides(cls, overrides: dict):
     return cls(**values)
 
 
-def _parse(name: str, text: str, kind):
-    kind = kind if isinstance(kind, type) else {"int": int, "float": float, "str": str}.get(kind, str)
+def _parse(name: str, text: str, kind: type):
+    """Text -> the field's type (str, int or float; the dataclasses hold no other)."""
     if kind is str:
         return text
     try:
-        return kind(text) if kind is float else int(text, 10)
+        return kind(text)
     except ValueError:
         raise InputError(f"{name} = {text!r} is not a {'whole number' if kind is int else 'number'}") from None
