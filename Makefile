@@ -8,8 +8,8 @@ RUN := PYTHONPATH=src $(PYTHON)
 export PDK := ihp-sg13g2
 CELLS := cwr_npn_cc cwr_rppd_array
 
-.PHONY: all test venv gds views update-views layoutcheck signoff pending clean
-all: views signoff
+.PHONY: all test venv budget gmid hbt data table6 gds views update-views layoutcheck signoff pending clean
+all: data views signoff
 
 # The Python packages of pyproject.toml (dependencies and the test extra), in a venv under build/.
 $(VENV)/.installed: pyproject.toml
@@ -17,6 +17,23 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install -q --disable-pip-version-check $$(python3 -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 	touch $@
 venv: $(VENV)/.installed
+
+# The sizing's own data (architecture, sections 4 and 5): link and wake budget, gm/ID tables, npn13G2 and rppd.
+budget: venv
+	$(RUN) -m culwakeref.cli budget
+
+gmid: venv
+	$(RUN) -m culwakeref.cli gmid
+
+hbt: venv
+	$(RUN) -m culwakeref.cli hbt
+
+data: budget gmid hbt
+
+# Regenerates specs/sun_option4_table6.csv from the paper's Markdown copy (tests/fixtures holds one).
+PAPER ?= tests/fixtures/sun_paper.md
+table6: venv
+	$(PYTHON) specs/table6_from_paper.py $(PAPER) --out specs/sun_option4_table6.csv
 
 gds: venv
 	$(RUN) -m culwakeref.cli gds
@@ -40,7 +57,7 @@ pending:
 
 test: venv
 	$(RUN) -m pytest -q
-	$(MAKE) views signoff
+	$(MAKE) data views signoff
 
 clean:
-	rm -rf build/gds build/views build/devices build/signoff
+	rm -rf build/gds build/views build/devices build/signoff build/gmid build/hbt

@@ -1,10 +1,13 @@
 """culwakeref's command line: the steps of the flow, one sub-command each.
 
+    culwakeref budget                                                          link and wake budget (Table 6)
+    culwakeref gmid  [--device D]... [--corner C]... [--temp T]...             gm/ID tables in build/gmid
+    culwakeref hbt                                                             npn13G2 and rppd characterisation
     culwakeref gds   [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists and GDS
     culwakeref views [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists, SPICE, GDS and LEF
 
-Everything goes under build/ (build/devices, build/gds, build/views). A bad parameter, a missing tool or a
-missing $PDK_ROOT is one line on stderr and exit 2, before any file is written.
+Everything goes under build/. A bad parameter or input file, a missing tool, a missing $PDK_ROOT or a failed
+ngspice run is one line on stderr and exit 2, before any file is written where the input is at fault.
 """
 import argparse
 import json
@@ -17,6 +20,7 @@ from culwakeref.bandgap import circuit, lef, netlist
 from culwakeref.bandgap.params import NpnCcParams, RppdArrayParams, from_overrides
 from culwakeref.errors import InputError
 from culwakeref.kit import klayout_path, tool
+from culwakeref.ngspice import SimulationError
 
 CELLS = {circuit.NPN_CC: (NpnCcParams, circuit.npn_cc_devices),
          circuit.RPPD_ARRAY: (RppdArrayParams, circuit.rppd_array_devices)}
@@ -77,9 +81,22 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
             print(f"{cell}: {spice}, {lef_path}")
 
 
+# Steps of the sizing's own data; each module has add_arguments(parser) and command(args).
+DATA_STEPS = ("budget", "gmid", "hbt")
+
+
+def _data_step(name: str):
+    from importlib import import_module
+    return import_module(f"culwakeref.{name}")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="culwakeref", description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="step", required=True)
+    for step in DATA_STEPS:
+        p = sub.add_parser(step, help=_data_step(step).__doc__.splitlines()[0])
+        _data_step(step).add_arguments(p)
+        p.add_argument("--build", default="build", type=Path)
     for step in ("gds", "views"):
         p = sub.add_parser(step)
         p.add_argument("--cell", action="append", choices=list(CELLS), help="default: every cell")
@@ -88,8 +105,10 @@ def main(argv=None) -> int:
         p.add_argument("--build", default="build", type=Path)
     args = parser.parse_args(argv)
     try:
+        if args.step in DATA_STEPS:
+            return _data_step(args.step).command(args)
         build(args.step, args.cell or list(CELLS), args.set, args.kit, args.build)
-    except InputError as exc:
+    except (InputError, SimulationError) as exc:
         print(f"culwakeref: error: {exc}", file=sys.stderr)
         return 2
     except RuntimeError as exc:
