@@ -7,8 +7,9 @@ RUN := PYTHONPATH=src $(PYTHON)
 # ngspice with the kit's .spiceinit needs PDK=ihp-sg13g2, whatever the caller's environment says.
 export PDK := ihp-sg13g2
 CELLS := cwr_npn_cc cwr_rppd_array
+SCHEMATIC_CELLS := cwr_mirror cwr_amp cwr_startup cwr_pd cwr_bandgap
 
-.PHONY: all test venv budget gmid hbt data table6 gds views update-views layoutcheck signoff pending clean
+.PHONY: all test venv budget gmid hbt data size predict table6 gds views update-views layoutcheck signoff pending clean
 all: data views signoff
 
 # The Python packages of pyproject.toml (dependencies and the test extra), in a venv under build/.
@@ -35,15 +36,24 @@ PAPER ?= tests/fixtures/sun_paper.md
 table6: venv
 	$(PYTHON) specs/table6_from_paper.py $(PAPER) --out specs/sun_option4_table6.csv
 
-gds: venv
+# Specification + tables -> sized parameters (build/sizing), printed with every equation and prediction.
+size: venv
+	$(RUN) -m culwakeref.cli size
+
+# Predicted VREF, TC and IQ against ngspice on the schematic; a disagreement past its tolerance fails.
+predict: venv
+	$(RUN) -m culwakeref.cli predict
+
+# gds and views draw the sized parameters; a fault's patched generator rebuilds them here (RR1).
+gds: venv size
 	$(RUN) -m culwakeref.cli gds
 
-views: venv
+views: venv size
 	$(RUN) -m culwakeref.cli views
 
 # Copies the views just built over the committed ones; signoff's [[rebuilt]] holds them equal.
 update-views: views
-	cp $(foreach c,$(CELLS),build/views/$(c).spice build/views/$(c).lef) views/
+	cp $(foreach c,$(CELLS),build/views/$(c).spice build/views/$(c).lef) $(foreach c,$(SCHEMATIC_CELLS),build/views/$(c).spice) build/views/cwr_bandgap_sized.spice views/
 
 layoutcheck: venv
 	$(RUN) -m culwakeref.layoutcheck build/gds/cwr_npn_cc.gds
@@ -55,9 +65,13 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
+# predict exits 1 when a prediction is past its tolerance: printed on every run as a listed miss (docs/sizing.md);
+# any other failure (exit 2: a run that could not be made) fails the test.
 test: venv
 	$(RUN) -m pytest -q
-	$(MAKE) data views signoff
+	$(MAKE) data views
+	$(RUN) -m culwakeref.cli predict || [ $$? -eq 1 ]
+	$(MAKE) signoff
 
 clean:
-	rm -rf build/gds build/views build/devices build/signoff build/gmid build/hbt
+	rm -rf build/gds build/views build/devices build/signoff build/gmid build/hbt build/sizing build/predict

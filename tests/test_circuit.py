@@ -120,12 +120,12 @@ def test_rppd_unit_ohm_hand_value():
 
 # --- netlist.subckt ---
 
-LINE = {"npn13G2": "npn13G2 Nx=1 le=0.9u we=0.07u", "rppd": "rppd w=0.5u l=26u"}
+LINE = {"npn13G2": "npn13G2 Nx=1 le=0.9u we=0.07u selft=0", "rppd": "rppd w=0.5u l=26u"}
 
 
 @pytest.mark.parametrize("cell, make", [(circuit.NPN_CC, lambda: circuit.npn_cc_devices(NpnCcParams())),
                                         (circuit.RPPD_ARRAY, lambda: circuit.rppd_array_devices(RppdArrayParams()))])
-def test_subckt_lines_and_committed_view(cell, make):
+def test_subckt_lines(cell, make):
     devices = make()
     text = netlist.subckt(devices, source=f"culwakeref views --cell {cell}")
     lines = text.splitlines()
@@ -134,5 +134,4 @@ def test_subckt_lines_and_committed_view(cell, make):
     assert [line.split()[0] for line in x_lines] == ["X" + d["name"] for d in devices["devices"]]
     for line, d in zip(x_lines, devices["devices"]):
         assert line.endswith(" " + LINE[d["model"]]), line
-    # the committed view is this code's output
-    assert text == (ROOT / "views" / f"{cell}.spice").read_text()
+    # The committed view is the sized parameters' output: signoff's [[rebuilt]] holds it after `make views`.

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from culwakeref.bandgap.params import NpnCcParams
+import json
+
+from culwakeref.bandgap.params import BandgapParams, NpnCcParams, to_dict
 from culwakeref.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,8 +27,18 @@ def _env(**changes: str | None) -> dict:
     return env
 
 
+def default_params(folder: Path) -> Path:
+    """The parameters' defaults as `culwakeref size` writes them, outside the build folder under test."""
+    path = folder / "params" / "bandgap.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(to_dict(BandgapParams())))
+    return path
+
+
 def run_cli(build: Path, *args: str, env: dict | None = None) -> subprocess.CompletedProcess:
     # cwd is the test's own folder, so a stray relative path never lands in the project
+    if args and args[0] in ("gds", "views") and not any(a.startswith("--params") for a in args):
+        args = (*args, f"--params={default_params(build.parent)}")
     return subprocess.run([sys.executable, "-m", "culwakeref.cli", *args, "--build", str(build)],
                           capture_output=True, text=True, env=env or _env(), cwd=build.parent, timeout=300)
 
@@ -105,3 +117,9 @@ def test_views_at_k1_writes_every_file(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     for path in (f"devices/{NPN}.json", f"gds/{NPN}.gds", f"views/{NPN}.spice", f"views/{NPN}.lef"):
         assert (build / path).is_file(), path
+
+
+def test_views_without_sized_parameters_is_refused(tmp_path):
+    build = tmp_path / "build"
+    run = run_cli(build, "views", f"--cell={NPN}", f"--params={tmp_path / 'none.json'}")
+    assert_refused(run, build, "make size")

@@ -197,9 +197,9 @@ def test_lookup_interpolates_in_log_l_and_linearly_in_vds(tables):
 
 # --- limits: just past each is refused naming the range; the limit itself is accepted ---
 
-@pytest.mark.parametrize("l_um", [0.129, 10.01])
+@pytest.mark.parametrize("l_um", [0.129, 40.01])
 def test_l_outside_the_table_is_refused(tables, l_um):
-    with pytest.raises(InputError, match=r"L = .* outside .*: 0\.13 to 10 um"):
+    with pytest.raises(InputError, match=r"L = .* outside .*: 0\.13 to 40 um"):
         gmid.lookup(NMOS, "tt", 27, l_um, 0.3, 10, tables)
 
 
@@ -217,7 +217,7 @@ def test_gm_id_just_past_either_end_is_refused(tables, device):
             gmid.lookup(device, "tt", 27, 1, 0.3, gm_id, tables)
 
 
-@pytest.mark.parametrize("l_um", [0.13, 10])
+@pytest.mark.parametrize("l_um", [0.13, 40])
 def test_limits_themselves_are_accepted(tables, l_um):
     lo, hi = gmid.gm_id_range(NMOS, "tt", 27, l_um, 0.6, tables)
     t = table(tables, NMOS)

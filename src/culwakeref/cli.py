@@ -3,8 +3,13 @@
     culwakeref budget                                                          link and wake budget (Table 6)
     culwakeref gmid  [--device D]... [--corner C]... [--temp T]...             gm/ID tables in build/gmid
     culwakeref hbt                                                             npn13G2 and rppd characterisation
-    culwakeref gds   [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists and GDS
-    culwakeref views [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists, SPICE, GDS and LEF
+    culwakeref size  [--spec FILE]                                             sized parameters in build/sizing
+    culwakeref gds   [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists and GDS of the laid-out cells
+    culwakeref views [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists, SPICE of every cell, GDS and LEF
+    culwakeref predict                                                         the sizing's predictions against ngspice
+
+gds and views read the sized parameters (--params, default BUILD/sizing/bandgap.json); --set overrides a laid-out
+cell's parameter on top of them.
 
 Everything goes under build/. A bad parameter or input file, a missing tool, a missing $PDK_ROOT or a failed
 ngspice run is one line on stderr and exit 2, before any file is written where the input is at fault.
@@ -17,13 +22,18 @@ import sys
 from pathlib import Path
 
 from culwakeref.bandgap import circuit, lef, netlist
-from culwakeref.bandgap.params import NpnCcParams, RppdArrayParams, from_overrides
+from dataclasses import replace
+
+from culwakeref.bandgap.params import NpnCcParams, RppdArrayParams, bandgap_from_dict, from_overrides
 from culwakeref.errors import InputError
 from culwakeref.kit import klayout_path, tool
 from culwakeref.ngspice import SimulationError
 
-CELLS = {circuit.NPN_CC: (NpnCcParams, circuit.npn_cc_devices),
-         circuit.RPPD_ARRAY: (RppdArrayParams, circuit.rppd_array_devices)}
+# Cells with a layout, and the field of BandgapParams that holds each one's parameters.
+CELLS = {circuit.NPN_CC: (NpnCcParams, "npn"), circuit.RPPD_ARRAY: (RppdArrayParams, "rppd")}
+SCHEMATIC_CELLS = (circuit.MIRROR, circuit.AMP, circuit.STARTUP, circuit.PD, circuit.TOP)
+ALL_CELLS = tuple(CELLS) + SCHEMATIC_CELLS
+SIZED = "cwr_bandgap_sized.spice"   # the sized VREF, beside the netlists, for the benches
 LAYOUT_SCRIPT = Path(__file__).resolve().parent / "bandgap" / "layout.py"
 
 
@@ -45,10 +55,32 @@ def _overrides(cells: list[str], sets: list[str], kit: str | None) -> dict[str, 
     return out
 
 
-def plan(cells: list[str], sets: list[str], kit: str | None) -> dict[str, dict]:
+def read_params(path: Path):
+    """The sized parameters that `culwakeref size` wrote; a missing or garbled file is an InputError."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing: run `make size` (culwakeref size) first")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise InputError(f"{path}: not readable JSON ({exc})") from None
+    return bandgap_from_dict(data)
+
+
+def plan(cells: list[str], sets: list[str], kit: str | None, params_path: Path) -> dict[str, dict]:
     """Parameters -> device lists, for every cell asked; all validation happens here, nothing is written."""
     overrides = _overrides(cells, sets, kit)
-    return {cell: CELLS[cell][1](from_overrides(CELLS[cell][0], overrides[cell])) for cell in cells}
+    sized = read_params(params_path)
+    parts = {}
+    for cell, (cls, field) in CELLS.items():
+        given = from_overrides(cls, overrides.get(cell, {}))   # validates names and values
+        base = getattr(sized, field)
+        changed = {name: getattr(given, name) for name in overrides.get(cell, {})}
+        parts[field] = replace(base, **changed) if changed else base
+    if kit is not None:
+        for field in ("mirror", "amp", "startup", "pd"):
+            parts[field] = replace(getattr(sized, field), kit=kit)
+    lists = circuit.bandgap_devices(replace(sized, **parts))
+    return {cell: lists[cell] for cell in cells}
 
 
 def write_gds(devices: dict, build: Path) -> Path:
@@ -62,8 +94,8 @@ def write_gds(devices: dict, build: Path) -> Path:
     return gds
 
 
-def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_dir: Path) -> None:
-    lists = plan(cells, sets, kit)
+def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_dir: Path, params_path: Path) -> None:
+    lists = plan(cells, sets, kit, params_path)
     tool("klayout")
     klayout_path()
     for sub in ("devices", "gds", "views"):
@@ -71,6 +103,17 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
     for cell, devices in lists.items():
         source = build_dir / "devices" / f"{cell}.json"
         source.write_text(json.dumps(devices, indent=1) + "\n")
+        if cell not in CELLS:
+            # No layout yet: the schematic only (signoff holds the block's rows on it, ROW/schematic).
+            if step == "views":
+                spice = build_dir / "views" / f"{cell}.spice"
+                spice.write_text(netlist.subckt(devices, source=f"culwakeref {step} --cell {cell}"))
+                print(f"{cell}: {len(devices['devices'])} devices -> {spice}")
+                if cell == circuit.TOP:
+                    sized = build_dir / "views" / SIZED
+                    sized.write_text(netlist.sized_params(devices))
+                    print(f"{cell}: sized VREF {devices['vref_v']:.4f} V -> {sized}")
+            continue
         gds = write_gds(devices, build_dir)
         print(f"{cell}: {len(devices['devices'])} devices -> {gds}")
         if step == "views":
@@ -82,12 +125,15 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
 
 
 # Steps of the sizing's own data; each module has add_arguments(parser) and command(args).
-DATA_STEPS = ("budget", "gmid", "hbt")
+DATA_STEPS = ("budget", "gmid", "hbt", "size", "predict")
+
+
+STEP_MODULES = {"size": "bandgap.sizing"}
 
 
 def _data_step(name: str):
     from importlib import import_module
-    return import_module(f"culwakeref.{name}")
+    return import_module(f"culwakeref.{STEP_MODULES.get(name, name)}")
 
 
 def main(argv=None) -> int:
@@ -99,15 +145,18 @@ def main(argv=None) -> int:
         p.add_argument("--build", default="build", type=Path)
     for step in ("gds", "views"):
         p = sub.add_parser(step)
-        p.add_argument("--cell", action="append", choices=list(CELLS), help="default: every cell")
+        p.add_argument("--cell", action="append", choices=list(CELLS) if step == "gds" else list(ALL_CELLS),
+                       help="default: every cell")
         p.add_argument("--set", action="append", default=[], metavar="CELL.NAME=VALUE")
         p.add_argument("--kit", default=None)
+        p.add_argument("--params", type=Path, default=None, help="default: BUILD/sizing/bandgap.json")
         p.add_argument("--build", default="build", type=Path)
     args = parser.parse_args(argv)
     try:
         if args.step in DATA_STEPS:
             return _data_step(args.step).command(args)
-        build(args.step, args.cell or list(CELLS), args.set, args.kit, args.build)
+        cells = args.cell or list(CELLS if args.step == "gds" else ALL_CELLS)
+        build(args.step, cells, args.set, args.kit, args.build, args.params or args.build / "sizing" / "bandgap.json")
     except (InputError, SimulationError) as exc:
         print(f"culwakeref: error: {exc}", file=sys.stderr)
         return 2

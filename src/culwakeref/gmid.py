@@ -1,7 +1,7 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from the tool's own ngspice sweeps (architecture, section 5).
 
 - One ngspice run per device x corner x temperature (2 x 5 x 3 = 30), in build/gmid/runs/NAME/: one device per
-  length (XM1..XM12, W = 10 um, ng = 1) on shared gate and drain nodes, source and bulk at 0; `dc Vg` over
+  length (XM1..XM14, W = 10 um, ng = 1) on shared gate and drain nodes, source and bulk at 0; `dc Vg` over
   |V_GS| 0 to 1.2 V in 10 mV steps, once per |V_DS| 0.1, 0.3, 0.6 V (`alter Vd`); each sweep written by
   `wrdata`. The PMOS is swept with negative V_GS and V_DS.
 - The PSP operating point of each device: ids, gm, gds, cgg, cgsol, cgdol, vth. PSP's own `cgg` is the
@@ -32,7 +32,7 @@ from culwakeref.kit import KIT_NAME, check_kit_name
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")          # sections mos_CORNER of the kit's cornerMOSlv.lib
 TEMPS_C = (-40, 27, 85)
-LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 5, 10)
+LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 5, 10, 20, 40)  # 20 and 40 um: the bandgap's matched devices
 VDS_V = (0.1, 0.3, 0.6)
 VGS_STEP_V = 0.01
 VGS_POINTS = 121                                   # |V_GS| 0 to 1.2 V

@@ -3,7 +3,8 @@
 The netlist, the GDS and the LEF are all written from this list, so schematic and layout agree by
 construction. The list is plain data (JSON), because the layout writer runs inside KLayout's own Python.
 """
-from culwakeref.bandgap.params import NPN_LE_UM, NPN_WE_UM, NpnCcParams, RppdArrayParams
+from culwakeref.bandgap.params import (NPN_LE_UM, NPN_WE_UM, AmpParams, BandgapParams, MirrorParams, Mos,
+                                        NpnCcParams, PdParams, RppdArrayParams, StartupParams)
 
 NPN_CC = "cwr_npn_cc"
 RPPD_ARRAY = "cwr_rppd_array"
@@ -118,3 +119,97 @@ def rppd_array_devices(p: RppdArrayParams) -> dict:
             "guard_gap_um": p.guard_gap_um, "guard_width_um": p.guard_width_um,
         },
     }
+
+
+# --- the rest of the block: schematic cells (no layout yet) and the top ---
+
+MIRROR, AMP, STARTUP, PD, TOP = "cwr_mirror", "cwr_amp", "cwr_startup", "cwr_pd", "cwr_bandgap"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+def _mos(name: str, model: str, d: str, g: str, s: str, b: str, size: Mos, m: int | None = None) -> dict:
+    return {"name": name, "role": name, "model": model, "pins": {"d": d, "g": g, "s": s, "b": b},
+            "params": {"w_um": size.w_um, "l_um": size.l_um, "m": size.m if m is None else m}}
+
+
+def _cell(cell: str, kit: str, ports: list[str], devices: list[dict]) -> dict:
+    return {"cell": cell, "kit": kit, "ports": ports, "devices": devices, "layout": {"style": "none"}}
+
+
+def mirror_devices(p: MirrorParams) -> dict:
+    """M1 -> A, M2 -> B, M3 -> VREF, M4 -> NB (the amplifier's bias), all from one PMOS unit."""
+    u = p.unit
+    devices = [_mos("M1", PMOS, "A", "G", "VDD", "VDD", u, p.m_core),
+               _mos("M2", PMOS, "B", "G", "VDD", "VDD", u, p.m_core),
+               _mos("M3", PMOS, "VREF", "G", "VDD", "VDD", u, p.m_core),
+               _mos("M4", PMOS, "NB", "G", "VDD", "VDD", u, p.m_bias)]
+    return _cell(MIRROR, p.kit, ["VDD", "G", "A", "B", "VREF", "NB"], devices)
+
+
+def amp_devices(p: AmpParams) -> dict:
+    """Pair: MIA (gate A) drives X, MIB (gate B) drives D. Loads MLD, MLX share gate M = D - V_GS(MF2).
+
+    MF follows X onto G. Loop sense: B above A raises X and G, which lowers the core's current.
+    """
+    n = p.nmos_unit
+    devices = [_mos("MNB", NMOS, "NB", "NB", "VSS", "VSS", n, p.m_diode),
+               _mos("MNT", NMOS, "T", "NB", "VSS", "VSS", n, p.m_tail),
+               _mos("MIA", NMOS, "X", "A", "T", "VSS", p.pair),
+               _mos("MIB", NMOS, "D", "B", "T", "VSS", p.pair),
+               _mos("MLD", PMOS, "D", "M", "VDD", "VDD", p.load),
+               _mos("MLX", PMOS, "X", "M", "VDD", "VDD", p.load),
+               _mos("MF2", NMOS, "VDD", "D", "M", "VSS", p.follower),
+               _mos("MNSM", NMOS, "M", "NB", "VSS", "VSS", n, p.m_sink),
+               _mos("MF", NMOS, "VDD", "X", "G", "VSS", p.follower),
+               _mos("MNSG", NMOS, "G", "NB", "VSS", "VSS", n, p.m_sink),
+               {"name": "CC", "role": "CC", "model": "cap_cmim", "pins": {"PLUS": "X", "MINUS": "VDD"},
+                "params": {"w_um": p.cc_w_um, "l_um": p.cc_l_um}}]
+    return _cell(AMP, p.kit, ["VDD", "VSS", "A", "B", "G", "NB", "X", "D", "M"], devices)
+
+
+def startup_devices(p: StartupParams) -> dict:
+    """Replicas QR (base A) pull S low through MSC once Q1 conducts; until then the stack holds S high and
+    MSU, the start-up pull-down, pulls G low. In power-down MSPD opens the stack."""
+    devices = [{"name": f"QR_{i}", "role": "QR", "model": "npn13G2",
+                "pins": {"c": "SC", "b": "A", "e": "VSS", "bn": "VSS"},
+                "params": {"Nx": 1, "le_um": NPN_LE_UM, "we_um": NPN_WE_UM}} for i in range(p.n_replica)]
+    devices.append(_mos("MSC", NMOS, "S", "A", "SC", "VSS", p.cascode))
+    nodes = ["VDD"] + [f"SP{i}" for i in range(1, p.n_pullup + 1)]
+    for i in range(p.n_pullup):
+        devices.append(_mos(f"MSP{i + 1}", PMOS, nodes[i + 1], "VREF", nodes[i], "VDD", p.pullup))
+    devices.append(_mos("MSPD", PMOS, "S", "PD", nodes[-1], "VDD", p.pd_series))
+    devices.append(_mos("MSU", NMOS, "G", "S", "VSS", "VSS", p.pulldown))
+    return _cell(STARTUP, p.kit, ["VDD", "VSS", "A", "G", "VREF", "PD", "S"], devices)
+
+
+def pd_devices(p: PdParams) -> dict:
+    """PD high: G and M to VDD (PMOS gates); A, B, D, X, NB and S to VSS. No switch on VREF (RR4)."""
+    devices = [_mos("MPI", PMOS, "PDB", "PD", "VDD", "VDD", p.inv_p),
+               _mos("MNI", NMOS, "PDB", "PD", "VSS", "VSS", p.inv_n),
+               _mos("MPG", PMOS, "G", "PDB", "VDD", "VDD", p.g_switch),
+               _mos("MPM", PMOS, "M", "PDB", "VDD", "VDD", p.p_switch)]
+    for net in ("A", "B", "D", "X", "NB", "S"):
+        devices.append(_mos(f"MN{net}", NMOS, net, "PD", "VSS", "VSS", p.n_switch))
+    return _cell(PD, p.kit, ["VDD", "VSS", "PD", "G", "M", "D", "X", "A", "B", "NB", "S"], devices)
+
+
+def _instance(name: str, cell: dict, nets: dict[str, str]) -> dict:
+    return {"name": name, "role": name, "model": cell["cell"], "pins": {port: nets.get(port, port) for port in cell["ports"]},
+            "params": {}}
+
+
+def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
+    """Every cell's device list, the top's last: its devices are instances of the others."""
+    cells = {NPN_CC: npn_cc_devices(p.npn), RPPD_ARRAY: rppd_array_devices(p.rppd),
+             MIRROR: mirror_devices(p.mirror), AMP: amp_devices(p.amp),
+             STARTUP: startup_devices(p.startup), PD: pd_devices(p.pd)}
+    top = [_instance("MIR", cells[MIRROR], {}),
+           _instance("Q", cells[NPN_CC], {"QA": "A", "QB": "QB"}),
+           _instance("R", cells[RPPD_ARRAY], {"R0_1": "B", "R0_2": "QB", "R1A_1": "A", "R1A_2": "VSS",
+                                               "R1B_1": "B", "R1B_2": "VSS", "R3_1": "VREF", "R3_2": "VSS"}),
+           _instance("AMP", cells[AMP], {}),
+           _instance("SU", cells[STARTUP], {}),
+           _instance("PD", cells[PD], {})]
+    cells[TOP] = _cell(TOP, p.npn.kit, ["VDD", "VSS", "PD", "VREF"], top)
+    cells[TOP]["vref_v"] = p.vref_v
+    return cells

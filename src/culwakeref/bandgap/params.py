@@ -118,3 +118,143 @@ def _parse(name: str, text: str, kind: type):
         return kind(text)
     except ValueError:
         raise InputError(f"{name} = {text!r} is not a {'whole number' if kind is int else 'number'}") from None
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One sg13_lv MOS size: w and l of one device, m devices in parallel."""
+    w_um: float
+    l_um: float
+    m: int = 1
+
+    def check(self, name: str) -> None:
+        # The kit's lv devices: w from 0.15 um, l from 0.13 um; the upper bounds keep a cell drawable.
+        _positive_um(f"{name}.w_um", self.w_um, 0.15, 100.0)
+        _positive_um(f"{name}.l_um", self.l_um, 0.13, 100.0)
+        _positive_int(f"{name}.m", self.m, 1, 200)
+
+    @property
+    def area_um2(self) -> float:
+        return self.w_um * self.l_um * self.m
+
+
+def _check_all(obj, names: tuple[str, ...]) -> None:
+    check_kit_name(obj.kit)
+    for name in names:
+        getattr(obj, name).check(name)
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    """cwr_mirror: M1, M2, M3 (m_core units each) and M4 (m_bias units) of one PMOS unit, gates on G."""
+    kit: str = "ihp-sg13g2"
+    unit: Mos = Mos(5.25, 20.0, 1)
+    m_core: int = 4
+    m_bias: int = 1
+
+    def __post_init__(self):
+        _check_all(self, ("unit",))
+        _positive_int("m_core", self.m_core, 1, 64)
+        _positive_int("m_bias", self.m_bias, 1, 64)
+
+
+@dataclass(frozen=True)
+class AmpParams:
+    """cwr_amp: NMOS pair (gates A, B), PMOS load mirror level-shifted by a follower, NMOS follower onto G.
+
+    The load's gate M sits one follower V_GS below D, as G sits one V_GS below X: at balance X = D at every
+    corner and temperature, so the first stage has no systematic offset although its gain is modest.
+    """
+    kit: str = "ihp-sg13g2"
+    nmos_unit: Mos = Mos(4.0, 20.0, 1)   # bias diode, tail and follower sinks share it
+    m_diode: int = 3
+    m_tail: int = 2
+    m_sink: int = 6                       # each follower's sink
+    pair: Mos = Mos(10.0, 40.0, 1)
+    load: Mos = Mos(1.75, 20.0, 1)
+    follower: Mos = Mos(10.0, 1.0, 1)
+    cc_w_um: float = 57.7                 # cmim from X to VDD: the dominant pole
+    cc_l_um: float = 57.7
+
+    def __post_init__(self):
+        _check_all(self, ("nmos_unit", "pair", "load", "follower"))
+        for name in ("m_diode", "m_tail", "m_sink"):
+            _positive_int(name, getattr(self, name), 1, 64)
+        _positive_um("cc_w_um", self.cc_w_um, 5.0, 150.0)
+        _positive_um("cc_l_um", self.cc_l_um, 5.0, 150.0)
+
+
+@dataclass(frozen=True)
+class StartupParams:
+    """cwr_startup: npn13G2 replicas with their bases on A sense Q1's conduction (design review DR2).
+
+    Until they conduct, a weak PMOS stack (gates on VREF) holds S high and the pull-down pulls G low.
+    """
+    kit: str = "ihp-sg13g2"
+    n_replica: int = 8
+    cascode: Mos = Mos(1.0, 1.0, 1)       # keeps the replicas out of saturation
+    pullup: Mos = Mos(0.15, 10.0, 1)      # one device of the stack
+    n_pullup: int = 4
+    pd_series: Mos = Mos(0.15, 1.0, 1)    # opens the stack in power-down
+    pulldown: Mos = Mos(0.3, 2.0, 1)      # the start-up pull-down on G
+
+    def __post_init__(self):
+        _check_all(self, ("cascode", "pullup", "pd_series", "pulldown"))
+        _positive_int("n_replica", self.n_replica, 1, 32)
+        _positive_int("n_pullup", self.n_pullup, 1, 16)
+
+
+@dataclass(frozen=True)
+class PdParams:
+    """cwr_pd: PD inverter, PMOS switches on PMOS gates (G, M), NMOS switches on A, B, D, X, NB, S (DR6)."""
+    kit: str = "ihp-sg13g2"
+    inv_p: Mos = Mos(0.5, 0.13, 1)
+    inv_n: Mos = Mos(0.3, 0.13, 1)
+    g_switch: Mos = Mos(0.3, 0.5, 1)      # G carries the mirror's 7 pF
+    p_switch: Mos = Mos(0.15, 1.0, 1)
+    n_switch: Mos = Mos(0.15, 1.0, 1)
+
+    def __post_init__(self):
+        _check_all(self, ("inv_p", "inv_n", "g_switch", "p_switch", "n_switch"))
+
+
+@dataclass(frozen=True)
+class BandgapParams:
+    """The whole block: the parts' parameters and the sized VREF that the benches check against."""
+    npn: NpnCcParams = NpnCcParams()
+    rppd: RppdArrayParams = RppdArrayParams()
+    mirror: MirrorParams = MirrorParams()
+    amp: AmpParams = AmpParams()
+    startup: StartupParams = StartupParams()
+    pd: PdParams = PdParams()
+    vref_v: float = 0.60
+
+    def __post_init__(self):
+        _positive_um("vref_v", self.vref_v, 0.1, 1.2)
+        kits = {p.kit for p in (self.npn, self.rppd, self.mirror, self.amp, self.startup, self.pd)}
+        if len(kits) != 1:
+            raise InputError(f"the parts name more than one kit: {sorted(kits)}")
+
+
+def to_dict(params) -> dict:
+    """Dataclasses -> plain data (JSON)."""
+    from dataclasses import asdict
+    return asdict(params)
+
+
+def bandgap_from_dict(data: dict) -> BandgapParams:
+    """Plain data (JSON, as sizing writes it) -> BandgapParams; an unknown or missing key is an InputError."""
+    def build(cls, values):
+        if not isinstance(values, dict):
+            raise InputError(f"{cls.__name__}: expected a table, got {values!r}")
+        known = {f.name: f for f in fields(cls)}
+        unknown = sorted(set(values) - set(known))
+        missing = sorted(set(known) - set(values))
+        if unknown or missing:
+            raise InputError(f"{cls.__name__}: unknown {unknown}, missing {missing}")
+        out = {}
+        for name, f in known.items():
+            v = values[name]
+            out[name] = build(f.type, v) if isinstance(f.type, type) and hasattr(f.type, "__dataclass_fields__") else v
+        return cls(**out)
+    return build(BandgapParams, data)

@@ -1,0 +1,526 @@
+"""Equation-based sizing of the Banba bandgap: specification + tables -> BandgapParams, with predictions.
+
+Reads specs/bandgap.toml (spec.load), the npn13G2 and rppd characterisation (build/hbt) and the gm/ID tables
+(build/gmid). Writes build/sizing/bandgap.json (the parameters that `culwakeref views` draws) and
+build/sizing/predictions.json (what predict.py holds against ngspice); prints every equation's inputs and result.
+
+The core is solved as a DC model from the characterised V_BE(T, I) at the units' own current densities:
+  V_A = V_BE1(I_Q1 / k),  V_B = V_A - V_os = I_Q2 R0 + V_BE2(I_Q2 / 8k),
+  I1 = I_Q1 + V_A / R1a,  I2 = I_Q2 + V_B / R1b,  I_j = I0 (1 + lambda V_SD,j) (1 + e_j),  VREF = I3 R3.
+Mismatch terms are the same model's finite differences (design review DR5).
+"""
+import argparse
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, minimize_scalar
+
+from culwakeref import gmid, hbt, kit
+from culwakeref.bandgap.params import (AmpParams, BandgapParams, MirrorParams, Mos, NpnCcParams, PdParams,
+                                        RppdArrayParams, StartupParams, to_dict)
+from culwakeref.errors import InputError
+from culwakeref.spec import ReferenceSpec, load as load_spec
+
+K_B_Q = 8.617333e-5          # k/q, V/K
+T0_C = 27.0
+TEMPS_C = tuple(range(-40, 86, 5))   # the tempco bench's sweep
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+CMIM_F_PER_UM2 = 1.5e-15     # the kit's cap_carea (cornerCAP.lib, cap_typ)
+
+# Design choices, each a reason (the equations below size the rest):
+K_CHOICES = (16, 32, 48, 64)   # HBT units a site; the spread budget picks the smallest that meets the aim
+IQ_TYPICAL_SHARE = 0.8           # typical IQ at most 80% of the aim: ff and res bcs add about 12%
+M_CORE, M_BIAS = 4, 1            # mirror units: M1..M3 4 each, M4 (the amplifier's bias) 1
+M_DIODE, M_TAIL, M_SINK = 3, 2, 6
+L_MIRROR_UM, GM_ID_MIRROR = 20.0, 8.0    # gm/ID 8: less current mismatch a mV of V_th; V_SD,sat about 0.25 V
+L_PAIR_UM, L_LOAD_UM, L_NUNIT_UM = 40.0, 40.0, 20.0
+W_NUNIT_UM = 4.0
+FOLLOWER = Mos(10.0, 1.0, 1)
+AMP_OFFSET_SHARE = 0.2e-2        # sigma(VREF)/VREF given to the pair (first split, architecture section 1)
+FOLLOWER_GAIN = 0.8              # NMOS follower with its body on VSS: gm / (gm + gmb), assumed
+RPPD_W_UM, RPPD_L_UM = 0.5, 26.0
+VT_MISMATCH = {NMOS: "sg13g2_lv_nmos_delvto_mm", PMOS: "sg13g2_lv_pmos_delvto_mm"}
+UO_MISMATCH = {NMOS: "sg13g2_lv_nmos_factuo_mm", PMOS: "sg13g2_lv_pmos_factuo_mm"}
+
+
+def vt(temp_c: float) -> float:
+    return K_B_Q * (temp_c + 273.15)
+
+
+# --- kit facts read at run time ---
+
+def kit_mismatch() -> dict[str, float]:
+    """Pelgrom coefficients (V um, relative um) of the lv MOS, the npn13G2 area sigma and rppd's r3_cmc terms."""
+    models = kit.pdk_root() / kit.KIT_NAME / "libs.tech" / "ngspice" / "models"
+    out: dict[str, float] = {}
+    text = (models / "sg13g2_moslv_mismatch.lib").read_text(errors="replace")
+    for name in list(VT_MISMATCH.values()) + list(UO_MISMATCH.values()):
+        out[name] = _param(text, name, models / "sg13g2_moslv_mismatch.lib")
+    hbt_text = (models / "sg13g2_hbt_mod_mismatch.lib").read_text(errors="replace")
+    out["qarea_sigma"] = _agauss_sigma(hbt_text, "qarea", models / "sg13g2_hbt_mod_mismatch.lib")
+    res_text = (models / "resistors_mod_mismatch.lib").read_text(errors="replace")
+    block = res_text[res_text.index(".model res_rppd"):]
+    for name in ("smm_rsh", "smm_w", "smm_l"):
+        out[name] = _param(block, name, models / "resistors_mod_mismatch.lib", plus=True)
+    return out
+
+
+def _param(text: str, name: str, path: Path, plus: bool = False) -> float:
+    import re
+    pattern = rf"^\s*\+?\s*{name}\s*=\s*([0-9.eE+-]+)" if plus else rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)"
+    found = re.search(pattern, text, re.MULTILINE)
+    if not found:
+        raise InputError(f"{path}: no {name}: the kit's mismatch parameters are needed for the spread budget")
+    return float(found.group(1))
+
+
+def _agauss_sigma(text: str, name: str, path: Path) -> float:
+    import re
+    found = re.search(rf"\.param\s+{name}\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", text)
+    if not found:
+        raise InputError(f"{path}: no agauss {name}: the npn13G2 area sigma is needed for the spread budget")
+    return float(found.group(1))
+
+
+# --- gm/ID tables at a current density ---
+
+def at_density(device: str, corner: str, temp_c: float, l_um: float, vds_v: float, id_w: float,
+               tables: Path) -> tuple[float, gmid.GmIdPoint]:
+    """(gm/ID, table point) where ID/W equals id_w (A/um): ID/W falls as gm/ID rises on the table's branch."""
+    lo, hi = gmid.gm_id_range(device, corner, temp_c, l_um, vds_v, tables)
+    f = lambda g: math.log(gmid.lookup(device, corner, temp_c, l_um, vds_v, g, tables).id_w / id_w)
+    a, b = lo * 1.0001, hi * 0.9999
+    if f(a) < 0 or f(b) > 0:
+        raise InputError(f"{device} {corner} {temp_c:g} C, L = {l_um:g} um: ID/W = {id_w:.3g} A/um is outside "
+                         f"the gm/ID table ({a:.3g} to {b:.3g} /V)")
+    g = brentq(f, a, b, xtol=1e-4)
+    return g, gmid.lookup(device, corner, temp_c, l_um, vds_v, g, tables)
+
+
+def process_of(corner_process: str) -> str:
+    return corner_process
+
+
+# --- the core's DC model ---
+
+@dataclass(frozen=True)
+class CoreState:
+    i_q1_a: float
+    i_q2_a: float
+    v_a: float
+    v_b: float
+    i1_a: float
+    i3_a: float
+    vref_v: float
+
+
+@dataclass(frozen=True)
+class Core:
+    """One core at one corner: the characterisation, the counts and the mirror's lambda."""
+    data: hbt.Characterisation
+    hbt_corner: str
+    res_corner: str
+    k: int
+    n_r0: int
+    n_r1: float
+    n_r3: float
+    lam_per_v: float
+
+    def r_unit(self, temp_c: float) -> float:
+        t = self.data.rppd(self.res_corner)
+        d = temp_c - T0_C
+        return t.r27_ohm * (1 + t.tc1_per_k * d + t.tc2_per_k2 * d * d)
+
+    def solve(self, temp_c: float, vdd_v: float, d: dict | None = None) -> CoreState:
+        """d: mismatch deltas (area1, area2, e2, e3, r1a, r1b, r3, r0, vos_v), relative except vos_v."""
+        d = d or {}
+        ru = self.r_unit(temp_c)
+        r0 = self.n_r0 * ru * (1 + d.get("r0", 0))
+        r1a = self.n_r1 * ru * (1 + d.get("r1a", 0))
+        r1b = self.n_r1 * ru * (1 + d.get("r1b", 0))
+        r3 = self.n_r3 * ru * (1 + d.get("r3", 0))
+        v_t = vt(temp_c)
+        vbe = lambda i, n, area: (self.data.vbe(self.hbt_corner, temp_c, min(max(i / n, 1.01e-9), 0.99e-6))
+                                  - v_t * math.log(1 + area))
+
+        def q2_for(v_b: float) -> float:
+            g = lambda i2: i2 * r0 + vbe(i2, 8 * self.k, d.get("area2", 0)) - v_b
+            lo, hi = 8 * self.k * 1.02e-9, 8 * self.k * 0.98e-6
+            # Outside the characterised currents the branch is clamped; the outer solve then moves away.
+            if g(lo) >= 0:
+                return lo
+            if g(hi) <= 0:
+                return hi
+            return brentq(g, lo, hi, xtol=1e-15)
+
+        def residual(i_q1: float) -> float:
+            v_a = vbe(i_q1, self.k, d.get("area1", 0))
+            v_b = v_a - d.get("vos_v", 0)
+            i_q2 = q2_for(v_b)
+            i1 = i_q1 + v_a / r1a
+            i2 = i_q2 + v_b / r1b
+            want = i1 * (1 + self.lam_per_v * (v_a - v_b)) * (1 + d.get("e2", 0))
+            return i2 - want
+
+        i_q1 = brentq(residual, self.k * 1.05e-9, self.k * 0.95e-6, xtol=1e-14)
+        v_a = vbe(i_q1, self.k, d.get("area1", 0))
+        v_b = v_a - d.get("vos_v", 0)
+        i_q2 = q2_for(v_b)
+        i1 = i_q1 + v_a / r1a
+        # M3's drain sits at VREF, M1's at A: lambda turns the difference into a current ratio.
+        vref = 0.0
+        for _ in range(20):
+            i3 = i1 * (1 + self.lam_per_v * (v_a - vref)) * (1 + d.get("e3", 0))
+            vref = i3 * r3
+        return CoreState(i_q1, i_q2, v_a, v_b, i1, i3, vref)
+
+    def vref_curve(self, vdd_v: float, d: dict | None = None) -> np.ndarray:
+        return np.array([self.solve(t, vdd_v, d).vref_v for t in TEMPS_C])
+
+
+def box_tc_ppm(curve: np.ndarray) -> float:
+    """(max - min) / (mean * 125 C), as the tempco bench."""
+    return float((curve.max() - curve.min()) / (curve.mean() * (TEMPS_C[-1] - TEMPS_C[0])) * 1e6)
+
+
+# --- the sizing ---
+
+@dataclass
+class Report:
+    lines: list
+
+    def eq(self, text: str) -> None:
+        self.lines.append(text)
+
+
+def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[str]]:
+    tables = build / "gmid"
+    data = hbt.load(build)
+    mm = kit_mismatch()
+    rep = Report([])
+    typ = next(c for c in spec.corners if c.name == "tt")
+    r27 = data.rppd("res_typ").r27_ohm
+    rep.eq(f"rppd unit (w {RPPD_W_UM} um, l {RPPD_L_UM} um) at res_typ, 27 C: R = {r27 / 1e3:.3f} kohm")
+
+    # Current: IQ = 3 I + I_b (1 + (m_tail + 2 m_sink) / m_diode), I_b = I m_bias / m_core.
+    amp_factor = M_BIAS / M_CORE * (1 + (M_TAIL + 2 * M_SINK) / M_DIODE)
+    i_branch = IQ_TYPICAL_SHARE * spec.iq_a / (3 + amp_factor)
+    rep.eq(f"branch current I = {IQ_TYPICAL_SHARE} x IQ aim {spec.iq_a * 1e6:.1f} uA / (3 + {amp_factor:.3f}) "
+           f"= {i_branch * 1e6:.3f} uA (amplifier {amp_factor * i_branch * 1e6:.3f} uA)")
+
+    # Mirror: gm/ID 10 at L = 20 um; its lambda from the table.
+    # |V_DS| 0.6 V: M1..M3 hold V_DD - V_BE or V_DD - VREF, 0.4 to 0.8 V; at 0.3 V the table is near V_DS,sat.
+    gm_mirror = gmid.lookup(PMOS, "tt", 27, L_MIRROR_UM, 0.6, GM_ID_MIRROR, tables)
+    w_core = i_branch / gm_mirror.id_w
+    w_unit = round(w_core / M_CORE * 4) / 4
+    lam = GM_ID_MIRROR / gm_mirror.gm_gds
+    rep.eq(f"mirror: gm/ID {GM_ID_MIRROR:g} at L {L_MIRROR_UM:g} um: ID/W {gm_mirror.id_w * 1e6:.4f} uA/um, "
+           f"W = {w_core:.2f} um = {M_CORE} x {w_unit:g} um; lambda = (gm/ID)/(gm/gds) = {lam:.4f} /V")
+
+    # k from the spread budget, R1/R0 from the box TC, R0 from the branch current, R3 from VREF.
+    totals = {}
+    for k in K_CHOICES:
+        totals[k] = _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, None)["spread"]["total"]
+        rep.eq(f"k = {k}: sigma(VREF)/VREF {totals[k] * 100:.3f}% (first-order R1/R0)")
+    k = pick_k(totals, spec.sigma_vref_rel, spec.limit("vref_spread"))
+    rep.eq(f"k = {k}: {'meets the aim' if totals[k] <= spec.sigma_vref_rel else 'AIM NOT MET, within 95% of the limit'}"
+           f" ({totals[k] * 100:.3f}% against the aim {spec.sigma_vref_rel * 100:.2f}%)")
+    sized = _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, rep)
+    n_r0, n_r1, n_r3 = sized["n_r0"], sized["n_r1"], sized["n_r3"]
+
+    amp = AmpParams(nmos_unit=Mos(W_NUNIT_UM, L_NUNIT_UM, 1), m_diode=M_DIODE, m_tail=M_TAIL, m_sink=M_SINK,
+                    pair=Mos(sized["pair_w_um"], L_PAIR_UM, 1), load=Mos(sized["load_w_um"], L_LOAD_UM, 1),
+                    follower=FOLLOWER, cc_w_um=sized["cc_side_um"], cc_l_um=sized["cc_side_um"])
+    params = BandgapParams(
+        npn=NpnCcParams(k=k),
+        rppd=RppdArrayParams(w_um=RPPD_W_UM, l_um=RPPD_L_UM, n_r0=n_r0, n_r1=n_r1, n_r3=n_r3),
+        mirror=MirrorParams(unit=Mos(w_unit, L_MIRROR_UM, 1), m_core=M_CORE, m_bias=M_BIAS),
+        amp=amp, startup=StartupParams(), pd=PdParams(), vref_v=round(sized["vref_typ_v"], 4))
+
+    core_for = lambda c: Core(data, c.hbt, c.res, k, n_r0, n_r1, n_r3, lam)
+    _headroom(spec, params, core_for, tables, rep)
+    loop = _loop(spec, params, core_for, tables, rep)
+    startup = _startup(spec, params, core_for, tables, rep)
+    ipd = _power_down(spec, params, tables, rep)
+
+    predictions = {"vref_sized_v": params.vref_v, "spread": sized["spread"], "loop": loop, "startup": startup,
+                   "ipd_a": ipd, "corners": {}}
+    for c in spec.corners:
+        if c.name not in ("tt", "ss_wcs", "ff_bcs"):
+            continue
+        core = core_for(c)
+        state = core.solve(c.temp_c, c.vdd_v)
+        iq = 3 * state.i1_a + amp_factor * state.i1_a + startup["static_a"]
+        predictions["corners"][c.name] = {
+            "vdd_v": c.vdd_v, "temp_c": c.temp_c, "vref_v": state.vref_v, "iq_a": iq,
+            "tc_ppm_per_c": {str(v): box_tc_ppm(core.vref_curve(v)) for v in (spec.vdd_min_v, spec.vdd_max_v)}}
+        p = predictions["corners"][c.name]
+        rep.eq(f"predicted at {c.name} ({c.vdd_v} V, {c.temp_c:g} C): VREF {state.vref_v:.4f} V, IQ {iq * 1e6:.3f} uA, "
+               f"TC {p['tc_ppm_per_c'][str(spec.vdd_min_v)]:.1f} / {p['tc_ppm_per_c'][str(spec.vdd_max_v)]:.1f} ppm/C "
+               f"at {spec.vdd_min_v} / {spec.vdd_max_v} V")
+    return params, predictions, rep.lines
+
+
+def pick_k(totals: dict[int, float], aim: float, limit: float) -> int:
+    """The smallest k whose predicted spread meets the aim; else the smallest within 95% of the locked limit
+    (reported as a miss of the aim); else refused."""
+    if not totals or any(not math.isfinite(v) or v < 0 for v in totals.values()):
+        raise InputError(f"sigma(VREF)/VREF totals {totals}: none, or not a finite number")
+    for bound in (aim, 0.95 * limit):
+        meeting = [k for k in sorted(totals) if totals[k] <= bound]
+        if meeting:
+            return meeting[0]
+    k = min(totals, key=totals.get)
+    raise InputError(f"sigma(VREF)/VREF: {totals[k] * 100:.3f}% predicted at best (k = {k}) is above 95% of the limit "
+                     f"{limit * 100:.4f}%")
+
+
+def _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, rep):
+    """R0, R1/R0, R3 and the spread at one k; prints only when rep is given, and only then seeks the least TC
+    (the spread hardly moves with R1/R0: the k loop uses the first-order ratio)."""
+    say = rep.eq if rep else (lambda text: None)
+    i_q = i_branch / 2   # first guess: half the branch current in Q1
+    r_first = data.r1_over_r0("hbt_typ", i_q, k)
+    dvbe = data.dvbe("hbt_typ", T0_C, i_q / k)
+    vbe = data.vbe("hbt_typ", T0_C, i_q / k)
+    r0 = (dvbe + vbe / r_first) / i_branch
+    n_r0 = max(1, round(r0 / r27))
+    if n_r0 < 1 or r0 / r27 < 0.5:
+        raise InputError(f"R0 = {r0:.4g} ohm is under half an rppd unit ({r27:.4g} ohm): the unit count rounds to zero")
+    say(f"R1/R0 first order at Q1 {i_q / k * 1e9:.1f} nA a unit: -(dV_BE/dT)/(dDV_BE/dT) = {r_first:.3f}")
+    say(f"R0 = (DV_BE {dvbe * 1e3:.2f} mV + V_BE {vbe:.4f} V / {r_first:.3f}) / I {i_branch * 1e6:.3f} uA "
+        f"= {r0 / 1e3:.2f} kohm -> {n_r0} units")
+
+    def tc_for(ratio: float, n0: int | None = None) -> float:
+        core = Core(data, "hbt_typ", "res_typ", k, n0 or n_r0, (n0 or n_r0) * ratio, 20, lam)
+        return box_tc_ppm(core.vref_curve(typ.vdd_v))
+
+    if rep:
+        best = minimize_scalar(tc_for, bounds=(0.85 * r_first, 1.1 * r_first), method="bounded",
+                               options={"xatol": 2e-3})
+        ratio = float(best.x)
+    else:
+        ratio = r_first
+    if rep:
+        # R0's count: the one within -1..+1 of the current's whose even R1 count lands nearest the ratio.
+        choices = [n for n in (n_r0 - 1, n_r0, n_r0 + 1) if n >= 1]
+        n_r0 = min(choices, key=lambda n: abs(2 * round(ratio * n / 2) / n - ratio))
+    n_r1 = 2 * round(ratio * n_r0 / 2)          # R1a and R1b interdigitate: an even count
+    if rep:
+        say(f"R1/R0 for the least box TC at tt (PTAT core current, rppd TC, mirror lambda): {ratio:.3f} "
+            f"({best.fun:.2f} ppm/C) -> R0 = {n_r0}, R1 = {n_r1} units, R1/R0 = {n_r1 / n_r0:.3f} "
+            f"({tc_for(n_r1 / n_r0, n_r0):.2f} ppm/C after rounding)")
+    core = Core(data, "hbt_typ", "res_typ", k, n_r0, n_r1, 1, lam)
+    state = core.solve(T0_C, typ.vdd_v)
+    n_r3 = max(1, round(spec.vref_v / (state.i3_a * r27)))
+    core = replace(core, n_r3=n_r3)
+    state = core.solve(T0_C, typ.vdd_v)
+    say(f"R3 = VREF aim {spec.vref_v:.3f} V / I3 {state.i3_a * 1e6:.3f} uA = {spec.vref_v / state.i3_a / 1e3:.1f} kohm "
+        f"-> {n_r3} units: VREF {state.vref_v:.4f} V at tt, 27 C; Q1 {state.i_q1_a / k * 1e9:.1f} nA a unit")
+
+    # Spread: every term a finite difference of the model, at one sigma each (DR5).
+    v_t = vt(T0_C)
+    # The kit: delvto = agauss(0, A / sqrt(W L in um2)): A in V um; factuo likewise, relative.
+    a_vt_p, a_vt_n = mm[VT_MISMATCH[PMOS]], mm[VT_MISMATCH[NMOS]]
+    a_uo_p = mm[UO_MISMATCH[PMOS]]
+    unit_area = w_unit * L_MIRROR_UM
+    sig_vt_core = a_vt_p / math.sqrt(unit_area * M_CORE)
+    e_mirror = math.sqrt((GM_ID_MIRROR * sig_vt_core) ** 2 + (a_uo_p / math.sqrt(unit_area * M_CORE)) ** 2)
+    r_unit_sigma = math.sqrt((mm["smm_rsh"] / 100) ** 2 / (RPPD_W_UM * RPPD_L_UM)
+                             + (mm["smm_w"] / RPPD_W_UM) ** 2 / RPPD_L_UM + (mm["smm_l"] / RPPD_L_UM) ** 2 / RPPD_W_UM)
+    # The pair: area for its share of the spread; its offset reaches VREF through dVREF/dV_os.
+    base = state.vref_v
+    sens_vos = (core.solve(T0_C, typ.vdd_v, {"vos_v": 1e-4}).vref_v - base) / 1e-4
+    sig_os_target = AMP_OFFSET_SHARE * base / abs(sens_vos)
+    pair_area = 2 * (a_vt_n / sig_os_target) ** 2
+    pair_w = math.ceil(pair_area / L_PAIR_UM * 4) / 4
+    i_side = i_branch * M_BIAS / M_CORE * M_TAIL / M_DIODE / 2
+    load_w = round(w_unit * (i_side / (i_branch / M_CORE)) * (L_LOAD_UM / L_MIRROR_UM) * 4) / 4
+    sig_os = math.sqrt(2) * a_vt_n / math.sqrt(pair_w * L_PAIR_UM)
+    # The load's V_th mismatch referred to the input: sigma_vt,p x gm_p / gm_n (gm/ID 10 against the pair's 20).
+    sig_os_load = math.sqrt(2) * a_vt_p / math.sqrt(max(load_w, 0.15) * L_LOAD_UM) * GM_ID_MIRROR / 20.0
+    terms = {}
+    deltas = {
+        "hbt_q1_area": ("area1", mm["qarea_sigma"] / math.sqrt(k)),
+        "hbt_q2_area": ("area2", mm["qarea_sigma"] / math.sqrt(8 * k)),
+        "m2_to_m1": ("e2", e_mirror * math.sqrt(2)),
+        "m3_to_m1": ("e3", e_mirror * math.sqrt(2)),
+        "r1a": ("r1a", r_unit_sigma / math.sqrt(n_r1)),
+        "r1b": ("r1b", r_unit_sigma / math.sqrt(n_r1)),
+        "r3": ("r3", r_unit_sigma / math.sqrt(n_r3)),
+        "r0": ("r0", r_unit_sigma / math.sqrt(n_r0)),
+        "amp_pair": ("vos_v", sig_os),
+        "amp_load": ("vos_v", sig_os_load),
+    }
+    for name, (key, sigma) in deltas.items():
+        try:
+            shifted = core.solve(T0_C, typ.vdd_v, {key: sigma}).vref_v
+        except ValueError:
+            raise InputError(f"spread term {name}: sigma {sigma:.4g} leaves the core model without a solution") from None
+        terms[name] = abs(shifted - base) / base
+    total = math.sqrt(sum(v * v for v in terms.values()))
+    say(f"spread at k = {k} (one sigma each, sigma(VREF)/VREF):")
+    for name, value in terms.items():
+        say(f"  {name:12s} sigma {deltas[name][1]:.4g} -> {value * 100:.4f}%")
+    say(f"  total (root-sum-square) {total * 100:.4f}% against the aim {spec.sigma_vref_rel * 100:.2f}% and the "
+        f"limit {spec.limit('vref_spread') * 100:.4f}%")
+    say(f"pair: sigma(V_os) for {AMP_OFFSET_SHARE * 100:.2f}% = {sig_os_target * 1e3:.3f} mV "
+        f"(dVREF/dV_os = {sens_vos:.2f}): W L = 2 (A_VT {a_vt_n * 1e3:.2f} mV um / sigma)^2 = {pair_area:.0f} um2 "
+        f"-> W {pair_w:g} um at L {L_PAIR_UM:g} um")
+    say(f"load: the mirror unit's density (G and M match), W = {load_w:g} um at L {L_LOAD_UM:g} um")
+    # C_X from the phase-margin aim is sized in _loop; here its first value for the report.
+    return {"n_r0": n_r0, "n_r1": n_r1, "n_r3": n_r3, "vref_typ_v": state.vref_v, "spread": {**terms, "total": total},
+            "pair_w_um": pair_w, "load_w_um": load_w, "cc_side_um": 57.75}
+
+
+def _headroom(spec, params, core_for, tables, rep):
+    """V_DD,min >= V_BE + V_SG,load - V_GS,f - V_GS,pair + V_DS,sat,pair + margin at every point of the rows
+    (DR8, RR3). The load's gate M sits one follower V_GS below D, so the pair's drain is V_GS,f above a plain
+    mirror's; the plain form (without V_GS,f) is printed beside it."""
+    worst = None
+    amp = params.amp
+    for point in spec.points("iq"):
+        c = point.corner
+        state = core_for(c).solve(point.temp_c, point.vdd_v)
+        i_b = state.i1_a * params.mirror.m_bias / params.mirror.m_core
+        i_side = i_b * amp.m_tail / amp.m_diode / 2
+        _, load = at_density(PMOS, c.process, point.temp_c, amp.load.l_um, 0.3, i_side / amp.load.w_um, tables)
+        g_pair, pair = at_density(NMOS, c.process, point.temp_c, amp.pair.l_um, 0.3, i_side / amp.pair.w_um, tables)
+        i_sink = i_b * amp.m_sink / amp.m_diode
+        _, fol = at_density(NMOS, c.process, point.temp_c, amp.follower.l_um, 0.3, i_sink / amp.follower.w_um, tables)
+        vdsat = max(2 / g_pair, 4 * vt(point.temp_c))
+        need = state.v_a + load.vgs_v - fol.vgs_v - pair.vgs_v + vdsat
+        slack = point.vdd_v - need
+        plain = slack - fol.vgs_v
+        if worst is None or slack < worst[0]:
+            worst = (slack, point, state.v_a, load.vgs_v, fol.vgs_v, pair.vgs_v, vdsat, plain)
+    slack, point, v_a, v_sg, v_f, v_gs, vdsat, plain = worst
+    rep.eq(f"headroom: worst at {point.corner.name}, {point.vdd_v} V, {point.temp_c:g} C: V_DD {point.vdd_v} >= "
+           f"V_BE {v_a:.3f} + V_SG,p {v_sg:.3f} - V_GS,f {v_f:.3f} - V_GS,n {v_gs:.3f} + V_DS,sat {vdsat:.3f} "
+           f"= {point.vdd_v - slack:.3f} V; slack {slack * 1e3:.1f} mV against the margin "
+           f"{spec.headroom_margin_v * 1e3:.0f} mV (a plain mirror load: {plain * 1e3:.1f} mV)")
+    if slack < spec.headroom_margin_v:
+        raise InputError(f"headroom inequality V_DD,min >= V_BE + V_SG,p - V_GS,f - V_GS,n + V_DS,sat,n + margin fails at "
+                         f"{point.corner.name}, {point.vdd_v} V, {point.temp_c:g} C: slack {slack * 1e3:.1f} mV, "
+                         f"margin {spec.headroom_margin_v * 1e3:.0f} mV")
+    return slack
+
+
+def _loop(spec, params, core_for, tables, rep):
+    """DC loop gain K A1 a_f and the phase margin of the dominant pole at X against the follower's pole at G."""
+    amp, mir = params.amp, params.mirror
+    out = {}
+    for c in spec.corners:
+        core = core_for(c)
+        s0 = core.solve(c.temp_c, c.vdd_v)
+        # K = gm_M1 (Z_B - Z_A): Z from the model with 1% more branch current (e2 = e3 = 0 keeps the mirror).
+        gm_g, m1 = at_density(PMOS, c.process, c.temp_c, mir.unit.l_um, 0.3,
+                              s0.i1_a / (mir.unit.w_um * mir.m_core), tables)
+        z_a, z_b = _core_impedances(core, c)
+        gain_k = gm_g * s0.i1_a * (z_b - z_a)
+        i_side = s0.i1_a * mir.m_bias / mir.m_core * amp.m_tail / amp.m_diode / 2
+        g_pair, pair = at_density(NMOS, c.process, c.temp_c, amp.pair.l_um, 0.3, i_side / amp.pair.w_um, tables)
+        g_load, load = at_density(PMOS, c.process, c.temp_c, amp.load.l_um, 0.3, i_side / amp.load.w_um, tables)
+        gm_in = g_pair * i_side
+        gds = gm_in / pair.gm_gds + g_load * i_side / load.gm_gds
+        a1 = gm_in / gds
+        loop_db = 20 * math.log10(gain_k * a1 * FOLLOWER_GAIN)
+        # C_G: every mirror gate, cgg = gm / (2 pi fT), from the table at the mirror's density.
+        c_g = (3 * mir.m_core + mir.m_bias) * (gm_g * s0.i1_a / mir.m_core) / (2 * math.pi * m1.ft_hz)
+        i_sink = s0.i1_a * mir.m_bias / mir.m_core * amp.m_sink / amp.m_diode
+        g_f, _ = at_density(NMOS, c.process, c.temp_c, amp.follower.l_um, 0.3, i_sink / amp.follower.w_um, tables)
+        f_g = g_f * i_sink / (2 * math.pi * c_g)
+        c_x = CMIM_F_PER_UM2 * amp.cc_w_um * amp.cc_l_um
+        gbw = gm_in * gain_k * FOLLOWER_GAIN / (2 * math.pi * c_x)
+        pm = 90 - math.degrees(math.atan(gbw / f_g))
+        out[c.name] = {"loop_gain_db": loop_db, "gbw_hz": gbw, "f_g_hz": f_g, "pm_deg": pm, "c_g_f": c_g}
+        rep.eq(f"loop at {c.name}: K = gm_M1 (Z_B - Z_A) = {gain_k:.2f}, A1 = gm/(gds_n + gds_p) = {a1:.0f}, "
+               f"a_f {FOLLOWER_GAIN}: DC loop gain {loop_db:.1f} dB (aim {spec.loop_gain_db:.0f} dB"
+               f"{'' if loop_db >= spec.loop_gain_db else ': NOT MET'}); C_G {c_g * 1e12:.2f} pF, pole at G "
+               f"{f_g / 1e3:.0f} kHz, C_X {c_x * 1e12:.2f} pF, GBW {gbw / 1e3:.0f} kHz, PM {pm:.0f} deg")
+    return out
+
+
+def _core_impedances(core: Core, c) -> tuple[float, float]:
+    """dV_A/dI and dV_B/dI of the two branches at the operating point, each fed by its own current."""
+    s0 = core.solve(c.temp_c, c.vdd_v)
+    ru = core.r_unit(c.temp_c)
+    r1, r0 = core.n_r1 * ru, core.n_r0 * ru
+    v_t = vt(c.temp_c)
+    z_q1 = v_t / s0.i_q1_a
+    z_q2 = v_t / s0.i_q2_a + r0
+    par = lambda a, b: a * b / (a + b)
+    return par(r1, z_q1), par(r1, z_q2)
+
+
+def _startup(spec, params, core_for, tables, rep):
+    """The stack's current (gates on VREF) against what the replicas sink once Q1 conducts; its static share."""
+    su = params.startup
+    worst = None
+    for point in spec.points("iq"):
+        c = point.corner
+        state = core_for(c).solve(point.temp_c, point.vdd_v)
+        sink = su.n_replica * state.i_q1_a / params.npn.k
+        stack_l = su.pullup.l_um * su.n_pullup
+        i_up = _current_at_vgs(PMOS, c.process, point.temp_c, min(stack_l, 40.0), point.vdd_v - state.vref_v,
+                               tables) * su.pullup.w_um
+        ratio = sink / i_up
+        if worst is None or ratio < worst[0]:
+            worst = (ratio, point, sink, i_up)
+    ratio, point, sink, i_up = worst
+    rep.eq(f"start-up: replicas sink {sink * 1e9:.1f} nA against the stack's {i_up * 1e9:.2f} nA (L {su.pullup.l_um * su.n_pullup:g} um, "
+           f"V_SG = V_DD - VREF) at {point.corner.name}, {point.vdd_v} V, {point.temp_c:g} C: ratio {ratio:.1f} (worst)")
+    static = max(i_up, 0.0)
+    return {"sink_over_pullup": ratio, "static_a": static}
+
+
+def _current_at_vgs(device, process, temp_c, l_um, vgs_v, tables) -> float:
+    """ID/W (A/um) at |V_GS| from the table at |V_DS| 0.6 V, interpolated in log."""
+    table = gmid.read_table(tables / f"{device}_{process}_{int(temp_c)}.csv")
+    rows = table[np.isclose(table["l_um"], l_um) & np.isclose(table["vds_v"], 0.6)].sort_values("vgs_v")
+    if rows.empty:
+        raise InputError(f"{device} {process} {temp_c:g} C: no L = {l_um:g} um rows in the gm/ID table (make gmid)")
+    return float(math.exp(np.interp(vgs_v, rows["vgs_v"], np.log(rows["id_w"]))))
+
+
+def _power_down(spec, params, tables, rep):
+    """Off current of every device that holds V_DD in power-down, at ff, 85 C, 1.32 V (table at |V_DS| 0.6 V)."""
+    mir, amp, su, pd = params.mirror, params.amp, params.startup, params.pd
+    pmos_w = {mir.unit.l_um: mir.unit.w_um * (3 * mir.m_core + mir.m_bias),     # M1..M4 to A, B, VREF, NB at 0
+              amp.load.l_um: 2 * amp.load.w_um, pd.inv_p.l_um: pd.inv_p.w_um}
+    nmos_w = {amp.nmos_unit.l_um: amp.nmos_unit.w_um * amp.m_sink,              # the G sink
+              su.pulldown.l_um: su.pulldown.w_um}
+    total = 0.0
+    for device, widths in ((PMOS, pmos_w), (NMOS, nmos_w)):
+        for l_um, w_um in widths.items():
+            l_table = min(gmid.LENGTHS_UM, key=lambda x: abs(x - l_um))
+            total += w_um * _current_at_vgs(device, "ff", 85, l_table, 0.0, tables)
+    rep.eq(f"power-down: off current at ff, 85 C (tables at |V_DS| 0.6 V; 1.32 V adds DIBL): {total * 1e9:.1f} nA "
+           f"against the aim {spec.ipd_a * 1e6:.2f} uA")
+    return total
+
+
+# --- the step ---
+
+def add_arguments(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("--spec", type=Path, default=Path("specs/bandgap.toml"))
+
+
+def command(args) -> int:
+    spec = load_spec(args.spec)
+    for needed, step in ((args.build / "gmid", "make gmid"), (args.build / "hbt", "make hbt")):
+        if not needed.is_dir():
+            raise InputError(f"{needed} is missing: run `{step}` first")
+    params, predictions, lines = size(spec, args.build)
+    out = args.build / "sizing"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "bandgap.json").write_text(json.dumps(to_dict(params), indent=1) + "\n")
+    (out / "predictions.json").write_text(json.dumps(predictions, indent=1) + "\n")
+    print(f"culwakeref size: {spec.path}")
+    for line in lines:
+        print(line)
+    print(f"parameters -> {out / 'bandgap.json'}; predictions -> {out / 'predictions.json'}")
+    return 0

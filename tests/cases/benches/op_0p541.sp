@@ -1,0 +1,6 @@
+* Test stand-in for the benches (not the block): VREF at 0.541 V from an ideal source, 10 uA drawn from VDD.
+.param standin_vref_v=0.541
+.subckt cwr_bandgap VDD VSS PD VREF
+Vref VREF VSS {standin_vref_v}
+Iq VDD VSS 10u
+.ends cwr_bandgap

@@ -1,0 +1,20 @@
+# Case: aims.vref as a TOML number, not text.
+kit = "ihp-sg13g2"
+limits = "../../../signoff/bandgap.limits.toml"
+[aims]                 # design aims, tighter than the limits (architecture, section 9)
+vref = 0.60
+sigma_vref = "0.5 %"   # sigma(VREF)/VREF, predicted
+iq = "14 uA"
+tc = "25 ppm/C"        # at every corner, box method
+t_start = "5 us"
+psrr_10k = "50 dB"
+pm = "55 deg"
+ipd = "0.5 uA"         # at ff, 85 C, 1.32 V
+loop_gain = "60 dB"    # DC loop gain at every corner (design review DR8)
+[headroom]
+margin = "50 mV"       # V_DD,min - (V_BE + V_SG,p - V_GS,n + V_DS,sat,n), at every corner, supply and temperature
+[tolerance]            # predictions against ngspice, written before any run
+vref = "2 %"
+tc = "10 ppm/C"
+iq = "10 %"
+pm = "10 deg"

@@ -1,0 +1,278 @@
+"""The sizing (culwakeref.bandgap.sizing, `culwakeref size`): k's choice, the printed equations against a hand
+calculation, the headroom inequality at its edge, a unit count that rounds to zero, missing input, the box TC.
+
+One full run (about 70 s) in a module fixture writes into a temporary build folder whose gmid and hbt are links to
+the project's build/gmid and build/hbt (make gmid, make hbt); every other test calls the functions directly.
+"""
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from culwakeref import gmid, hbt
+from culwakeref.bandgap import sizing
+from culwakeref.bandgap.params import bandgap_from_dict
+from culwakeref.errors import InputError
+from culwakeref.spec import ReferenceSpec, load as load_spec
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+SPEC = ROOT / "specs" / "bandgap.toml"
+
+
+def run_size(build: Path, spec: Path = SPEC) -> subprocess.CompletedProcess:
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, "-m", "culwakeref.cli", "size", "--spec", str(spec), "--build", str(build)],
+                          capture_output=True, text=True, env=env, cwd=build.parent)
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    """(stdout lines, build folder) of one `culwakeref size`; tables missing is a failure, not a skip."""
+    for needed in ("gmid", "hbt"):
+        assert (BUILD / needed).is_dir(), f"build/{needed} is missing: run `make {needed}`"
+    build = tmp_path_factory.mktemp("size") / "build"
+    build.mkdir()
+    for needed in ("gmid", "hbt"):
+        (build / needed).symlink_to(BUILD / needed)
+    run = run_size(build)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout.splitlines(), build
+
+
+def line_of(lines: list[str], pattern: str) -> re.Match:
+    found = [m for m in (re.match(pattern, line) for line in lines) if m]
+    assert len(found) == 1, f"{len(found)} lines match {pattern!r}"
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def data():
+    return hbt.load(BUILD)
+
+
+# --- 1. pick_k ---
+
+AIM, LIMIT = 0.005, 0.006          # 0.95 x LIMIT = 0.0057
+
+
+def reversed_dict(totals: dict) -> dict:
+    return dict(reversed(list(totals.items())))
+
+
+@pytest.mark.parametrize("totals, k", [
+    ({16: 0.007, 32: 0.0045, 48: 0.004, 64: 0.0035}, 32),       # the smallest k meeting the aim
+    ({16: 0.0058, 32: 0.0056, 48: 0.0052, 64: 0.0051}, 32),     # none meets the aim: the smallest within 0.95 x limit
+    ({16: AIM, 32: 0.004}, 16),                                  # exactly at the aim: accepted
+    ({16: AIM + 1e-9, 32: AIM}, 32),                             # 1e-9 above the aim: not
+    ({16: 0.95 * LIMIT, 32: 0.95 * LIMIT * (1 - 1e-9)}, 16),     # exactly at 0.95 x limit: accepted
+])
+def test_pick_k_both_orders(totals, k):
+    assert sizing.pick_k(totals, AIM, LIMIT) == k
+    assert sizing.pick_k(reversed_dict(totals), AIM, LIMIT) == k
+
+
+def test_pick_k_all_just_above_095_limit_refused():
+    totals = {k: 0.95 * LIMIT * (1 + 1e-9) for k in (16, 32, 48, 64)}
+    for order in (totals, reversed_dict(totals)):
+        with pytest.raises(InputError, match="above 95% of the limit"):
+            sizing.pick_k(order, AIM, LIMIT)
+
+
+def test_pick_k_all_nan_refused():
+    with pytest.raises(InputError):
+        sizing.pick_k({16: math.nan, 32: math.nan}, AIM, LIMIT)
+
+
+def test_pick_k_one_nan_refused():
+    with pytest.raises(InputError):
+        sizing.pick_k({16: math.nan, 32: 0.004}, AIM, LIMIT)
+
+
+def test_pick_k_no_totals_refused():
+    with pytest.raises(InputError):
+        sizing.pick_k({}, AIM, LIMIT)
+
+
+# --- 2. hand checks of the printed equations ---
+
+def test_r0_hand_check(sized):
+    lines, _ = sized
+    m = line_of(lines, r"^R0 = \(DV_BE (\S+) mV \+ V_BE (\S+) V / (\S+)\) / I (\S+) uA = (\S+) kohm -> (\d+) units$")
+    dvbe_v, vbe_v, ratio, i_a = float(m[1]) * 1e-3, float(m[2]), float(m[3]), float(m[4]) * 1e-6
+    r0_ohm = (dvbe_v + vbe_v / ratio) / i_a
+    assert r0_ohm == pytest.approx(float(m[5]) * 1e3, rel=1e-3)
+
+
+def test_spread_total_is_root_sum_square(sized):
+    lines, _ = sized
+    start = [i for i, line in enumerate(lines) if re.match(r"^spread at k = \d+ \(one sigma each", line)]
+    assert len(start) == 1
+    terms = []
+    for line in lines[start[0] + 1:]:
+        total = re.match(r"^  total \(root-sum-square\) (\S+)% ", line)
+        if total:
+            break
+        term = re.match(r"^  (\w+)\s+sigma \S+ -> (\S+)%$", line)
+        assert term, f"unparsed spread line {line!r}"
+        terms.append(float(term[2]))
+    else:
+        pytest.fail("no spread total line")
+    assert len(terms) >= 2
+    assert float(total[1]) == pytest.approx(math.sqrt(sum(t * t for t in terms)), abs=0.01)
+
+
+# --- 3. headroom ---
+
+@pytest.fixture(scope="module")
+def headroom_case(sized, spec, data):
+    """(params, core_for, printed slack V, printed worst point) as size() builds them."""
+    lines, build = sized
+    params = bandgap_from_dict(json.loads((build / "sizing" / "bandgap.json").read_text()))
+    tables = BUILD / "gmid"
+    m1 = gmid.lookup(sizing.PMOS, "tt", 27, sizing.L_MIRROR_UM, 0.3, sizing.GM_ID_MIRROR, tables)
+    lam = sizing.GM_ID_MIRROR / m1.gm_gds
+    r = params.rppd
+    core_for = lambda c: sizing.Core(data, c.hbt, c.res, params.npn.k, r.n_r0, r.n_r1, r.n_r3, lam)
+    m = line_of(lines, r"^headroom: worst at (\S+), (\S+) V, (\S+) C: .*; slack (\S+) mV against the margin")
+    return params, core_for, float(m[4]) * 1e-3, (m[1], float(m[2]), float(m[3]))
+
+
+def headroom(spec, case):
+    params, core_for, _, _ = case
+    rep = sizing.Report([])
+    slack = sizing._headroom(spec, params, core_for, BUILD / "gmid", rep)
+    return slack, rep.lines
+
+
+def test_headroom_same_slack_as_printed(spec, headroom_case):
+    slack, _ = headroom(spec, headroom_case)
+    assert slack == pytest.approx(headroom_case[2], abs=0.06e-3)
+
+
+def test_headroom_refused_1mv_past_slack(spec, headroom_case):
+    printed_slack, (corner, vdd, temp) = headroom_case[2], headroom_case[3]
+    tight = dataclasses.replace(spec, headroom_margin_v=printed_slack + 1e-3)
+    with pytest.raises(InputError) as caught:
+        headroom(tight, headroom_case)
+    message = str(caught.value)
+    assert "headroom inequality V_DD,min >= V_BE" in message, message
+    assert f"fails at {corner}, {vdd:g} V, {temp:g} C" in message, message
+
+
+def test_headroom_accepted_1mv_inside_slack(spec, headroom_case):
+    loose = dataclasses.replace(spec, headroom_margin_v=headroom_case[2] - 1e-3)
+    slack, _ = headroom(loose, headroom_case)
+    assert slack >= loose.headroom_margin_v
+
+
+def test_headroom_refusal_names_the_checked_inequality(spec, headroom_case):
+    tight = dataclasses.replace(spec, headroom_margin_v=headroom_case[2] + 1e-3)
+    with pytest.raises(InputError) as caught:
+        headroom(tight, headroom_case)
+    assert "- V_GS,f" in str(caught.value)
+
+
+def test_headroom_worst_point_in_both_orders(spec, headroom_case, monkeypatch):
+    slack, lines = headroom(spec, headroom_case)
+    forward = ReferenceSpec.points
+    monkeypatch.setattr(ReferenceSpec, "points", lambda self, name: tuple(reversed(forward(self, name))))
+    assert spec.points("iq") == tuple(reversed(forward(spec, "iq")))
+    slack_reversed, lines_reversed = headroom(spec, headroom_case)
+    assert slack_reversed == slack
+    assert lines_reversed == lines
+    corner, vdd, temp = headroom_case[3]
+    assert lines[0].startswith(f"headroom: worst at {corner}, {vdd:g} V, {temp:g} C:")
+
+
+# --- 4. a unit count that rounds to zero ---
+
+def test_r0_under_half_a_unit_refused(spec, data, headroom_case):
+    """R0 = (DV_BE + V_BE / (R1/R0)) / I falls with I: the branch current where R0 is half a unit, then 0.1% more
+    (refused) and 0.1% less (one unit)."""
+    params = headroom_case[0]
+    k, lam, w_unit = params.npn.k, headroom_case[1](spec.corners[0]).lam_per_v, params.mirror.unit.w_um
+    typ = next(c for c in spec.corners if c.name == "tt")
+    r27 = data.rppd("res_typ").r27_ohm
+    mm = sizing.kit_mismatch()
+
+    def r0_units(i_branch):
+        i_q = i_branch / 2
+        ratio = data.r1_over_r0("hbt_typ", i_q, k)
+        return (data.dvbe("hbt_typ", 27.0, i_q / k) + data.vbe("hbt_typ", 27.0, i_q / k) / ratio) / i_branch / r27
+
+    i_half = brentq(lambda i: r0_units(i) - 0.5, 5e-6, 40e-6, xtol=1e-15)
+    with pytest.raises(InputError, match="rounds to zero"):
+        sizing._size_core(spec, data, typ, k, i_half * 1.001, lam, r27, mm, w_unit, None)
+    assert sizing._size_core(spec, data, typ, k, i_half * 0.999, lam, r27, mm, w_unit, None)["n_r0"] == 1
+
+
+# --- 5. missing input through the command line ---
+
+def assert_refused(run: subprocess.CompletedProcess, *texts: str) -> None:
+    lines = [line for line in run.stderr.splitlines() if line.strip()]
+    assert run.returncode == 2, run.stdout + run.stderr
+    assert len(lines) == 1, run.stderr
+    for text in texts:
+        assert text in lines[0], lines[0]
+
+
+def spec_copy(tmp_path: Path, old: str, new: str) -> Path:
+    """specs/bandgap.toml in tmp_path with its limits path made absolute and one edit."""
+    path = tmp_path / "bandgap.toml"
+    shutil.copy(SPEC, path)
+    text = path.read_text()
+    limits = 'limits = "../signoff/bandgap.limits.toml"'
+    assert limits in text and old in text
+    text = text.replace(limits, f'limits = "{ROOT / "signoff" / "bandgap.limits.toml"}"').replace(old, new, 1)
+    path.write_text(text)
+    return path
+
+
+def test_cli_empty_build_refused(tmp_path):
+    build = tmp_path / "empty"
+    build.mkdir()
+    assert_refused(run_size(build), "make gmid")
+    assert list(build.iterdir()) == []
+
+
+def test_cli_spec_unknown_key_refused(tmp_path):
+    path = spec_copy(tmp_path, 'vref = "0.60 V"', 'vref_extra = "0.6 V"\nvref = "0.60 V"')
+    build = tmp_path / "build"
+    build.mkdir()
+    assert_refused(run_size(build, path), "unknown key aims.vref_extra")
+
+
+def test_cli_spec_kit_nokit_refused(tmp_path):
+    path = spec_copy(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
+    build = tmp_path / "build"
+    build.mkdir()
+    assert_refused(run_size(build, path), "nokit")
+
+
+# --- 6. the box TC ---
+
+def test_box_tc_ppm_on_a_parabola():
+    """VREF = 0.6 + a (T - 10)^2, a = 1e-5 V/C^2, over TEMPS_C (-40 to 85 C in 5 C, 26 points).
+    T - 10 = 5 j, j = -10..15: sum j^2 = 385 + 1240 = 1625; mean (T - 10)^2 = 25 x 1625 / 26 = 1562.5 C^2.
+    max - min = a (75^2 - 0) = 0.05625 V; mean 0.615625 V; tc = 0.05625 / (0.615625 x 125) x 1e6 = 730.96 ppm/C."""
+    assert sizing.TEMPS_C == tuple(range(-40, 86, 5))
+    curve = np.array([0.6 + 1e-5 * (t - 10) ** 2 for t in sizing.TEMPS_C])
+    hand_ppm = 0.05625 / (0.615625 * 125) * 1e6
+    assert hand_ppm == pytest.approx(730.96, abs=0.01)
+    assert sizing.box_tc_ppm(curve) == pytest.approx(hand_ppm, rel=1e-9)
+    assert sizing.box_tc_ppm(curve[::-1]) == pytest.approx(hand_ppm, rel=1e-9)

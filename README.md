@@ -18,8 +18,12 @@ Other targets:
 - `make gmid`: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid (30 ngspice runs).
 - `make hbt`: npn13G2 V_BE(T, I), ΔV_BE, V_G0, η and first-order R1/R0; rppd R(T), TC1, TC2 (build/hbt).
 - `make data`: the three above.
+- `make size`: specs/bandgap.toml + the tables -> the sized block (build/sizing/bandgap.json), every equation,
+  spread term and prediction printed (docs/sizing.md).
+- `make predict`: the predicted VREF, TC and IQ against ngspice on the schematic at tt, ss_wcs and ff_bcs, each
+  beside its tolerance; a disagreement past it exits 1 (make test prints it as a listed miss).
 - `make table6 [PAPER=...]`: regenerates specs/sun_option4_table6.csv from the paper's Markdown copy.
-- `make gds`, `make views`, `make update-views` (copies the views just built over the committed ones in
+- `make gds`, `make views` (both after `make size`), `make update-views` (copies the views just built over the committed ones in
   views/), `make layoutcheck`, `make pending`.
 
 ngspice runs use all cores; `CWR_JOBS=N` sets how many ngspice processes run at once.
