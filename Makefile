@@ -67,9 +67,11 @@ pending:
 
 # predict exits 1 when a prediction is past its tolerance: printed on every run as a listed miss (docs/sizing.md);
 # any other failure (exit 2: a run that could not be made) fails the test.
+# The sizing's tests read the tables: data first.
 test: venv
+	$(MAKE) data
 	$(RUN) -m pytest -q
-	$(MAKE) data views
+	$(MAKE) views
 	$(RUN) -m culwakeref.cli predict || [ $$? -eq 1 ]
 	$(MAKE) signoff
 
