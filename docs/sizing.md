@@ -84,3 +84,9 @@ culwakeref:prediction:tc.
 ## Signoff on the schematic (SO-1)
 
 See docs/review.md and signoff/pending for the rows: iq/schematic, tc/schematic and vref_spread/schematic.
+
+## CI (run CI-7)
+
+`.ci/run` on a clean clone of main (the make-test order fix) with shared beside it, an empty HOME and
+`taskset -c 0,1,2,3`: green, SIGNOFF OPEN, lock passing; pytest 479 passed in 244 s; whole run 642 s. Not run on
+2 cores this session.
