@@ -124,7 +124,7 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
             print(f"{cell}: {spice}, {lef_path}")
 
 
-# Steps of the sizing's own data; each module has add_arguments(parser) and command(args).
+# Steps that are one module each (the sizing's data, the sizing, the predictions): add_arguments and command.
 DATA_STEPS = ("budget", "gmid", "hbt", "size", "predict")
 
 

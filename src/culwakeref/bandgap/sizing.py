@@ -100,10 +100,6 @@ def at_density(device: str, corner: str, temp_c: float, l_um: float, vds_v: floa
     return g, gmid.lookup(device, corner, temp_c, l_um, vds_v, g, tables)
 
 
-def process_of(corner_process: str) -> str:
-    return corner_process
-
-
 # --- the core's DC model ---
 
 @dataclass(frozen=True)
@@ -371,7 +367,8 @@ def _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, rep):
         f"(dVREF/dV_os = {sens_vos:.2f}): W L = 2 (A_VT {a_vt_n * 1e3:.2f} mV um / sigma)^2 = {pair_area:.0f} um2 "
         f"-> W {pair_w:g} um at L {L_PAIR_UM:g} um")
     say(f"load: the mirror unit's density (G and M match), W = {load_w:g} um at L {L_LOAD_UM:g} um")
-    # C_X from the phase-margin aim is sized in _loop; here its first value for the report.
+    # C_X = 5 pF (57.75 um a side) is a choice, not sized: _loop checks it against the follower's pole at G only;
+    # the core's own poles wait for the loop bench (issue 8).
     return {"n_r0": n_r0, "n_r1": n_r1, "n_r3": n_r3, "vref_typ_v": state.vref_v, "spread": {**terms, "total": total},
             "pair_w_um": pair_w, "load_w_um": load_w, "cc_side_um": 57.75}
 
@@ -489,15 +486,17 @@ def _current_at_vgs(device, process, temp_c, l_um, vgs_v, tables) -> float:
 def _power_down(spec, params, tables, rep):
     """Off current of every device that holds V_DD in power-down, at ff, 85 C, 1.32 V (table at |V_DS| 0.6 V)."""
     mir, amp, su, pd = params.mirror, params.amp, params.startup, params.pd
-    pmos_w = {mir.unit.l_um: mir.unit.w_um * (3 * mir.m_core + mir.m_bias),     # M1..M4 to A, B, VREF, NB at 0
-              amp.load.l_um: 2 * amp.load.w_um, pd.inv_p.l_um: pd.inv_p.w_um}
-    nmos_w = {amp.nmos_unit.l_um: amp.nmos_unit.w_um * amp.m_sink,              # the G sink
-              su.pulldown.l_um: su.pulldown.w_um}
+    # (device, L, total W): M1..M4 onto A, B, VREF and NB at 0; the loads onto D and X at 0; the PD inverter's
+    # PMOS; the G sink and the start-up pull-down with G at VDD.
+    holding = [(PMOS, mir.unit.l_um, mir.unit.w_um * (3 * mir.m_core + mir.m_bias)),
+               (PMOS, amp.load.l_um, 2 * amp.load.w_um),
+               (PMOS, pd.inv_p.l_um, pd.inv_p.w_um),
+               (NMOS, amp.nmos_unit.l_um, amp.nmos_unit.w_um * amp.m_sink),
+               (NMOS, su.pulldown.l_um, su.pulldown.w_um)]
     total = 0.0
-    for device, widths in ((PMOS, pmos_w), (NMOS, nmos_w)):
-        for l_um, w_um in widths.items():
-            l_table = min(gmid.LENGTHS_UM, key=lambda x: abs(x - l_um))
-            total += w_um * _current_at_vgs(device, "ff", 85, l_table, 0.0, tables)
+    for device, l_um, w_um in holding:
+        l_table = min(gmid.LENGTHS_UM, key=lambda x: abs(x - l_um))
+        total += w_um * _current_at_vgs(device, "ff", 85, l_table, 0.0, tables)
     rep.eq(f"power-down: off current at ff, 85 C (tables at |V_DS| 0.6 V; 1.32 V adds DIBL): {total * 1e9:.1f} nA "
            f"against the aim {spec.ipd_a * 1e6:.2f} uA")
     return total

@@ -10,7 +10,7 @@ builds the covering test; its row stands in signoff/pending.
 | DR2 | The start-up can release into a second state when it senses A, not Q1's conduction. | Row startup_mc (10 fixed seeds, ss_wcs and ff_bcs) in every signoff run; `make mc` adds 100 start-up samples. | Circuit built (issue 7): cwr_startup senses Q1's conduction with 8 npn13G2 replicas whose bases are on A, through an NMOS cascode (docs/sizing.md). The startup_mc row waits for the startup bench (issue 8). Pending: bandgap:spec:startup_mc, culwakeref:mc_target. |
 | DR3 | CI cannot finish as budgeted. | .ci/run prints the whole run's time on its last line; tests/test_budget counts runs per row from the configuration. | Time line built here (docs/cells.md gives the run). tests/test_budget not built: step 3, when the benches exist. Pending: culwakeref:benches. |
 | DR4 | Faults not rebuilt; `says` texts in clean output; ngspice under PDK=sky130A loads no model. | Both layout faults have `build = "make gds"`, never plain `make`. tests/test_layoutcheck.py asserts that no passing case prints "guard ring open" or "dummy missing". src/culwakeref/ngspice.py writes the kit's .spiceinit (then `set num_threads=1`) into each run folder and runs ngspice with PDK=ihp-sg13g2 and PDK_ROOT whatever the caller's environment says. tests/test_ngspice.py: one sg13_lv_nmos deck with an empty HOME and PDK=sky130A in the caller's environment gets the kit's gm through the runner; the same deck run by hand under PDK=sky130A finds no model. | Built: layout part in step 1, runner and gm test in step 2 (issue 6). The circuit faults' `build = "make gds views"` waits for them (step 3). |
-| DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built (issue 7): sizing.py prints every term from the kit's mismatch parameters (SZ-1: total 0.597% at k = 32); signoff's 40-sample vref_spread/schematic gave 0.680% (SO-1): missed. The 0.5% aim is not met by any k up to 64. `make mc` not built (issue 8). Pending: bandgap:spec:vref_spread/schematic, culwakeref:sizing:spread_aim, culwakeref:mc_target. |
+| DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built (issue 7): sizing.py prints every term from the kit's mismatch parameters (SZ-1: total 0.589% at k = 32); signoff's 40-sample vref_spread/schematic gave 0.680% (SO-1): missed. The 0.5% aim is not met by any k up to 64. `make mc` not built (issue 8). Pending: bandgap:spec:vref_spread/schematic, culwakeref:sizing:spread_aim, culwakeref:mc_target. |
 | DR6 | Power-down as first planned draws 10 to 33 uA. | pd bench at every corner, supply and temperature; a schematic case that grounds the load's gate fails ipd. | Circuit built (issue 7): cwr_pd pulls G and M (PMOS gates) to VDD through PMOS switches and A, B, D, X, NB and S to VSS; no PMOS diode node is grounded. Predicted off current 62 nA at ff, 85 C (SZ-1). The pd bench waits for issue 8. Pending: bandgap:spec:ipd, culwakeref:benches. |
 | DR7 | No plain deck can measure the loop's phase margin after extraction. | loopgain.py on a two-pole case with a hand-calculated phase margin, within 2 deg. | Not built: step 3. Pending: bandgap:spec:pm, culwakeref:benches. |
 | DR8 | A one-stage amplifier has no headroom at ss_wcs, -40 C, 1.08 V. | psrr and loop rows at ss_wcs, 1.08 V, -40 C; a sizing test just past the headroom inequality refuses the design. | Built in part (issue 7): the pair's drain does not drive G (a follower does); the headroom inequality, with the load's level shift, holds with 125 mV slack at the worst point, fs_mixed 1.08 V 85 C (SZ-1); tests/test_sizing.py refuses a margin 1 mV past the slack. DC loop gain 29 to 36 dB: the 60 dB aim is NOT met. psrr and loop rows: issue 8. Pending: bandgap:spec:psrr, bandgap:spec:pm, culwakeref:sizing:loop_gain. |

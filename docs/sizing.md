@@ -13,7 +13,8 @@ Runs named here, all on the schematic, at the commit that adds this file:
   The pair's drain never drives G (DR8). Dominant pole: 5 pF cmim from X to VDD.
 - Start-up, cwr_startup: 8 npn13G2 replicas with their bases on A sense Q1's conduction (DR2) through an NMOS
   cascode; until they conduct, a 4-device PMOS stack (gates on VREF) holds S high and MSU pulls G low. Static
-  current once started: the stack's, at most 30 nA (SZ-1).
+  current once started: the stack's, 31.8 nA where the replicas' margin is least (ff_bcs, 1.32 V, -40 C; they
+  sink 7.0 times that); not maximised over the points (SZ-1).
 - Power-down, cwr_pd: PMOS switches take G and M to VDD; NMOS switches take A, B, D, X, NB and S to VSS; the
   stack is opened by a PMOS gated by PD. No switch on VREF (RR4). No PMOS diode node is grounded (DR6).
 - npn13G2 instances carry selft=0: at under 1 uW a device the self-heating is below 1 mK, and the kit's thermal
@@ -31,21 +32,21 @@ Runs named here, all on the schematic, at the commit that adds this file:
 | pair | 19.5 / 40 um (W L 774 um2 for 0.20% of VREF) |
 | load | 3.75 / 40 um (the mirror unit's density: G and M match) |
 | followers | 10 / 1 um, sinks 6 x (4 / 20 um) |
-| cmim on X | 57.75 x 57.75 um, 5.0 pF |
+| cmim on X | 57.75 x 57.75 um, 5.0 pF: a choice, checked against the follower's pole at G only |
 | sized VREF | 0.5824 V |
 
 ## Spread, sigma(VREF)/VREF (SZ-1, one sigma each, from the kit's mismatch parameters read at run time)
 
 | term | sigma | share |
 |---|---|---|
-| Q1 area (10% a unit, / sqrt(k)) | 0.0177 | 0.433% |
+| Q1 area (10% a unit, / sqrt(k)) | 0.0177 | 0.432% |
 | Q2 area | 0.00625 | 0.138% |
-| M2:M1 | 0.12% | 0.18% |
-| M3:M1 | 0.12% | 0.11% |
-| R0, R3, R1b, R1a | | 0.135, 0.124, 0.078, 0.028% |
-| pair offset | 0.198 mV | 0.20% |
-| load offset | 0.10 mV | 0.10% |
-| total (root-sum-square) | | 0.597% |
+| M2:M1 | 0.118% | 0.184% |
+| M3:M1 | 0.118% | 0.117% |
+| R0, R3, R1b, R1a | 0.287%, 0.132%, 0.099%, 0.099% | 0.135, 0.131, 0.084, 0.030% |
+| pair offset | 0.198 mV | 0.199% |
+| load offset | 0.10 mV | 0.102% |
+| total (root-sum-square) | | 0.589% (0.597% in the k loop, at the first-order R1/R0) |
 
 - The aim is 0.5%; no k up to 64 meets it with this mirror and pair (k = 64: 0.509%). The sizing takes the smallest
   k within 95% of the limit (0.667%) and prints AIM NOT MET. Pending row culwakeref:sizing:spread_aim.
