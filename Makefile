@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 CELLS := cwr_npn_cc cwr_rppd_array
 SCHEMATIC_CELLS := cwr_mirror cwr_amp cwr_startup cwr_pd cwr_bandgap
 
-.PHONY: all test venv budget gmid hbt data size predict mc table6 gds views update-views layoutcheck signoff pending clean
+.PHONY: all test venv budget gmid hbt data size predict mc psrr-paths table6 gds views update-views layoutcheck signoff pending clean
 all: data views signoff
 
 # The Python packages of pyproject.toml (dependencies and the test extra), in a venv under build/.
@@ -51,6 +51,15 @@ SEED ?= 7
 mc: venv views
 	$(RUN) -m culwakeref.cli mc --runs $(RUNS) --startup-runs $(STARTUP_RUNS) --seed $(SEED)
 
+# VREF's response to VDD split by group of VDD connections (circuit.VDD_GROUPS), on build/views:
+# `make psrr-paths CORNER=ss_wcs VDD=1.08 TEMP=85`. Only the command line sets the three; a VDD or TEMP in the
+# environment is not read.
+PSRR_CORNER := $(if $(filter command line,$(origin CORNER)),$(CORNER),ss_wcs)
+PSRR_VDD := $(if $(filter command line,$(origin VDD)),$(VDD),1.08)
+PSRR_TEMP := $(if $(filter command line,$(origin TEMP)),$(TEMP),85)
+psrr-paths: venv
+	$(RUN) -m culwakeref.cli psrr-paths --corner $(PSRR_CORNER) --vdd $(PSRR_VDD) --temp $(PSRR_TEMP)
+
 # gds and views draw the sized parameters; a fault's patched generator rebuilds them here (RR1).
 gds: venv size
 	$(RUN) -m culwakeref.cli gds
@@ -83,4 +92,4 @@ test: venv
 	$(MAKE) signoff
 
 clean:
-	rm -rf build/gds build/views build/devices build/signoff build/gmid build/hbt build/sizing build/predict build/mc
+	rm -rf build/gds build/views build/devices build/signoff build/gmid build/hbt build/sizing build/predict build/mc build/psrr_paths

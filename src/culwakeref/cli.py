@@ -8,6 +8,7 @@
     culwakeref views [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists, SPICE of every cell, GDS and LEF
     culwakeref predict                                                         the sizing's predictions against ngspice
     culwakeref mc [--runs N] [--startup-runs N] [--seed S]                     Monte Carlo: VREF spread, start-up (make mc)
+    culwakeref psrr-paths --corner C [--vdd V] [--temp T]                      VREF's response to VDD by group of VDD connections
 
 gds and views read the sized parameters (--params, default BUILD/sizing/bandgap.json); --set overrides a laid-out
 cell's parameter on top of them.
@@ -131,10 +132,10 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
 
 
 # Steps that are one module each (the sizing's data, the sizing, the predictions): add_arguments and command.
-DATA_STEPS = ("budget", "gmid", "hbt", "size", "predict", "mc")
+DATA_STEPS = ("budget", "gmid", "hbt", "size", "predict", "mc", "psrr-paths")
 
 
-STEP_MODULES = {"size": "bandgap.sizing"}
+STEP_MODULES = {"size": "bandgap.sizing", "psrr-paths": "psrr_paths"}
 
 
 def _data_step(name: str):

@@ -234,3 +234,16 @@ def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
     cells[TOP] = _cell(TOP, p.npn.kit, ["VDD", "VSS", "PD", "VREF"], top)
     cells[TOP]["vref_v"] = p.vref_v
     return cells
+
+
+# Every device of cwr_bandgap with a terminal on VDD, in groups of VDD connections (culwakeref.psrr_paths splits
+# VREF's response to VDD by them). A path is the instance names inside cwr_bandgap, without 'X', joined by '/'.
+VDD_GROUPS: dict[str, tuple[str, ...]] = {
+    "mirror": ("MIR/M1", "MIR/M2", "MIR/M3"),
+    "rc_x_d": ("AMP/CX", "AMP/RZ_3"),
+    "loads": ("AMP/MLD", "AMP/MLX"),
+    "bias": ("AMP/MPB",),
+    "followers": ("AMP/MF", "AMP/MF2"),
+    "startup": ("SU/MSP1", "SU/MSP2", "SU/MSP3", "SU/MSP4", "SU/MSPD", "SU/MSU"),
+    "power_down": ("PD/MPI", "PD/MPG", "PD/MPM", "PD/MPX", "PD/MPD"),
+}

@@ -24,6 +24,9 @@ Other targets:
   ff_bcs, each beside its tolerance; a disagreement past it exits 1 (make test prints it as a listed miss).
 - `make mc [RUNS=1000] [STARTUP_RUNS=100] [SEED=7]`: more Monte Carlo samples than CI through `signoff sim`: VREF
   at tt (sigma/mean, histogram in build/mc) and start-up at ss_wcs and ff_bcs (the slowest sample); docs/benches.md.
+- `make psrr-paths [CORNER=ss_wcs] [VDD=1.08] [TEMP=85]` (after `make views`): VREF's response to VDD split by
+  group of VDD connections (circuit.VDD_GROUPS), one `.ac` run a group and one with all; each group's 10 kHz phasor,
+  their sum against the plain run, the worst group; build/psrr_paths.
 - `make table6 [PAPER=...]`: regenerates specs/sun_option4_table6.csv from the paper's Markdown copy.
 - `make gds`, `make views` (both after `make size`), `make update-views` (copies the views just built over the committed ones in
   views/), `make layoutcheck`, `make pending`.
