@@ -144,6 +144,97 @@ worst psrr point) unless named.
   area with the spread held otherwise, or a second stage whose current follows the core's without the operating-point
   failures above. No start-up, tempco or Monte Carlo run was made on any S-9 variant.
 
+## Supply rejection: the PSRR path split and four more structures (issue 13, scratch runs, not landed)
+
+`make psrr-paths CORNER=... VDD=... TEMP=...` (src/culwakeref/psrr_paths.py) flattens cwr_bandgap from build/views,
+moves the VDD terminals of one group of devices (circuit.VDD_GROUPS) onto their own node, and runs one `.ac` a
+group with `ac 1` on that group only, plus one plain run with `ac 1` on VDD. The operating point is the same in
+every run, so the groups' phasors add up to the plain run (superposition). A device on VDD in no group or in two
+is refused, naming it. Second simulation: tests/test_psrr_paths.py holds the sum within 0.3 dB of the plain run
+and of `signoff sim ... psrr` at ss_wcs, 1.08 V, 85 C.
+
+PS-13a: `make psrr-paths` on 14a14ed (the circuit of SO-8), ss_wcs, 1.08 V, 85 C. VREF per volt of VDD:
+
+| group | devices | 10 kHz | 10 kHz (dB) | 100 Hz (dB) |
+|---|---|---|---|---|
+| mirror | M1, M2, M3 | +0.17501 +0.47756j | -5.87 | -19.44 |
+| rc_x_d | C_X, R_Z's top unit | -0.04830 -0.33921j | -9.30 | -49.26 |
+| loads | MLD, MLX | -0.11846 -0.08387j | -16.76 | -19.54 |
+| bias | MPB (R_B) | +0.01803 +0.02640j | -29.91 | -37.31 |
+| followers | MF, MF2 | -0.00170 -0.01193j | -38.38 | -77.75 |
+| startup | MSP1 to MSP4, MSPD, MSU | +0.00012 +0.00063j | -63.91 | -80.77 |
+| power_down | MPI, MPG, MPM, MPX, MPD | under 1e-5 | -121.05 | -147.68 |
+| sum | | +0.02470 +0.06958j | -22.64 | -36.60 |
+| plain run | | +0.02470 +0.06958j | -22.64 | -36.60 |
+
+The review's split (issue 13) is the same to its rounding. signoff's psrr bench gives 22.635 dB at this point.
+At tt, 1.32 V, 27 C the plain run gives 28.74 dB. The mirror term (G held by a follower whose bulk and sink sit
+on VSS) is cancelled 86% by the terms through X; what is left is 0.074 V/V at 10 kHz.
+
+### Tries 6 to 9 (the five before are on the psrr pending row)
+
+Each try is the issue-8 core (k = 32, R0, R1a, R1b, R3, the 4 x 5.75 / 20 um mirror units, the 19.5 / 40 um pair)
+with a new amplifier, built by the project's generator in a scratch worktree (circuit.py and params.py edited,
+`culwakeref views --params` on a hand-edited copy of build/sizing/bandgap.json), run with `signoff sim ...
+--schematic` at all 30 points of the psrr row and with `culwakeref psrr-paths` at ss_wcs, 1.08 V, 85 C. Not
+committed. Every try adds M0, a diode-connected mirror unit (4 units) on G: G then sits one V_SG below VDD at the
+current that the amplifier sinks from it, so the mirror's V_SG follows a current and not VDD. The sizing was not
+re-run for any try: no predicted spread, tc or Monte Carlo run was made on them.
+
+- Try 6, two stages with a plain mirror load: pair into a diode-connected PMOS load (D) and output X; MP2 (gate X,
+  the load's density at twice its current) into an NMOS diode N2; MC (5:1) sinks G. psrr 0.97 to 30.97 dB (30 of
+  30 measured). Worst ss_wcs, 1.08 V, -40 C: the pair's drain D sits at 0.4785 V and its source T at 0.4201 V (V_DS
+  58 mV, triode: DR8's case); A - B is 4.9 mV, VREF 0.5556 V. Held by the headroom of a plain mirror load, which
+  the sizing's inequality gives as 27.6 mV of slack at fs_mixed, 1.08 V, 85 C against the 50 mV margin.
+- Try 7, two stages behind the issue-8 first stage: the level-shifted load kept (MF2, sink MNSM), MF follows X onto
+  a new node Y, MP2 (gate Y) into N2, MC sinks G; sinks 2 units. psrr 19.96 to 30.80 dB (30 of 30). Split at
+  ss_wcs, 1.08 V, 85 C: mirror +0.0106 +0.0269j (-30.78 dB, from -5.87: M0 holds G), but MP2's source +0.1811
+  +0.4771j (-5.84 dB), C_X and R_Z -0.0521 -0.3409j, loads -0.1238 -0.0822j; sum -19.96 dB. The follower MF with
+  its bulk on VSS moves Y by 1/n of X, so MP2's V_SG follows VDD as G's did. At 10 Hz VREF moves 0.0192 V/V and
+  A - B 2.96 mV/V; with MPB fed from a separate fixed 1.08 V source (a probe, not a circuit) 0.0053 V/V and
+  0.58 mV/V. NB moves 0.049 V/V. By hand (not simulated): R_B's current moves about 1 / (VDD - V_GS,NB), 110% a
+  volt, and the balance of MP2 against the load then moves X - D by n V_T x 1.1, about 47 mV/V at 85 C, which the
+  first stage's gain does not remove.
+- Try 8, a folded cascode with R_B's bias: the pair folds into PMOS self-cascode sources (6 / 40 um under 12 / 2 um,
+  gates on a diode branch P fed from NB); an NMOS mirror (4 / 20 um) turns the folded currents into X, which is
+  referred to VSS; C_X and R_X from X to VSS; MC (4 / 5 um x 3) sinks G. At balance the pair's currents are equal
+  whatever X's level. psrr 22.69 to 39.60 dB at 25 points; 5 points gave no value (4 operating points not found,
+  ff_bcs, -40 C, 1.32 V outside +-10%). Split at ss_wcs, 1.08 V, 85 C: mirror -38.06 dB, folded sources +0.0898
+  +0.0471j against the P branch -0.0828 -0.0443j; sum -31.09 dB at 10 kHz, -35.40 dB at 100 Hz. At 10 Hz A - B moves
+  2.58 mV/V and VDD - P 0.229 V/V: the R_B bias again, through the output conductance of the self-cascodes, whose
+  drains sit at N and X.
+- Try 9, try 8 with its bias from the core: M4, one mirror unit on G, feeds NB (R_B and MPB removed); the
+  start-up device is an NMOS from G to VSS (0.3 / 20 um, gate S) in place of MSU. psrr 11.36 dB at tt, 1.32 V,
+  85 C and 32.19 to 43.82 dB at the other 20 of 21 points; 9 points gave no value (no operating point at tt and
+  ss_wcs at 27 C, ss_wcs at -40 C and fs_mixed at 27 C, both supplies, and sf_mixed, -40 C, 1.08 V). The 11.36 dB point gave
+  35.54 dB with `noopiter` added: a different operating point. IQ 9.95 to 12.75 uA at 21 points (op bench).
+  Split at ss_wcs, 1.08 V, 85 C: sum -32.72 dB at 10 kHz, -48.49 dB at 100 Hz; mirror -0.0119 -0.0592j, M4 +0.0156 +0.0735j, folded sources +0.0241 +0.0940j, P branch
+  -0.0215 -0.0867j: the DC term is gone, and what is left at 10 kHz is in quadrature, a term that the loop's gain,
+  falling with frequency, leaves. psrr-paths' plain run gave 32.72 dB where the psrr bench gave 32.19 dB at this
+  point: their operating points differ (VREF 0.55316 against 0.55253 V, A - B -0.14 against -0.07 mV); on the
+  present circuit the two agree to 0.001 dB. Costs seen: (a) start-up from the all-zero state at tt, 1.08 V,
+  27 C: VREF 0.357 V at 20 us, 0.5796 V at 24 us (the row allows 10 us): the P node, about 4 pF of source and cascode gates charged by
+  the P branch's 0.3 uA, took 10 us to fall; (b) the operating point: dynamic and true gmin stepping and source
+  stepping fail at those 9 points; removing rshunt moved the failures to 6 other points; `noopiter` helped at one
+  point and not in signoff's deck (a 0 V source on an isolated node changed the outcome); ngspice's transient
+  operating point with a 100 ns supply ramp over 60 us converged but gave -91.8 dB at 10 Hz at tt, 1.08 V, 27 C,
+  which its neighbours do not support: not trusted; (c) the loop bench breaks net G, and M0's drain is on G in the
+  same cell as the gates it would move: pm not measured.
+
+What holds the row, from these runs:
+- 46 dB at 10 kHz is 0.0050 V/V. With dVREF/dV_os = -5.87 V/V (sizing), the amplifier's input offset may move at
+  most 0.85 mV per volt of VDD, at DC and at 10 kHz, whatever holds G.
+- G on VDD (M0) removes the mirror term (-30 to -38 dB in tries 7 to 9). What the amplifier feeds G with must then
+  be a current that does not follow VDD: try 7's follower onto MP2's gate fails that; tries 8 and 9 meet it.
+- A resistor bias from VDD moves every amplifier current 110% a volt; a balance that compares two of them (try 7)
+  or an output conductance (try 8) turns that into 2.6 to 3.0 mV/V of offset. The core's bias (try 9) removes it
+  (-48.5 dB at 100 Hz) but leaves a block with a zero state, 9 operating points that ngspice does not find, and a
+  start-up over 20 us.
+- A plain mirror load has no headroom at ss_wcs, 1.08 V, -40 C (try 6).
+- Next, on try 9: the loop bench broken at X (MC's gate, inside cwr_amp) rather than G; the start-up pulling P
+  and G together; the operating-point failures traced to a node; the quadrature term at 10 kHz (about 0.02 V/V at
+  85 C) traced by a split with the tops, P and G capacitances moved by group.
+
 ## Circuit faults (architecture, section 6; RR1)
 
 Each patch changes the generator; `make gds views` rebuilds build/views in the copy; the row runs alone there.

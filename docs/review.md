@@ -1,6 +1,6 @@
 # Review table
 
-One line per finding of the design review of the plan (DR1 to DR9, and the third review's RR1 to RR5 below): the finding, the test or run that
+One line per finding of the design review of the plan (DR1 to DR9, the third review's RR1 to RR5 and the fourth review's TR1 to TR5 below): the finding, the test or run that
 the project keeps for it, and its state. "Not built" names the build step (architecture, section 11) that
 builds the covering test; its row stands in signoff/pending.
 
@@ -13,7 +13,7 @@ builds the covering test; its row stands in signoff/pending.
 | DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built: sizing.py prints every term (0.588% at k = 32); vref_spread/schematic met, 0.607% over 40 seeds (SO-8); `make mc` (issue 8, docs/benches.md). The 0.5% aim is not met. Pending: culwakeref:sizing:spread_aim. |
 | DR6 | Power-down as first planned draws 10 to 33 uA. | pd bench at every corner, supply and temperature; a schematic case that grounds the load's gate fails ipd. | Built (issue 8): cwr_pd puts G, M, X and D at VDD and A, B, NB, S at VSS; ipd/schematic met, at most 0.382 uA at ff_bcs, 1.32 V, 85 C (SO-8). The case that grounds the load's gate: fault pd_load_gate_grounded (spec:ipd), 10.5 to 33.9 uA in its copy (FP-9, docs/benches.md). |
 | DR7 | No plain deck can measure the loop's phase margin after extraction. | src/culwakeref/loopgain.py (the loop bench) on a two-pole case with a hand-calculated phase margin, within 2 deg (tests/test_loopgain.py). | Built (issue 8): hand case 65.59 deg, script 65.589 deg; pm/schematic met, 49.5 to 78.4 deg (SO-8). Not yet run on an extracted netlist. |
-| DR8 | A one-stage amplifier has no headroom at ss_wcs, -40 C, 1.08 V. | psrr and loop rows at ss_wcs, 1.08 V, -40 C; a sizing test just past the headroom inequality refuses the design. | Headroom built (issue 7; slack 142 mV at fs_mixed, 1.08 V, 85 C after issue 8). Loop gain 28.9 to 38.5 dB (CI-8), not 60: psrr/schematic missed, 22.6 to 32.7 dB (SO-8). Pending: bandgap:spec:psrr/schematic, culwakeref:sizing:loop_gain. Study S-9 (docs/benches.md): two stages gave 62.5 to 68.8 dB and psrr 24.3 to 33.0 dB; not landed. |
+| DR8 | A one-stage amplifier has no headroom at ss_wcs, -40 C, 1.08 V. | psrr and loop rows at ss_wcs, 1.08 V, -40 C; a sizing test just past the headroom inequality refuses the design. The PSRR path split (`make psrr-paths`, tests/test_psrr_paths.py) is the study that covers the psrr row. | Headroom built (issue 7; slack 142 mV at fs_mixed, 1.08 V, 85 C after issue 8). Loop gain 28.9 to 38.5 dB (CI-8), not 60: psrr/schematic missed, 22.6 to 32.7 dB (SO-8). Pending: bandgap:spec:psrr/schematic, culwakeref:sizing:loop_gain. Study S-9 (docs/benches.md): two stages gave 62.5 to 68.8 dB and psrr 24.3 to 33.0 dB; not landed. Issue 13: the split of the present circuit (PS-13a) and tries 6 to 9 with a diode on G (docs/benches.md); try 6 shows the headroom failure again with a plain mirror load (pair V_DS 58 mV at ss_wcs, 1.08 V, -40 C); none landed. |
 | DR9 | The noise stretch row is out of reach by about 3x. | The noise bench's figure against a hand calculation of R3's share at one point. | Built (issue 8): a 253.5 kohm stand-in gives 20.168 uVrms against 20.169 by hand (tests/test_bench_checks.py); the block gives 167 to 214 uVrms (SO-8), missed as expected. |
 
 ## Second review of the plan
@@ -40,3 +40,16 @@ section 11) that builds that test.
 | RR3 | The headroom inequality was held at ss_wcs, not at the worst corner (fs, 1.08 V, -40 C, about 22 mV tighter). | A sizing test 1 mV past the inequality at fs, 1.08 V, -40 C is refused, naming the inequality and the corner. | Built (issue 7): the inequality is held at every corner, supply and temperature of the iq row; the worst for this topology is fs_mixed, 1.08 V, 85 C (SZ-1), not -40 C; tests/test_sizing.py: margin 1 mV past the slack refused, naming the inequality and the point; both orders of the points. |
 | RR4 | A power-down switch on VREF leaks while active (2.1 mV at ff, 85 C for 1 um) and costs TC. | The tc row at ff_bcs; the VREF prediction at 85 C counts the active leakage of every switch on a sized node. | No switch on VREF; the switches on A, B, X and D are 0.15 / 10 um (issue 8: at L 1 um they moved VREF by up to 10 mV at ff, 85 C). tc/schematic met, worst 42.3 ppm/C (SO-8). Their leakage is not counted in the predictions. Pending: culwakeref:prediction:switch_leakage. |
 | RR5 | The start-up bench costs 50 us of transient a run, not 20; the run counts summed to 290, not 260. | The 2-core CI time in docs with the run count row by row; one extracted start-up run timed and re-planned above 14 s. | Built in part (issue 8): run count and 2-core CI time in docs/benches.md; one schematic start-up run at ss_wcs, 1.08 V, -40 C took 15.3 s. The step is 50 ns over all 50 us (one maximum step a run). Extracted timing: step 4. |
+
+## Fourth review (TR1 to TR5)
+
+One reviewer's findings before steps 4 to 6 (supply rejection, cell layouts, top layout and extraction), each with
+the test or run that covers it.
+
+| ID | finding | covering test or run | state |
+|---|---|---|---|
+| TR1 | The MIM capacitors use Metal4, Metal5 and TopMetal1; lef.py writes OBS on Metal1 to Metal3 only. | signoff's lef check on cwr_amp and cwr_bandgap. | Not built: cwr_amp has no layout (step 5). Pending: culwakeref:layout:cells. |
+| TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 9 were not landed, and no sizing or Monte Carlo run was made on them); the figures of the present circuit stand: predicted 0.5876%, MC-8a 0.5655% over 1000 samples, SO-8 0.607% over 40 seeds. |
+| TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). |
+| TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Not built: cwr_bandgap has no layout (step 6). |
+| TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Not built: the top cell is not placed (step 6). |
