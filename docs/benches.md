@@ -2,7 +2,8 @@
 
 Every bench is a plain ngspice deck in benches/ (the loop bench a command). Each instantiates cwr_bandgap, feeds
 it from {vdd}, loads VREF with {cload} (2 pF, the locked corners) and prints `name = number`. signoff supplies the
-corner's models, .temp, seed and cells; `[spice] options = "rshunt=1e12 method=gear"` applies to all (below).
+corner's models, .temp, seed and cells; `[spice] options = "rshunt=1e12 method=gear cshunt=1e-16"` applies to all (below; cshunt
+since issue 13, MC-13c and MC-13d).
 
 ## The benches
 
@@ -218,7 +219,8 @@ re-run for any try: no predicted spread, tc or Monte Carlo run was made on them.
   stepping fail at those 9 points; removing rshunt moved the failures to 6 other points; `noopiter` helped at one
   point and not in signoff's deck (a 0 V source on an isolated node changed the outcome); ngspice's transient
   operating point with a 100 ns supply ramp over 60 us converged but gave -91.8 dB at 10 Hz at tt, 1.08 V, 27 C,
-  which its neighbours do not support: not trusted; (c) the loop bench breaks net G, and M0's drain is on G in the
+  which its neighbours do not support: not trusted; with the 76 dummy npn13G2 removed (a probe) 3 of 3 failing
+  points still failed, and with the cascodes' gates on a fixed 0.45 V source 3 of 4 still failed; (c) the loop bench breaks net G, and M0's drain is on G in the
   same cell as the gates it would move: pm not measured.
 
 What holds the row, from these runs:
@@ -335,5 +337,21 @@ MC-8a: `make mc` (RUNS 1000, STARTUP_RUNS 100, SEED 7; samples 70001 on), CWR_JO
 - A further 100 samples at ss_wcs, 85 C with the first step cut to 1 ns (`tran 1n ...`, not kept): 1 failed the
   same way (70095). Each failed sample ran to its figure under any one change (trap, a 300 ns edge, tstep 1 ns,
   rshunt 1e10), so the failure follows the step sequence, not the circuit.
-- Residual: about 1 start-up run in 200 at 85 C stops on 'timestep too small' near the uic start. In signoff a run
-  that stops leaves its row unmeasured, and the verdict is FAIL. Pending row culwakeref:benches:startup_numerics.
+- Residual (before issue 13): about 1 start-up run in 200 at 85 C stopped on 'timestep too small' near the uic
+  start. In signoff a run that stops leaves its row unmeasured, and the verdict is FAIL. Below: cshunt.
+
+Start-up numerics, issue 13 (`make mc RUNS=2 STARTUP_RUNS=100` in a scratch copy of 14a14ed whose [spice] options
+were changed; 8 cores; the circuit of SO-8):
+- MC-13a: `cshunt=1e-17` (10 aF on every node), SEED 7 (samples 70001 to 70100, MC-8c's): 400 of 400 gave a value,
+  the two samples that stopped in MC-8c among them; slowest 9.816 us (ss_wcs, 85 C, 70039), 0 over 10 us.
+- MC-13b: `cshunt=1e-17`, SEED 8: 398 of 400; 2 stopped with 'timestep too small' at 136 and 167 ns (ss_wcs, 85 C,
+  80074, in Q1; ff_bcs, 85 C, 80072, at node A); slowest 9.894 us. Both ran to a figure by hand with 1e-16 or 1e-15
+  (80074: 9.738 and 9.797 us; 80072: 6.940 and 6.979 us).
+- MC-13c: `cshunt=1e-16` (0.1 fF), SEED 8: 400 of 400 gave a value; slowest 9.900 us (ss_wcs, 85 C, 80047), 0 over
+  10 us; the slowest sample moved 6 ns against MC-13b.
+- MC-13d: `cshunt=1e-16`, SEED 7: 400 of 400 gave a value; slowest 9.822 us (ss_wcs, 85 C, 70039; 9.815 us in
+  MC-8c without cshunt), 0 over 10 us.
+- Landed: `cshunt=1e-16` in signoff/bandgap.toml's [spice] options. Before: 2 of 400 (MC-8c) and 1 of 100
+  (1 ns first step) stopped; with it, 0 of 800 (MC-13c and MC-13d). At the old rate of about 1 in 200, 800 clean
+  runs come about 1 time in 55 by chance. Pending row culwakeref:benches:startup_numerics dropped; a run that stops
+  again fails signoff (the row's item is then unmeasured).
