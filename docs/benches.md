@@ -233,6 +233,8 @@ What holds the row, from these runs:
   (-48.5 dB at 100 Hz) but leaves a block with a zero state, 9 operating points that ngspice does not find, and a
   start-up over 20 us.
 - A plain mirror load has no headroom at ss_wcs, 1.08 V, -40 C (try 6).
+- Try 9 can be rebuilt: docs/studies/psrr_try9/generator.patch (the generator's change, applied with `git apply` to a
+  scratch copy) and params.py (the parameters); the netlists they give equal those of the runs above.
 - Next, on try 9: the loop bench broken at X (MC's gate, inside cwr_amp) rather than G; the start-up pulling P
   and G together; the operating-point failures traced to a node; the quadrature term at 10 kHz (about 0.02 V/V at
   85 C) traced by a split with the tops, P and G capacitances moved by group.
