@@ -300,6 +300,11 @@ Later whole runs (.ci/run on a clean clone, empty HOME; all 8 cores unless said)
   pytest 632 passed in 158 s, spec 561 s, faults 344 s. In its first 10 minutes the S-9 study ran on cores 2 to 7;
   afterwards nothing else ran. CI-8 (2392 s) ran beside `make mc` on the other six cores the whole time; the two
   times are not from like conditions, and which of them a quiet 2-core machine would give was not measured.
+- CI-15 (0f3744b, cshunt=1e-16 added): green, SIGNOFF OPEN, faults 6 of 6, pytest 643 passed, 962 s (8 cores, the
+  machine otherwise idle). Rows on the schematic against SO-8: vref_spread 0.607% (the same), tc 2.95 to 42.32
+  ppm/C (the same), iq 10.60 to 16.04 uA (the same), startup 5.09 to 9.58 us (9.57), startup_mc up to 9.77 us
+  (9.76), ipd up to 0.382 uA, psrr 22.62 to 32.69 dB (22.6 to 32.7), pm 49.49 to 78.42 deg, startup_ramp up to
+  9.958 us (9.95): cshunt moved the start-up figures by about 10 ns.
 
 ## Monte Carlo beyond CI (`make mc`)
 
