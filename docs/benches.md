@@ -183,12 +183,12 @@ current that the amplifier sinks from it, so the mirror's V_SG follows a current
 re-run for any try: no predicted spread, tc or Monte Carlo run was made on them.
 
 - Try 6, two stages with a plain mirror load: pair into a diode-connected PMOS load (D) and output X; MP2 (gate X,
-  the load's density at twice its current) into an NMOS diode N2; MC (5:1) sinks G. psrr 0.97 to 30.97 dB (30 of
+  the load's density at twice its current) into an NMOS diode N2; MC (4:1) sinks G. psrr 0.97 to 30.97 dB (30 of
   30 measured). Worst ss_wcs, 1.08 V, -40 C: the pair's drain D sits at 0.4785 V and its source T at 0.4201 V (V_DS
   58 mV, triode: DR8's case); A - B is 4.9 mV, VREF 0.5556 V. Held by the headroom of a plain mirror load, which
   the sizing's inequality gives as 27.6 mV of slack at fs_mixed, 1.08 V, 85 C against the 50 mV margin.
 - Try 7, two stages behind the issue-8 first stage: the level-shifted load kept (MF2, sink MNSM), MF follows X onto
-  a new node Y, MP2 (gate Y) into N2, MC sinks G; sinks 2 units. psrr 19.96 to 30.80 dB (30 of 30). Split at
+  a new node Y, MP2 (gate Y) into N2, MC (5:1) sinks G; sinks 2 units. psrr 19.96 to 30.80 dB (30 of 30). Split at
   ss_wcs, 1.08 V, 85 C: mirror +0.0106 +0.0269j (-30.78 dB, from -5.87: M0 holds G), but MP2's source +0.1811
   +0.4771j (-5.84 dB), C_X and R_Z -0.0521 -0.3409j, loads -0.1238 -0.0822j; sum -19.96 dB. The follower MF with
   its bulk on VSS moves Y by 1/n of X, so MP2's V_SG follows VDD as G's did. At 10 Hz VREF moves 0.0192 V/V and
@@ -210,8 +210,8 @@ re-run for any try: no predicted spread, tc or Monte Carlo run was made on them.
   ss_wcs at 27 C, ss_wcs at -40 C and fs_mixed at 27 C, both supplies, and sf_mixed, -40 C, 1.08 V). The 11.36 dB point gave
   35.54 dB with `noopiter` added: a different operating point. IQ 9.95 to 12.75 uA at 21 points (op bench).
   Split at ss_wcs, 1.08 V, 85 C: sum -32.72 dB at 10 kHz, -48.49 dB at 100 Hz; mirror -0.0119 -0.0592j, M4 +0.0156 +0.0735j, folded sources +0.0241 +0.0940j, P branch
-  -0.0215 -0.0867j: the DC term is gone, and what is left at 10 kHz is in quadrature, a term that the loop's gain,
-  falling with frequency, leaves. psrr-paths' plain run gave 32.72 dB where the psrr bench gave 32.19 dB at this
+  -0.0215 -0.0867j: the DC term is gone; what is left at 10 kHz is mostly in quadrature (0.0067 +0.0221j), as a
+  term left by a loop gain that falls with frequency would be; not traced further. psrr-paths' plain run gave 32.72 dB where the psrr bench gave 32.19 dB at this
   point: their operating points differ (VREF 0.55316 against 0.55253 V, A - B -0.14 against -0.07 mV); on the
   present circuit the two agree to 0.001 dB. Costs seen: (a) start-up from the all-zero state at tt, 1.08 V,
   27 C: VREF 0.357 V at 20 us, 0.5796 V at 24 us (the row allows 10 us): the P node, about 4 pF of source and cascode gates charged by
