@@ -28,10 +28,10 @@ from culwakeref.errors import InputError
 from culwakeref.loopgain import MAX_DEPTH, Subckt, instance, logical_lines, subckts, tokens
 from culwakeref.spec import load as load_spec
 
-CELL = "cwr_bandgap"
+CELL = circuit.TOP
 TOP_NETS = ("VDD", "VSS", "PD", "VREF")
 SUPPLY = "VDD"
-SIZED = "cwr_bandgap_sized.spice"
+SIZED = "cwr_bandgap_sized.spice"       # as culwakeref.cli writes it beside the netlists (cli.SIZED)
 GROUP_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")     # a node suffix and a run folder name
 PLAIN = "plain"                                          # the run with ac 1 on Vdd itself
 # The sweep and read-out points of benches/psrr.sp (10 points a decade, 10 Hz to 10 MHz; 10 kHz), and 100 Hz.
