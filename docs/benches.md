@@ -145,7 +145,7 @@ worst psrr point) unless named.
   area with the spread held otherwise, or a second stage whose current follows the core's without the operating-point
   failures above. No start-up, tempco or Monte Carlo run was made on any S-9 variant.
 
-## Supply rejection: the PSRR path split and four more structures (issue 13, scratch runs, not landed)
+## Supply rejection: the PSRR path split and five more structures (issue 13, scratch runs, not landed)
 
 `make psrr-paths CORNER=... VDD=... TEMP=...` (src/culwakeref/psrr_paths.py) flattens cwr_bandgap from build/views,
 moves the VDD terminals of one group of devices (circuit.VDD_GROUPS) onto their own node, and runs one `.ac` a
@@ -172,7 +172,7 @@ The review's split (issue 13) is the same to its rounding. signoff's psrr bench 
 At tt, 1.32 V, 27 C the plain run gives 28.74 dB. The mirror term (G held by a follower whose bulk and sink sit
 on VSS) is cancelled 86% by the terms through X; what is left is 0.074 V/V at 10 kHz.
 
-### Tries 6 to 9 (the five before are on the psrr pending row)
+### Tries 6 to 10 (the five before are on the psrr pending row)
 
 Each try is the issue-8 core (k = 32, R0, R1a, R1b, R3, the 4 x 5.75 / 20 um mirror units, the 19.5 / 40 um pair)
 with a new amplifier, built by the project's generator in a scratch worktree (circuit.py and params.py edited,
@@ -223,6 +223,54 @@ re-run for any try: no predicted spread, tc or Monte Carlo run was made on them.
   points still failed, and with the cascodes' gates on a fixed 0.45 V source 3 of 4 still failed; (c) the loop bench breaks net G, and M0's drain is on G in the
   same cell as the gates it would move: pm not measured.
 
+### Try 10: a plain mirror load with room, a second stage into a diode on G (issue 13, second session)
+
+Netlists written by docs/studies/psrr_try10/netlists.py (variants 10a, 10b, 10c) over the present circuit's views
+in a scratch worktree of f745d32; the netlists it writes equal those of the runs below (compared line by line).
+The loop is measured with Tian's probe at X (docs/studies/psrr_try10/loop_at_x.py, the flat block, every gate on
+X moved to the probe): on the present circuit at tt, 1.2 V, 27 C it gives 71.59 deg, as the loop bench at G does.
+The same script holds X at VDD - V_SG2 (X follows VDD exactly, V_SG2 from the closed loop's operating point) and
+prints VREF per volt of VDD at 100 Hz: the open-loop rejection of the path from X to VREF.
+
+The circuit: M1 to M3 unchanged; MG, a diode-connected mirror unit, on G; a plain NMOS pair into a PMOS mirror
+load, output X referred to VDD; MP2 (gate X) into the NMOS diode MN2; MC (gate N2) sinks G. The tail is biased
+from the core (M4, two mirror units on G) plus R_B's 0.36 uA trickle from VDD, which keeps the amplifier alive
+while the core is off. The pair at high density (9 / 86 um, W L as now), the loads at low density: at ss_wcs,
+1.08 V, -40 C the pair's V_DS is 264 mV (try 6: 58 mV). C_X and R_X from X to VDD.
+
+| try | change | psrr (dB), points with a value | pm at X (deg), four points | X held: VREF/VDD at 100 Hz, ss_wcs 85 C |
+|---|---|---|---|---|
+| 10a | MC 4 / 5 um, MN2:MC 1:4, MG 1 unit, C_X 54 um, R_X 10 units | 32.32 to 39.94, 30 of 30 | -14.2 to -43.7 | 0.286 (-10.9 dB) |
+| 10b | MC 4 / 20 um (1:2), MG 2 units, loads 20 / 5 um, C_X 120 um, R_X 3 units | 31.28 to 40.27, 30 of 30 | 29.5 to 56.9 | 0.111 (-19.1 dB) |
+| 10c | 10b with MC 4 / 5 um under an NMOS cascode MCC (8 / 1 um, gate on a diode stacked on NB) | 36.24 to 44.43, 23 of 30 | 60.3 (ss_wcs 85 C), 49.9 (tt 27 C) | 0.043 (-27.3 dB) |
+| present | the issue-8 amplifier | 22.62 to 32.69, 30 of 30 (CI-15) | 78.3 (ss_wcs 85 C) | 0.631 (-4.0 dB) |
+
+- psrr: `signoff sim ... psrr --schematic` at the 30 points; worst point ss_wcs, 1.08 V, 85 C in every variant.
+  pm: ss_wcs 1.08 V at 85 and -40 C, tt 1.2 V 27 C, ff_bcs 1.32 V -40 C (10a: -14.2, -29.0, -27.0, -43.7 deg;
+  10b: 56.9, 44.9, 45.3, 29.5 deg): 10a is unstable.
+- 10a split at ss_wcs, 1.08 V, 85 C (`culwakeref psrr-paths`, groups of this circuit): MP2's source +0.085 +0.401j
+  against C_X -0.013 -0.393j, MG -0.031 -0.180j, M4 +0.035 +0.120j, mirror -0.0005 +0.071j, loads -0.078 -0.005j;
+  sum +0.0003 +0.0242j (-32.32 dB at 10 kHz, -69.95 dB at 100 Hz). 10c: sum +0.0066 +0.0139j (-36.24 dB, -47.71 dB
+  at 100 Hz).
+- G follows VDD only as far as MC's current holds: with X held, G moved 0.939 V per volt (10a). MC (4 / 5 um at
+  0.525 uA, ss_wcs, 85 C) has gds 0.263 uS, an Early voltage of 2.0 V; at 4 / 20 um (10b) 5.9 V. MG's gm/I is
+  7.8 /V (the mirror's density). G's error is gds_MC / gm_MG of a volt, and the mirror copies MC's current error
+  into VREF one for one. MP2 (PMOS, 20 / 5 um) has 71 V.
+- The relation seen: psrr at 10 kHz is about the open-loop figure plus |T| at 10 kHz (present 4.0 + 18.8 = 22.8
+  dB against 22.6; 10b 19.1 + 14.4 = 33.5 against 31.3; 10c 27.3 + 14.0 = 41.3 against 36.2).
+- Costs of 10b (`signoff sim ... op` and `... startup --schematic`): IQ 10.34 to 13.29 uA (present up to 16.04);
+  vref_spread 0.958% of 40 samples (limit 0.667%; the loads are 100 um^2 against 180 now); start-up: no value
+  within 1% in either wake at any of the 30 points. Probe at tt, 1.2 V, 27 C (VDD ramp 100 ns): VREF 0.07 mV at
+  10 us and 0.974 V at 19.9 us, rising to 1.008 V. By hand (not simulated node by node): while the core is off
+  the tail has R_B's trickle only, 0.24 uA, and C_X (120 x 120 um, about 22 pF) slews at about 11 mV/us.
+- Costs of 10c: 7 of 30 operating points not found (op failed at ss_wcs -40 C both supplies, ss_wcs 27 C 1.32 V,
+  tt 27 C 1.08 V; no result within 150 s at ff_bcs -40 C 1.08 V, fs_mixed -40 C 1.32 V, ss_wcs 27 C 1.08 V). With
+  MCC's gate on A instead, runs did not end within 90 s (not counted). IQ, start-up and spread were not run.
+- Rebuild: `python3 docs/studies/psrr_try10/netlists.py 10c` after `make views` in a scratch copy, then `signoff
+  sim signoff/bandgap.toml psrr --schematic`; `PYTHONPATH=src build/venv/bin/python
+  docs/studies/psrr_try10/loop_at_x.py ss_wcs 1.08 85`.
+
+
 What holds the row, from these runs:
 - 46 dB at 10 kHz is 0.0050 V/V. With dVREF/dV_os = -5.87 V/V (sizing), the amplifier's input offset may move at
   most 0.85 mV per volt of VDD, at DC and at 10 kHz, whatever holds G.
@@ -233,11 +281,17 @@ What holds the row, from these runs:
   (-48.5 dB at 100 Hz) but leaves a block with a zero state, 9 operating points that ngspice does not find, and a
   start-up over 20 us.
 - A plain mirror load has no headroom at ss_wcs, 1.08 V, -40 C (try 6).
+- psrr at 10 kHz is about the open-loop rejection of the path from the amplifier's output to VREF plus |T| at 10
+  kHz (try 10). |T| at 10 kHz is 14 to 19 dB where pm is 55 deg or more (10b, 10c, present): above about 100 kHz
+  the core's nodes and the amplifier's inner nodes take the phase. 46 dB then needs 27 to 32 dB of open-loop
+  rejection. With a sink from VSS into a diode on G, the open-loop VREF per volt is about VREF / V_A of the sink
+  (10a: 0.58 / 2.0 = 0.29 by hand, 0.286 simulated), so 27 to 32 dB needs V_A of 13 to 23 V. The kit's NMOS gives
+  2.0 to 5.9 V at 85 C up to L = 20 um, so a cascode (10c: 27.3 dB open loop, 36.2 dB closed), and that cascode
+  left 7 of 30 operating points unfound.
+- A large C_X that holds the crossing low costs start-up: it is slewed by the amplifier's current while the core
+  is off (10b).
 - Try 9 can be rebuilt: docs/studies/psrr_try9/generator.patch (the generator's change, applied with `git apply` to a
   scratch copy) and params.py (the parameters); the netlists they give equal those of the runs above.
-- Next, on try 9: the loop bench broken at X (MC's gate, inside cwr_amp) rather than G; the start-up pulling P
-  and G together; the operating-point failures traced to a node; the quadrature term at 10 kHz (about 0.02 V/V at
-  85 C) traced by a split with the tops, P and G capacitances moved by group.
 
 ## Circuit faults (architecture, section 6; RR1)
 
