@@ -266,6 +266,10 @@ while the core is off. The pair at high density (9 / 86 um, W L as now), the loa
 - Costs of 10c: 7 of 30 operating points not found (op failed at ss_wcs -40 C both supplies, ss_wcs 27 C 1.32 V,
   tt 27 C 1.08 V; no result within 150 s at ff_bcs -40 C 1.08 V, fs_mixed -40 C 1.32 V, ss_wcs 27 C 1.08 V). With
   MCC's gate on A instead, runs did not end within 90 s (not counted). IQ, start-up and spread were not run.
+- 10c with one fixed `.nodeset` on 11 nodes (G, A, B, VREF, X, D, GC, N2, NB, CB, T at values near ss_wcs, -40 C)
+  added to a scratch copy of the psrr bench: ss_wcs, 1.08 V, -40 C converged (41.11 dB), and 4 of the 7 failing
+  points with it, but 6 points that had converged failed; 85 C points unchanged (37.38 to 39.99 dB). The circuit
+  has an operating point there; ngspice's homotopy does not reach it from every start.
 - Rebuild: `python3 docs/studies/psrr_try10/netlists.py 10c` after `make views` in a scratch copy, then `signoff
   sim signoff/bandgap.toml psrr --schematic`; `PYTHONPATH=src build/venv/bin/python
   docs/studies/psrr_try10/loop_at_x.py ss_wcs 1.08 85`.
