@@ -47,14 +47,15 @@ STEP_V = 0.005
 AC_HZ = 1e6
 
 
-def op_deck(name: str, device: str, l_um: float, vgs_v: float, vds_v: float) -> ngspice.Deck:
+def op_deck(name: str, device: str, l_um: float, vgs_v: float, vds_v: float, vbs_v: float = 0.0) -> ngspice.Deck:
     sign = -1 if device == PMOS else 1
     text = f"""* gm/ID hand check: {device}, L = {l_um:g} um, |V_GS| = {vgs_v:g} V, |V_DS| = {vds_v:g} V, tt, 27 C
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 Vd d 0 {sign * vds_v:.4f}
 Vg g 0 {sign * vgs_v:.4f} ac 1
-XM1 d g 0 0 {device} w={gmid.W_UM}u l={l_um:g}u ng={gmid.NG}
+Vb b 0 {sign * vbs_v:.4f}
+XM1 d g 0 b {device} w={gmid.W_UM}u l={l_um:g}u ng={gmid.NG}
 .control
 op
 let gm_s = @n.xm1.n{device}[gm]
@@ -75,10 +76,10 @@ def hand(tmp_path_factory) -> dict:
     """Per device: the .op figures at the point and at V_GS +- 5 mV and V_DS +- 5 mV."""
     decks = []
     for device, (l_um, vgs_v, vds_v) in HAND_POINTS.items():
-        for tag, dg, dd in (("c", 0, 0), ("g+", STEP_V, 0), ("g-", -STEP_V, 0), ("d+", 0, STEP_V),
-                            ("d-", 0, -STEP_V)):
+        for tag, dg, dd, db in (("c", 0, 0, 0), ("g+", STEP_V, 0, 0), ("g-", -STEP_V, 0, 0), ("d+", 0, STEP_V, 0),
+                                ("d-", 0, -STEP_V, 0), ("b+", 0, 0, STEP_V), ("b-", 0, 0, -STEP_V)):
             decks.append(op_deck(f"{device}_{tag.replace('+', 'p').replace('-', 'm')}", device, l_um,
-                                 vgs_v + dg, vds_v + dd))
+                                 vgs_v + dg, vds_v + dd, db))
     results = ngspice.run_batch(decks, tmp_path_factory.mktemp("gmid_hand"))
     out: dict = {}
     for d, r in zip(decks, results):
@@ -125,6 +126,72 @@ def test_ft_against_ac_gate_current(tables, hand, device):
     assert abs(r.cgg_f / c["cgate_f"] - 1) < 0.02, (r.cgg_f, c["cgate_f"])
     ft_hand = c["gm_s"] / (2 * math.pi * c["cgate_f"])
     assert abs(r.ft_hz / ft_hand - 1) < 0.02, (r.ft_hz, ft_hand)
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_gmb_against_finite_difference(tables, hand, device):
+    """gmb from I_D at V_BS +- 5 mV (the bulk towards the source raises the current in both devices)."""
+    l_um, vgs_v, vds_v = HAND_POINTS[device]
+    r = row(table(tables, device), l_um, vds_v, vgs_v)
+    h = hand[device]
+    gmb_fd = (h["bp"]["id_a"] - h["bm"]["id_a"]) / (2 * STEP_V)
+    assert abs(r.gmb_s / gmb_fd - 1) < 0.02, (r.gmb_s, gmb_fd)
+
+
+def ac_deck(name: str, device: str, l_um: float, vgs_v: float, vds_v: float) -> ngspice.Deck:
+    """Three AC drives in turn, gate, drain, source (1 V each, the others at AC ground), at AC_HZ: from the gate
+    drive the drain current (gm - j w cdg_f); from the drain drive the drain current (gds + j w cdd_f) and the gate
+    current (-j w cgd_f); from the source drive the gate current (-j w cgs_f)."""
+    sign = -1 if device == PMOS else 1
+    w = f"(2 * pi * {AC_HZ:g})"
+    text = f"""* gm/ID hand check of the capacitances: {device}, L = {l_um:g} um, |V_GS| {vgs_v:g} V, |V_DS| {vds_v:g} V
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+Vd d 0 {sign * vds_v:.4f} ac 0
+Vg g 0 {sign * vgs_v:.4f} ac 1
+Vs s 0 0 ac 0
+XM1 d g s 0 {device} w={gmid.W_UM}u l={l_um:g}u ng={gmid.NG}
+.control
+ac lin 1 {AC_HZ:g} {AC_HZ:g}
+let gm_ac = real(-i(vd))
+let cdg_f = -imag(-i(vd)) / {w}
+print gm_ac
+print cdg_f
+alter @vg[acmag]=0
+alter @vd[acmag]=1
+ac lin 1 {AC_HZ:g} {AC_HZ:g}
+let cdd_f = imag(-i(vd)) / {w}
+let cgd_f = -imag(-i(vg)) / {w}
+print cdd_f
+print cgd_f
+alter @vd[acmag]=0
+alter @vs[acmag]=1
+ac lin 1 {AC_HZ:g} {AC_HZ:g}
+let cgs_f = -imag(-i(vg)) / {w}
+print cgs_f
+.endc
+.end
+"""
+    return ngspice.Deck(name, text, figures=("gm_ac", "cdg_f", "cdd_f", "cgd_f", "cgs_f"))
+
+
+@pytest.fixture(scope="module")
+def hand_ac(tmp_path_factory) -> dict:
+    decks = [ac_deck(f"{device}_ac", device, *HAND_POINTS[device]) for device in gmid.DEVICES]
+    results = ngspice.run_batch(decks, tmp_path_factory.mktemp("gmid_ac"))
+    return {device: r.figures for device, r in zip(gmid.DEVICES, results)}
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+@pytest.mark.parametrize("column", ["cdg_f", "cdd_f", "cgd_f", "cgs_f"])
+def test_capacitances_against_ac_currents(tables, hand_ac, device, column):
+    """Each within 2%; cdg_f with its sign: the drain current lags the gate (a right-half-plane zero at gm/cdg_f)."""
+    l_um, vgs_v, vds_v = HAND_POINTS[device]
+    r = row(table(tables, device), l_um, vds_v, vgs_v)
+    h = hand_ac[device]
+    assert h[column] > 0 and r[column] > 0
+    assert abs(r[column] / h[column] - 1) < 0.02, (r[column], h[column])
+    assert abs(r.gm_s / h["gm_ac"] - 1) < 0.02
 
 
 @pytest.mark.parametrize("device", gmid.DEVICES)
@@ -193,6 +260,47 @@ def test_lookup_interpolates_in_log_l_and_linearly_in_vds(tables):
     mid_v = gmid.lookup(NMOS, "tt", 27, 0.5, 0.2, gm_id, tables)
     assert mid_v.vgs_v == pytest.approx((a.vgs_v + c.vgs_v) / 2, abs=1e-9)
     assert mid_v.gm_gds == pytest.approx(math.sqrt(a.gm_gds * c.gm_gds), rel=1e-9)
+
+
+def test_small_signal_at_a_table_point_returns_the_row_per_um(tables):
+    r = row(table(tables, PMOS), 2, 0.3, 0.5)
+    p = gmid.small_signal(PMOS, "tt", 27, 2, 0.3, r.gm_id, tables)
+    assert p.gm_id == r.gm_id
+    assert p.gds_id == pytest.approx(r.gds_s / r.id_a, rel=1e-9)
+    assert p.gmb_gm == pytest.approx(r.gmb_s / r.gm_s, rel=1e-9)
+    for name in ("cgg", "cgs", "cgd", "cdg", "cdd"):
+        assert getattr(p, f"{name}_w") == pytest.approx(r[f"{name}_f"] / gmid.W_UM, rel=1e-9), name
+
+
+def test_small_signal_interpolates_linearly_in_vds(tables):
+    a = gmid.small_signal(NMOS, "tt", 27, 2, 0.3, 12.0, tables)
+    c = gmid.small_signal(NMOS, "tt", 27, 2, 0.1, 12.0, tables)
+    mid = gmid.small_signal(NMOS, "tt", 27, 2, 0.2, 12.0, tables)
+    assert mid.cdg_w == pytest.approx((a.cdg_w + c.cdg_w) / 2, rel=1e-9)
+    assert mid.gds_id == pytest.approx(math.sqrt(a.gds_id * c.gds_id), rel=1e-9)
+
+
+def test_small_signal_just_past_gm_id_refused(tables):
+    lo, hi = gmid.gm_id_range(NMOS, "tt", 27, 2, 0.3, tables)
+    gmid.small_signal(NMOS, "tt", 27, 2, 0.3, hi, tables)
+    with pytest.raises(InputError, match=rf"gm/ID = .* outside .*: {lo:.6g} to {hi:.6g} /V"):
+        gmid.small_signal(NMOS, "tt", 27, 2, 0.3, hi * 1.001, tables)
+
+
+def test_small_signal_refuses_a_capacitance_not_positive(tables, tmp_path):
+    path = copy_table(tables, tmp_path / "t")
+    lines = path.read_text().splitlines()
+    head = lines[1].split(",")
+    out = lines[:2]
+    for line in lines[2:]:
+        cells = line.split(",")
+        if float(cells[head.index("l_um")]) == 2 and float(cells[head.index("vds_v")]) == 0.3:
+            cells[head.index("cdg_f")] = "-" + cells[head.index("cdg_f")]
+        out.append(",".join(cells))
+    path.write_text("\n".join(out) + "\n")
+    gmid.lookup(NMOS, "tt", 27, 2, 0.3, 12.0, tmp_path / "t")
+    with pytest.raises(InputError, match=r"L = 2 um, \|V_DS\| = 0.3 V: cdg_f not positive"):
+        gmid.small_signal(NMOS, "tt", 27, 2, 0.3, 12.0, tmp_path / "t")
 
 
 # --- limits: just past each is refused naming the range; the limit itself is accepted ---
@@ -269,13 +377,14 @@ def copy_table(tables: Path, folder: Path) -> Path:
     return folder / f"{NMOS}_tt_27.csv"
 
 
-def test_csv_with_a_column_missing_is_refused(tables, tmp_path):
+@pytest.mark.parametrize("column", ["gm_s", "cdg_f", "gmb_s"])
+def test_csv_with_a_column_missing_is_refused(tables, tmp_path, column):
     path = copy_table(tables, tmp_path / "t")
     lines = path.read_text().splitlines()
-    cut = [",".join(c for i, c in enumerate(line.split(",")) if i != gmid.COLUMNS.index("gm_s"))
+    cut = [",".join(c for i, c in enumerate(line.split(",")) if i != gmid.COLUMNS.index(column))
            for line in lines[1:]]
     path.write_text("\n".join([lines[0], *cut]) + "\n")
-    with pytest.raises(InputError, match=rf"{path.name}: column gm_s missing$"):
+    with pytest.raises(InputError, match=rf"{path.name}: column {column} missing$"):
         gmid.lookup(NMOS, "tt", 27, 1, 0.3, 10, tmp_path / "t")
 
 

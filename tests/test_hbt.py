@@ -1,6 +1,6 @@
 """npn13G2 and rppd characterisation (culwakeref hbt): the kit's figures, the limits, and bad tables.
 
-One build (6 ngspice runs, through the command line) serves the module; the pure parts run on synthetic data.
+One build (9 ngspice runs, through the command line) serves the module; the pure parts run on synthetic data.
 """
 import math
 import os
@@ -149,7 +149,59 @@ def test_tc_of_synthetic_points(order):
     assert abs(tc.tc1_per_k - 150e-6) < 1e-12 and abs(tc.tc2_per_k2 - 0.4e-6) < 1e-14
 
 
+def test_unit_capacitance_against_a_voltage_driven_ac(data, tmp_path):
+    """C of one unit at 40 nA, 27 C, against an AC voltage on the diode at the table's V_BE (the deck drives
+    current): within 2%. At 3.9 fF a unit, mostly the collector-substrate junction in series with the kit's Csub."""
+    vbe = data.vbe("hbt_typ", 27.0, Q1_LOW_A)
+    text = f"""* npn13G2 unit capacitance, voltage-driven, 27 C
+.lib cornerHBT.lib hbt_typ
+.temp 27
+XQ c c 0 0 npn13G2 {hbt.npn_unit_params()}
+V1 c 0 {vbe:.6f} ac 1
+.control
+op
+let i_a = -i(v1)
+print i_a
+ac lin 1 {hbt.CAP_FREQ_HZ:g} {hbt.CAP_FREQ_HZ:g}
+let c_f = imag(-i(v1)) / (2 * pi * {hbt.CAP_FREQ_HZ:g})
+print c_f
+.endc
+.end
+"""
+    fig = ngspice.run_batch([ngspice.Deck("cap", text, figures=("i_a", "c_f"))], tmp_path)[0].figures
+    assert abs(fig["i_a"] / Q1_LOW_A - 1) < 0.01          # the table's V_BE gives back its current
+    c_f = data.c_unit("hbt_typ", 27.0, Q1_LOW_A)
+    assert abs(c_f / fig["c_f"] - 1) < 0.02, (c_f, fig)
+
+
+@pytest.mark.parametrize("i_unit", [5e-9, Q1_LOW_A])
+def test_unit_conductance_against_the_vbe_difference(data, i_unit):
+    """dI/dV_BE from the spline against 2 dI / (V_BE(I + dI) - V_BE(I - dI)), dI 1%; near I / V_T (ideality ~1)."""
+    dv = data.vbe("hbt_typ", 27.0, i_unit * 1.01) - data.vbe("hbt_typ", 27.0, i_unit * 0.99)
+    g = data.g_unit("hbt_typ", 27.0, i_unit)
+    assert g == pytest.approx(0.02 * i_unit / dv, rel=1e-3)
+    assert 0.9 < g / (i_unit / (hbt.K_OVER_Q_V_PER_K * hbt.T0_K)) < 1.0
+
+
 # --- limits: never an extrapolation ---
+
+@pytest.mark.parametrize("temp_c", [-40.1, 85.1])
+def test_capacitance_past_the_temperatures_is_refused(data, temp_c):
+    data.c_unit("hbt_typ", max(min(temp_c, 85.0), -40.0), 1e-7)
+    with pytest.raises(InputError, match="capacitance table's range: -40 to 85 C"):
+        data.c_unit("hbt_typ", temp_c, 1e-7)
+
+
+@pytest.mark.parametrize("i_unit", [0.99e-9, 1.01e-6])
+def test_capacitance_past_the_currents_is_refused(data, i_unit):
+    with pytest.raises(InputError, match="1e-09 to 1e-06 A a unit"):
+        data.c_unit("hbt_typ", 27.0, i_unit)
+
+
+def test_capacitance_without_its_table_is_refused():
+    data = hbt.Characterisation({"hbt_typ": np.zeros((len(hbt.TEMPS_C), len(hbt.I_UNIT_A)))}, {})
+    with pytest.raises(InputError, match="no npn13G2 capacitance of hbt_typ: npn_cap.csv not read"):
+        data.c_unit("hbt_typ", 27.0, 1e-7)
 
 @pytest.mark.parametrize("i_unit", [0.99e-9, 1.01e-6])
 def test_current_past_the_limits_is_refused(data, i_unit):
@@ -213,6 +265,7 @@ def tables(built, tmp_path):
     ("vbe_not_a_number.csv", "vbe.csv", "line 4: vbe_v = '0.62110x2468801' is not a finite number"),
     ("vbe_unknown_corner.csv", "vbe.csv", "line 4: corner 'hbt_nokit' is unknown"),
     ("rppd_not_a_number.csv", "rppd.csv", "line 4: r_ohm = 'ohm' is not a finite number"),
+    ("npn_cap_not_a_number.csv", "npn_cap.csv", "line 3: c_f = '3.8x-15' is not a finite number"),
 ])
 def test_garbled_table_is_refused(tables, case, table, names):
     shutil.copy(CASES / case, tables / "hbt" / table)
@@ -229,7 +282,24 @@ def test_short_table_is_refused(tables):
         hbt.load(tables)
 
 
-@pytest.mark.parametrize("table", ["vbe.csv", "rppd.csv"])
+def test_capacitance_not_positive_is_refused(tables):
+    path = tables / "hbt" / "npn_cap.csv"
+    lines = path.read_text().splitlines()
+    cells = lines[5].split(",")
+    lines[5] = ",".join(cells[:3] + ["-" + cells[3]])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError, match=r"npn_cap.csv: hbt_typ: a capacitance is not positive"):
+        hbt.load(tables)
+
+
+def test_short_capacitance_table_is_refused(tables):
+    path = tables / "hbt" / "npn_cap.csv"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(InputError, match=r"holds 278 rows; expected 279 \(3 corners x 3 temperatures x 31 currents\)"):
+        hbt.load(tables)
+
+
+@pytest.mark.parametrize("table", ["vbe.csv", "rppd.csv", "npn_cap.csv"])
 def test_missing_table_is_refused(tables, table):
     (tables / "hbt" / table).unlink()
     with pytest.raises(InputError, match=f"{table} is missing"):
@@ -244,6 +314,7 @@ def test_command_prints_every_figure(built):
         assert f"{corner}:" in out
     assert out.count("V_G0") == 6 and out.count("R1/R0") == 6 and out.count("dV_BE at") == 6
     assert out.count("TC1") == 3
+    assert out.count("fF at 5 nA") == 3
     assert (built[0] / "hbt" / "vbe.csv").read_text().startswith("# Generated by culwakeref hbt")
 
 

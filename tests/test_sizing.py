@@ -1,5 +1,6 @@
 """The sizing (culwakeref.bandgap.sizing, `culwakeref size`): k's choice, the printed equations against a hand
-calculation, the headroom inequality at its edge, a unit count that rounds to zero, missing input, the box TC.
+calculation, the headroom inequality at its edge, a unit count that rounds to zero, the loop model's printed
+figures and its kit and table input, missing input, the box TC.
 
 One full run (about 70 s) in a module fixture writes into a temporary build folder whose gmid and hbt are links to
 the project's build/gmid and build/hbt (make gmid, make hbt); every other test calls the functions directly.
@@ -264,7 +265,99 @@ def test_cli_spec_kit_nokit_refused(tmp_path):
     assert_refused(run_size(build, path), "nokit")
 
 
-# --- 6. the box TC ---
+# --- 6. the loop model: printed figures against each other and against predictions.json; its input ---
+
+LOOP_CORNERS = ("tt", "ss_wcs", "ff_bcs", "sf_mixed", "fs_mixed")
+
+
+def loop_lines(lines: list[str], corner: str) -> str:
+    start = lines.index(next(line for line in lines if line.startswith(f"loop at {corner} ")))
+    return "\n".join(lines[start:start + 7])
+
+
+def number(text: str, pattern: str) -> float:
+    found = re.findall(pattern, text)
+    assert len(found) == 1, (pattern, found)
+    return float(found[0])
+
+
+@pytest.mark.parametrize("corner", LOOP_CORNERS)
+def test_loop_printed_pm_is_the_predicted_one(sized, corner):
+    lines, build = sized
+    loop = json.loads((build / "sizing" / "predictions.json").read_text())["loop"][corner]
+    text = loop_lines(lines, corner)
+    assert number(text, r"PM (-?[0-9.]+) deg") == pytest.approx(loop["pm_deg"], abs=0.05)
+    assert number(text, r"crossing ([0-9.]+) kHz") == pytest.approx(loop["f_c_hz"] / 1e3, abs=0.5)
+    assert 0 < loop["pm_deg"] < 180 and loop["crossings"] >= 1
+
+
+@pytest.mark.parametrize("corner", LOOP_CORNERS)
+def test_loop_printed_figures_by_hand(sized, corner):
+    """From the printed figures alone: T(0) = K(0) A(0) a_G(0); the pole at G = (gm_F + g_F) / (2 pi (C_G + C_gs,F));
+    the dominant pole g_X / (2 pi C_X); the zero 1 / (2 pi R_X C_X); C_A as the printed sum."""
+    text = loop_lines(sized[0], corner)
+    k0, a0 = number(text, r"K\(0\) = gm_M \(Z_B - Z_A\) = ([0-9.]+)"), number(text, r"A\(0\) = ([0-9.]+)")
+    ag0, t0 = number(text, r"a_G\(0\) ([0-9.]+)"), number(text, r"T\(0\) = K A a_G = ([0-9.]+)")
+    assert t0 == pytest.approx(k0 * a0 * ag0, rel=3e-3)
+    gm_f, g_f = number(text, r"gm_F ([0-9.]+) uS"), number(text, r"g_F = gmb \+ gds \+ gds,SG ([0-9.]+) uS")
+    c_g, c_gs = number(text, r"= ([0-9.]+) pF: pole at G"), number(text, r"C_gs,F ([0-9.]+) fF")
+    f_g = (gm_f + g_f) * 1e-6 / (2 * math.pi * (c_g * 1e-12 + c_gs * 1e-15))
+    assert number(text, r"pole at G ([0-9.]+) kHz") == pytest.approx(f_g / 1e3, rel=3e-3)
+    g_x, c_x = number(text, r"g_X = g_D ([0-9.]+) nS"), number(text, r"C_X ([0-9.]+) pF \(cap_carea")
+    assert number(text, r"dominant pole g_X / \(2 pi C_X\) ([0-9.]+) kHz") == pytest.approx(
+        g_x * 1e-9 / (2 * math.pi * c_x * 1e-12) / 1e3, rel=3e-3)
+    r_x = number(text, r"R_X ([0-9.]+) kohm")
+    assert number(text, r"zero 1 / \(2 pi R_X C_X\) ([0-9.]+) kHz") == pytest.approx(
+        1 / (2 * math.pi * r_x * 1e3 * c_x * 1e-12) / 1e3, rel=5e-3)
+    parts = [number(text, p) for p in (r"k c_Q ([0-9.]+)", r"C_dd,M ([0-9.]+)", r"C_gg,I ([0-9.]+)")]
+    alpha, c_gs_i = number(text, r"alpha_T ([0-9.]+) x"), number(text, r"C_gs,I ([0-9.]+) = ")
+    assert number(text, r"= ([0-9.]+) pF; G_1") == pytest.approx(sum(parts) - alpha * c_gs_i, abs=2e-3)
+
+
+@pytest.mark.parametrize("section, carea", [("cap_typ", 1.5e-15), ("cap_bcs", 0.9 * 1.5e-15),
+                                            ("cap_wcs", 1.1 * 1.5e-15)])
+def test_kit_cmim_per_corner(section, carea):
+    area, peri = sizing.kit_cmim(section)
+    assert area == pytest.approx(carea, rel=1e-9) and peri == pytest.approx(40e-18, rel=1e-9)
+    # 54 x 54 um: 4.374 pF of area and 8.64 fF of edge at cap_typ
+    assert sizing.cmim_f((1.5e-15, 40e-18), 54, 54) == pytest.approx(4.374e-12 + 8.64e-15, rel=1e-9)
+
+
+def test_kit_cmim_unknown_section_refused():
+    with pytest.raises(InputError, match="no section cap_nokit"):
+        sizing.kit_cmim("cap_nokit")
+
+
+def build_with(tmp_path: Path, gmid_dir: Path, hbt_dir: Path) -> Path:
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "gmid").symlink_to(gmid_dir)
+    (build / "hbt").symlink_to(hbt_dir)
+    return build
+
+
+def test_cli_without_the_capacitance_table_refused(tmp_path):
+    hbt_dir = tmp_path / "hbt"
+    shutil.copytree(BUILD / "hbt", hbt_dir, ignore=shutil.ignore_patterns("runs", hbt.CAP_CSV))
+    build = build_with(tmp_path, BUILD / "gmid", hbt_dir)
+    assert_refused(run_size(build), "npn_cap.csv is missing")
+    assert not (build / "sizing").exists()
+
+
+def test_cli_gmid_table_without_cdg_refused(tmp_path):
+    gmid_dir = tmp_path / "gmid"
+    shutil.copytree(BUILD / "gmid", gmid_dir, ignore=shutil.ignore_patterns("runs"))
+    path = gmid_dir / f"{sizing.PMOS}_ss_-40.csv"
+    lines = path.read_text().splitlines()
+    drop = lines[1].split(",").index("cdg_f")
+    path.write_text("\n".join([lines[0]] + [",".join(c for i, c in enumerate(line.split(",")) if i != drop)
+                                            for line in lines[1:]]) + "\n")
+    build = build_with(tmp_path, gmid_dir, BUILD / "hbt")
+    assert_refused(run_size(build), "column cdg_f missing")
+    assert not (build / "sizing").exists()
+
+
+# --- 7. the box TC ---
 
 def test_box_tc_ppm_on_a_parabola():
     """VREF = 0.6 + a (T - 10)^2, a = 1e-5 V/C^2, over TEMPS_C (-40 to 85 C in 5 C, 26 points).

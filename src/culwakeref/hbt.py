@@ -1,9 +1,13 @@
 """npn13G2 and rppd characterisation: V_BE(T, I), ΔV_BE and R(T) from ngspice, for the sizing.
 
-Build (`culwakeref hbt`: 6 runs in build/hbt/runs, then two CSV tables in build/hbt):
+Build (`culwakeref hbt`: 9 runs in build/hbt/runs, then three CSV tables in build/hbt):
 - npn13G2, one unit of cwr_npn_cc (Nx = 1, le and we from params), diode-connected (c = b driven by its own
   current source, e and bn at 0): V_BE at 31 unit currents, 1 nA to 1 uA (10 a decade), and -40 to 85 C in
   5 C steps; 31 units in one deck, one `dc temp` run a corner of cornerHBT.lib -> vbe.csv.
+- The same 31 units, each current source with an AC current of 1 A: v(c) is the unit's impedance and
+  C = Im(1/v) / (2 pi f) its capacitance at 100 kHz (the loop's crossing is 100 to 300 kHz), junctions,
+  diffusion and the kit's substrate R-C in all; at -40, 27 and 85 C, one run a corner -> npn_cap.csv. The loop's
+  phase-margin model reads it for Q1's and Q2's arrays.
 - rppd, the unit segment of cwr_rppd_array (w, l from RppdArrayParams), 1 V across: R at -40, 27 and 85 C;
   one run a corner of cornerRES.lib -> rppd.csv.
 
@@ -30,6 +34,8 @@ TEMPS_C = tuple(TEMP_MIN_C + TEMP_STEP_C * n for n in range(26))
 # 1 nA to 1 uA a unit, 10 a decade, written to 5 digits in the deck and the table alike.
 I_UNIT_A = tuple(float(f"{1e-9 * 10 ** (n / 10):.4e}") for n in range(31))
 I_MIN_A, I_MAX_A = I_UNIT_A[0], I_UNIT_A[-1]
+CAP_TEMPS_C = (-40.0, 27.0, 85.0)    # the corners' temperatures
+CAP_FREQ_HZ = 1e5
 RPPD_TEMPS_C = (-40.0, 27.0, 85.0)
 RPPD_VOLTAGE_V = 1.0
 T0_C = 27.0
@@ -41,8 +47,10 @@ LIMIT_SLACK = 1e-12                  # relative: a limit computed as i/(8k) stil
 
 VBE_CSV = "vbe.csv"
 RPPD_CSV = "rppd.csv"
+CAP_CSV = "npn_cap.csv"
 VBE_COLUMNS = ("corner", "temp_c", "i_unit_a", "vbe_v")
 RPPD_COLUMNS = ("corner", "temp_c", "r_ohm")
+CAP_COLUMNS = ("corner", "temp_c", "i_unit_a", "c_f")
 
 
 def npn_unit_params() -> str:
@@ -70,6 +78,27 @@ def hbt_deck(corner: str) -> ngspice.Deck:
               "set wr_singlescale", "set wr_vecnames", f"wrdata vbe.txt {nodes}",
               "let points = length(v(c0))", "print points", ".endc", ".end"]
     return ngspice.Deck(f"vbe_{corner}", "\n".join(lines) + "\n", figures=("points",), outputs=("vbe.txt",))
+
+
+def cap_file(temp_c: float) -> str:
+    return f"cap_{'m' if temp_c < 0 else ''}{abs(temp_c):g}c.txt"
+
+
+def cap_deck(corner: str) -> ngspice.Deck:
+    """The 31 units of hbt_deck, each source with AC 1 A; one `ac` at CAP_FREQ_HZ a temperature, v(c0) ... written."""
+    lines = [f"* npn13G2 capacitance at {corner}: one diode-connected unit of cwr_npn_cc a current, "
+             f"{I_MIN_A:g} to {I_MAX_A:g} A, AC current 1 A: v(cn) is the unit's impedance",
+             f"* Written by culwakeref hbt. {', '.join(cap_file(t) for t in CAP_TEMPS_C)}: frequency, then the "
+             "real and imaginary parts of v(c0) ... v(c30).",
+             f".lib cornerHBT.lib {corner}"]
+    for n, i in enumerate(I_UNIT_A):
+        lines += [f"XQ{n} c{n} c{n} 0 0 npn13G2 {npn_unit_params()}", f"I{n} 0 c{n} DC {i:.4e} AC 1"]
+    nodes = " ".join(f"v(c{n})" for n in range(len(I_UNIT_A)))
+    lines += [".control", "option numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+    for t in CAP_TEMPS_C:
+        lines += [f"option temp={t:g}", f"ac lin 1 {CAP_FREQ_HZ:g} {CAP_FREQ_HZ:g}", f"wrdata {cap_file(t)} {nodes}"]
+    lines += [".endc", ".end"]
+    return ngspice.Deck(f"cap_{corner}", "\n".join(lines) + "\n", outputs=tuple(cap_file(t) for t in CAP_TEMPS_C))
 
 
 def rppd_figure(temp_c: float) -> str:
@@ -118,9 +147,39 @@ def read_wrdata(path: Path, folder: Path) -> np.ndarray:
     return np.array(rows)
 
 
+def read_cap(path: Path, folder: Path) -> np.ndarray:
+    """cap_*.txt -> C (F) of each unit: C = Im(1 / v) / (2 pi f); a header, frequency or value other than the
+    deck's, or a capacitance not positive, is an error."""
+    lines = [line for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    names = ["frequency"] + [f"v(c{n})" for n in range(len(I_UNIT_A)) for _ in "ri"]
+    if not lines or lines[0].split() != names:
+        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: missing, or header is not frequency and "
+                                      f"v(c0) ... v(c{len(I_UNIT_A) - 1}) (real, imaginary)")
+    if len(lines) != 2:
+        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: {len(lines) - 1} rows; expected 1")
+    try:
+        row = [float(cell) for cell in lines[1].split()]
+    except ValueError:
+        row = []
+    if len(row) != len(names) or not all(math.isfinite(x) for x in row):
+        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: line 2 is not {len(names)} finite numbers")
+    if abs(row[0] / CAP_FREQ_HZ - 1) > 1e-9:
+        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: at {row[0]:g} Hz; expected {CAP_FREQ_HZ:g}")
+    z = np.array(row[1::2]) + 1j * np.array(row[2::2])
+    if np.any(z == 0):
+        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: an impedance is 0")
+    c_f = (1 / z).imag / (2 * math.pi * CAP_FREQ_HZ)
+    if np.any(c_f <= 0):
+        n = int(np.argmax(c_f <= 0))
+        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: unit {n} has C = {c_f[n]:g} F, "
+                                      "not positive")
+    return c_f
+
+
 # --- tables on disk ---
 
-def write_tables(build_dir: Path, vbe_v: dict[str, np.ndarray], r_ohm: dict[str, np.ndarray]) -> tuple[Path, Path]:
+def write_tables(build_dir: Path, vbe_v: dict[str, np.ndarray], r_ohm: dict[str, np.ndarray],
+                 c_f: dict[str, np.ndarray]) -> tuple[Path, Path, Path]:
     folder = build_dir / "hbt"
     folder.mkdir(parents=True, exist_ok=True)
     vbe_lines = [f"# Generated by culwakeref hbt: V_BE of one diode-connected npn13G2 unit ({npn_unit_params()}), "
@@ -134,10 +193,17 @@ def write_tables(build_dir: Path, vbe_v: dict[str, np.ndarray], r_ohm: dict[str,
     for corner in RES_CORNERS:
         for ti, t in enumerate(RPPD_TEMPS_C):
             rppd_lines.append(f"{corner},{t:g},{float(r_ohm[corner][ti])!r}")
-    vbe_path, rppd_path = folder / VBE_CSV, folder / RPPD_CSV
+    cap_lines = [f"# Generated by culwakeref hbt: C at {CAP_FREQ_HZ:g} Hz of one diode-connected npn13G2 unit "
+                 f"({npn_unit_params()}), I the unit's terminal current; do not edit.", ",".join(CAP_COLUMNS)]
+    for corner in HBT_CORNERS:
+        for ti, t in enumerate(CAP_TEMPS_C):
+            for ii, i in enumerate(I_UNIT_A):
+                cap_lines.append(f"{corner},{t:g},{i:.4e},{float(c_f[corner][ti, ii])!r}")
+    vbe_path, rppd_path, cap_path = folder / VBE_CSV, folder / RPPD_CSV, folder / CAP_CSV
     vbe_path.write_text("\n".join(vbe_lines) + "\n")
     rppd_path.write_text("\n".join(rppd_lines) + "\n")
-    return vbe_path, rppd_path
+    cap_path.write_text("\n".join(cap_lines) + "\n")
+    return vbe_path, rppd_path, cap_path
 
 
 def read_rows(path: Path, columns: tuple[str, ...], corners: tuple[str, ...]) -> list[tuple]:
@@ -198,14 +264,19 @@ def _fill(path: Path, rows: list[tuple], corners: tuple[str, ...], grids: tuple[
 
 
 def load(build_dir: Path) -> "Characterisation":
-    """The two tables that `culwakeref hbt` wrote under build_dir/hbt, checked row by row."""
+    """The three tables that `culwakeref hbt` wrote under build_dir/hbt, checked row by row."""
     folder = build_dir / "hbt"
-    vbe_path, rppd_path = folder / VBE_CSV, folder / RPPD_CSV
+    vbe_path, rppd_path, cap_path = folder / VBE_CSV, folder / RPPD_CSV, folder / CAP_CSV
     vbe_v = _fill(vbe_path, read_rows(vbe_path, VBE_COLUMNS, HBT_CORNERS), HBT_CORNERS, (TEMPS_C, I_UNIT_A),
                   ("temperatures", "currents"))
     r_ohm = _fill(rppd_path, read_rows(rppd_path, RPPD_COLUMNS, RES_CORNERS), RES_CORNERS, (RPPD_TEMPS_C,),
                   ("temperatures",))
-    return Characterisation(vbe_v, r_ohm)
+    c_f = _fill(cap_path, read_rows(cap_path, CAP_COLUMNS, HBT_CORNERS), HBT_CORNERS, (CAP_TEMPS_C, I_UNIT_A),
+                ("temperatures", "currents"))
+    for corner, table in c_f.items():
+        if np.any(table <= 0):
+            raise InputError(f"{cap_path}: {corner}: a capacitance is not positive")
+    return Characterisation(vbe_v, r_ohm, c_f)
 
 
 # --- pure calculations ---
@@ -277,9 +348,11 @@ def _check_current(what: str, i_a: float) -> float:
 
 
 class Characterisation:
-    """V_BE [temperature, current] a HBT corner over TEMPS_C x I_UNIT_A; R over RPPD_TEMPS_C a resistor corner."""
+    """V_BE [temperature, current] a HBT corner over TEMPS_C x I_UNIT_A; R over RPPD_TEMPS_C a resistor corner;
+    a unit's C [temperature, current] a HBT corner over CAP_TEMPS_C x I_UNIT_A (None: not characterised)."""
 
-    def __init__(self, vbe_v: dict[str, np.ndarray], r_ohm: dict[str, np.ndarray]):
+    def __init__(self, vbe_v: dict[str, np.ndarray], r_ohm: dict[str, np.ndarray],
+                 c_f: dict[str, np.ndarray] | None = None):
         for corner, table in vbe_v.items():
             _check_corner(corner, HBT_CORNERS)
             if np.shape(table) != (len(TEMPS_C), len(I_UNIT_A)):
@@ -292,6 +365,12 @@ class Characterisation:
         # One spline in ln I a corner, with a value for each table temperature.
         self._in_ln_i = {c: CubicSpline(np.log(I_UNIT_A), np.asarray(t, float).T, axis=0) for c, t in vbe_v.items()}
         self._r_ohm = {c: np.asarray(r, float) for c, r in r_ohm.items()}
+        for corner, table in (c_f or {}).items():
+            _check_corner(corner, HBT_CORNERS)
+            if np.shape(table) != (len(CAP_TEMPS_C), len(I_UNIT_A)):
+                raise InputError(f"C table of {corner}: shape {np.shape(table)}; expected "
+                                 f"{(len(CAP_TEMPS_C), len(I_UNIT_A))}")
+        self._c_f = {c: np.asarray(t, float) for c, t in (c_f or {}).items()}
 
     def _curve_in_t(self, corner: str, i_unit_a: float, what: str = "unit current") -> CubicSpline:
         _check_corner(corner, tuple(self._in_ln_i))
@@ -303,6 +382,27 @@ class Characterisation:
         curve = self._curve_in_t(corner, i_unit_a)
         _check_temp(temp_c)
         return float(curve(temp_c))
+
+    def g_unit(self, corner: str, temp_c: float, i_unit_a: float) -> float:
+        """dI/dV_BE (S) of one unit at its terminal current: I / (dV_BE / d ln I) from the spline in ln I."""
+        _check_corner(corner, tuple(self._in_ln_i))
+        i = _check_current("unit current", i_unit_a)
+        _check_temp(temp_c)
+        per_ln_i = float(CubicSpline(TEMPS_C, self._in_ln_i[corner](math.log(i), 1))(temp_c))
+        if not per_ln_i > 0:
+            raise InputError(f"{corner} at {temp_c:g} C, {i:.4g} A a unit: dV_BE/d ln I = {per_ln_i:g} V, not positive")
+        return i / per_ln_i
+
+    def c_unit(self, corner: str, temp_c: float, i_unit_a: float) -> float:
+        """C (F) of one diode-connected unit at its terminal current: linear in ln I and in T between table points."""
+        if corner not in self._c_f:
+            raise InputError(f"no npn13G2 capacitance of {corner}: {CAP_CSV} not read (`culwakeref hbt` writes it)")
+        i = _check_current("unit current", i_unit_a)
+        if not CAP_TEMPS_C[0] <= temp_c <= CAP_TEMPS_C[-1]:
+            raise InputError(f"temperature {temp_c:g} C is out of the capacitance table's range: {CAP_TEMPS_C[0]:g} "
+                             f"to {CAP_TEMPS_C[-1]:g} C (no extrapolation)")
+        at_t = [np.interp(math.log(i), np.log(I_UNIT_A), row) for row in self._c_f[corner]]
+        return float(np.interp(temp_c, CAP_TEMPS_C, at_t))
 
     def vbe_slope(self, corner: str, i_unit_a: float, temp_c: float = T0_C) -> float:
         """dV_BE/dT (V/K) at one unit current."""
@@ -357,9 +457,10 @@ class Characterisation:
 
 # --- the step ---
 
-def build(build_dir: Path) -> tuple[Path, Path]:
-    """Runs the 6 decks into build_dir/hbt/runs and writes the two tables; nothing is written on a failed run."""
-    decks = [hbt_deck(c) for c in HBT_CORNERS] + [rppd_deck(c) for c in RES_CORNERS]
+def build(build_dir: Path) -> tuple[Path, Path, Path]:
+    """Runs the 9 decks into build_dir/hbt/runs and writes the three tables; nothing is written on a failed run."""
+    decks = ([hbt_deck(c) for c in HBT_CORNERS] + [rppd_deck(c) for c in RES_CORNERS]
+             + [cap_deck(c) for c in HBT_CORNERS])
     results = {r.name: r for r in ngspice.run_batch(decks, build_dir / "hbt" / "runs")}
     vbe_v = {}
     for corner in HBT_CORNERS:
@@ -369,20 +470,27 @@ def build(build_dir: Path) -> tuple[Path, Path]:
                                           f"expected {len(TEMPS_C)}")
         vbe_v[corner] = read_wrdata(result.output("vbe.txt"), result.folder)
     r_ohm = {c: np.array([results[f"rppd_{c}"].figures[rppd_figure(t)] for t in RPPD_TEMPS_C]) for c in RES_CORNERS}
-    return write_tables(build_dir, vbe_v, r_ohm)
+    c_f = {}
+    for corner in HBT_CORNERS:
+        result = results[f"cap_{corner}"]
+        c_f[corner] = np.array([read_cap(result.output(cap_file(t)), result.folder) for t in CAP_TEMPS_C])
+    return write_tables(build_dir, vbe_v, r_ohm, c_f)
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    """No options of its own: the step always builds every corner (6 runs)."""
+    """No options of its own: the step always builds every corner (9 runs)."""
 
 
 def _amps(i_a: float) -> str:
     return f"{i_a * 1e6:g} uA" if i_a >= 1e-6 else f"{i_a * 1e9:g} nA"
 
 
+Q1_DOC_A = 40e-9
+
+
 def report(data: Characterisation) -> list[str]:
     k = NpnCcParams().k
-    q1_low_a = 40e-9
+    q1_low_a = Q1_DOC_A
     lines = [f"npn13G2 unit ({npn_unit_params()}), diode-connected; {len(I_UNIT_A)} currents {_amps(I_MIN_A)} to "
              f"{_amps(I_MAX_A)} a unit, {TEMP_MIN_C:g} to {TEMP_MAX_C:g} C; slopes at {T0_C:g} C"]
     for corner in HBT_CORNERS:
@@ -399,6 +507,10 @@ def report(data: Characterisation) -> list[str]:
         for i in (q1_low_a, I_MAX_A):
             lines.append(f"  R1/R0 {data.r1_over_r0(corner, k * i, k):.3f} at Q1 {_amps(i)} a unit "
                          f"(k = {k}, i = {_amps(k * i)})")
+    lines.append(f"npn13G2 unit capacitance at {CAP_FREQ_HZ / 1e3:g} kHz, diode-connected, 27 C:")
+    for corner in HBT_CORNERS:
+        at = ", ".join(f"{data.c_unit(corner, T0_C, i) * 1e15:.2f} fF at {_amps(i)}" for i in (5e-9, Q1_DOC_A, I_MAX_A))
+        lines.append(f"  {corner}: {at}")
     lines.append(f"rppd unit segment ({rppd_unit_params()}), {RPPD_VOLTAGE_V:g} V across:")
     for corner in RES_CORNERS:
         r = data.rppd_ohm(corner)
@@ -409,8 +521,8 @@ def report(data: Characterisation) -> list[str]:
 
 
 def command(args) -> int:
-    vbe_path, rppd_path = build(args.build)
+    paths = build(args.build)
     for line in report(load(args.build)):
         print(line)
-    print(f"tables: {vbe_path}, {rppd_path}")
+    print(f"tables: {', '.join(str(p) for p in paths)}")
     return 0

@@ -3,6 +3,7 @@
 Reads specs/bandgap.toml (spec.load), the npn13G2 and rppd characterisation (build/hbt) and the gm/ID tables
 (build/gmid). Writes build/sizing/bandgap.json (the parameters that `culwakeref views` draws) and
 build/sizing/predictions.json (what predict.py holds against ngspice); prints every equation's inputs and result.
+The phase margin is culwakeref.bandgap.loop_model's, its elements from the same tables.
 
 The core is solved as a DC model from the characterised V_BE(T, I) at the units' own current densities:
   V_A = V_BE1(I_Q1 / k),  V_B = V_A - V_os = I_Q2 R0 + V_BE2(I_Q2 / 8k),
@@ -19,6 +20,7 @@ import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
 from culwakeref import gmid, hbt, kit
+from culwakeref.bandgap import loop_model
 from culwakeref.bandgap.params import (AmpParams, BandgapParams, MirrorParams, Mos, NpnCcParams, PdParams,
                                         RppdArrayParams, StartupParams, to_dict)
 from culwakeref.errors import InputError
@@ -28,7 +30,6 @@ K_B_Q = 8.617333e-5          # k/q, V/K
 T0_C = 27.0
 TEMPS_C = tuple(range(-40, 86, 5))   # the tempco bench's sweep
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-CMIM_F_PER_UM2 = 1.5e-15     # the kit's cap_carea (cornerCAP.lib, cap_typ)
 
 # Design choices, each a reason (the equations below size the rest):
 K_CHOICES = (16, 32, 48, 64)   # HBT units a site; the spread budget picks the smallest that meets the aim
@@ -48,7 +49,6 @@ VDD_TYP_V = 1.2
 CX_SIDE_UM, N_RX = 54.0, 10
 CD_SIDE_UM, N_RZ = 24.0, 4
 AMP_OFFSET_SHARE = 0.2e-2        # sigma(VREF)/VREF given to the pair (first split, architecture section 1)
-FOLLOWER_GAIN = 0.8              # NMOS follower with its body on VSS: gm / (gm + gmb), assumed
 RPPD_W_UM, RPPD_L_UM = 0.5, 26.0
 VT_MISMATCH = {NMOS: "sg13g2_lv_nmos_delvto_mm", PMOS: "sg13g2_lv_pmos_delvto_mm"}
 UO_MISMATCH = {NMOS: "sg13g2_lv_nmos_factuo_mm", PMOS: "sg13g2_lv_pmos_factuo_mm"}
@@ -431,59 +431,181 @@ def amp_bias(core: Core, amp, c, temp_c: float, vdd_v: float, tables: Path) -> f
     return i_b
 
 
+@dataclass(frozen=True)
+class MosPoint:
+    """One sized device at its current, from the gm/ID tables: siemens and farads."""
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cgs: float
+    cgd: float
+    cdg: float
+    cdd: float
+    vgs_v: float
+    vds_v: float      # the |V_DS| of the table lookup
+
+
+def mos_point(device: str, process: str, temp_c: float, size: Mos, m: int, i_d: float, vds_v: float,
+              tables: Path) -> MosPoint:
+    """gm, gds, gmb and the capacitances of m devices of one size carrying i_d in all, at |V_DS| vds_v pulled into
+    the tables' 0.1 to 0.6 V."""
+    vds = min(max(vds_v, gmid.VDS_V[0]), gmid.VDS_V[-1])
+    w = size.w_um * m
+    g, point = at_density(device, process, temp_c, size.l_um, vds, i_d / w, tables)
+    ss = gmid.small_signal(device, process, temp_c, size.l_um, vds, g, tables)
+    gm = g * i_d
+    return MosPoint(gm, ss.gds_id * i_d, ss.gmb_gm * gm, ss.cgg_w * w, ss.cgs_w * w, ss.cgd_w * w, ss.cdg_w * w,
+                    ss.cdd_w * w, point.vgs_v, vds)
+
+
+def kit_cmim(cap_corner: str) -> tuple[float, float]:
+    """(F/um2, F/um) of cap_cmim at a cornerCAP.lib section: the section's cap_carea, CJSW of cmim_core."""
+    import re
+    models = kit.pdk_root() / kit.KIT_NAME / "libs.tech" / "ngspice" / "models"
+    path = models / "cornerCAP.lib"
+    text = path.read_text(errors="replace")
+    found = re.search(rf"^\.LIB\s+{re.escape(cap_corner)}\s*$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL | re.I)
+    if not found:
+        raise InputError(f"{path}: no section {cap_corner}: the cmim's area capacitance is needed for the loop model")
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)", found.group(1), re.MULTILINE)
+    if not area:
+        raise InputError(f"{path}: section {cap_corner} has no cap_carea")
+    try:
+        carea = math.prod(float(x) for x in area.group(1).split("*"))
+    except ValueError:
+        raise InputError(f"{path}: section {cap_corner}: cap_carea = {area.group(1)!r} is not a product of "
+                         "numbers") from None
+    mod = models / "capacitors_mod.lib"
+    peri = re.search(r"^\.model\s+cmim_core\s+C\s*\(.*\bCJSW\s*=\s*([0-9.eE+-]+)", mod.read_text(errors="replace"),
+                     re.MULTILINE)
+    if not peri:
+        raise InputError(f"{mod}: no CJSW in .model cmim_core")
+    # cap_cmim passes w and l in um to cmim_core (l=l/sf, sf = 1e-6): CJ is in F/um2, CJSW in F/um.
+    return carea, float(peri.group(1))
+
+
+def cmim_f(carea: tuple[float, float], w_um: float, l_um: float) -> float:
+    """C of one cap_cmim: area and perimeter terms."""
+    return carea[0] * w_um * l_um + carea[1] * 2 * (w_um + l_um)
+
+
 def _loop(spec, params, core_for, tables, rep):
-    """DC loop gain K A1 a_f; the phase margin of the dominant pole at X, its zero (R_X C_X) and the follower's pole
-    at G. The core's own poles and the D -> M loop are not in this model: the loop bench measures them."""
+    """DC loop gain and phase margin from the loop's small-signal model (culwakeref.bandgap.loop_model), at each
+    corner's own supply and temperature. Every element from the gm/ID tables at the device's current and |V_DS|, the
+    npn13G2 units' dI/dV_BE and C from the characterisation, the rppd unit and the kit's cmim."""
     amp, mir = params.amp, params.mirror
+    k = params.npn.k
+    rep.eq("loop model: T(s) = K(s) A(s) a_G(s), broken at the mirror gates as the loop bench breaks it;")
+    rep.eq("  K(s) = (gm_M - s C_dg,M) (Y_A - Y_B) / (Y_A Y_B + s C_AB (Y_A + Y_B)), Y_A = G_A + s C_A, "
+           "Y_B = G_1 + y_Q2 / (1 + R0 y_Q2) + s C_B, y_Q2 = g_Q2 + s C_Q2,")
+    rep.eq("    C_A = k c_Q + C_dd,M + C_gg,I - alpha_T C_gs,I, C_B = C_dd,M + C_gg,I - alpha_T C_gs,I, "
+           "C_AB = alpha_T C_gs,I / 2, alpha_T = gm_I / (gm_I + gmb_I + gds_T / 2);")
+    rep.eq("  A(s) = (gm_I - s C_dg,I) / 2 (1 + M(s)) / Y_X, M(s) = (gm_L - s C_dg,L) a_M / (Y_D + (gm_L - s C_dg,L) "
+           "a_M), a_M = (gm_F2 + s C_gs,F2) / (gm_F2 + g_F2 + s (C_M + C_gs,F2)),")
+    rep.eq("    Y_X = g_X + s C_X,par + s C_X / (1 + s R_X C_X), Y_D = g_D + s C_D,par + s C_D / (1 + s R_Z C_D), "
+           "C_M = 2 C_gg,L + C_dd,SM;")
+    rep.eq("  a_G(s) = (gm_F + s C_gs,F) / (gm_F + g_F + s (C_G + C_gs,F)), C_G = 3 C_gg,M + C_dd,SG; "
+           "PM = 180 deg + arg T where |T| = 1 (the least over the crossings, 1 Hz to 100 MHz)")
+    pole = lambda g, c_f: g / (2 * math.pi * c_f)
     out = {}
     for c in spec.corners:
         core = core_for(c)
-        s0 = core.solve(c.temp_c, c.vdd_v)
-        # K = gm_M1 (Z_B - Z_A): Z from the model with 1% more branch current (e2 = e3 = 0 keeps the mirror).
-        gm_g, m1 = at_density(PMOS, c.process, c.temp_c, mir.unit.l_um, 0.3,
-                              s0.i1_a / (mir.unit.w_um * mir.m_core), tables)
-        z_a, z_b = _core_impedances(core, c)
-        gain_k = gm_g * s0.i1_a * (z_b - z_a)
-        i_b = amp_bias(core, amp, c, c.temp_c, c.vdd_v, tables)
-        i_side = i_b * amp.m_tail / amp.m_diode / 2
-        g_pair, pair = at_density(NMOS, c.process, c.temp_c, amp.pair.l_um, 0.3, i_side / amp.pair.w_um, tables)
-        g_load, load = at_density(PMOS, c.process, c.temp_c, amp.load.l_um, 0.3, i_side / amp.load.w_um, tables)
-        gm_in = g_pair * i_side
-        gds = gm_in / pair.gm_gds + g_load * i_side / load.gm_gds
-        a1 = gm_in / gds
-        loop_db = 20 * math.log10(gain_k * a1 * FOLLOWER_GAIN)
-        # C_G: every mirror gate, cgg = gm / (2 pi fT), from the table at the mirror's density.
-        c_g = 3 * mir.m_core * (gm_g * s0.i1_a / mir.m_core) / (2 * math.pi * m1.ft_hz)
-        i_sink = i_b * amp.m_sink / amp.m_diode
-        g_f, _ = at_density(NMOS, c.process, c.temp_c, amp.follower.l_um, 0.3, i_sink / amp.follower.w_um, tables)
-        f_g = g_f * i_sink / (2 * math.pi * c_g)
-        c_x = CMIM_F_PER_UM2 * amp.cc_w_um * amp.cc_l_um
-        f_z = 1 / (2 * math.pi * amp.n_rx * core.r_unit(c.temp_c) * c_x)
-        gbw = gm_in * gain_k * FOLLOWER_GAIN / (2 * math.pi * c_x)
-        # T(f) = GBW / (j f) (1 + j f / f_z) / (1 + j f / f_g): crossing |T| = 1, PM = 180 + arg T there.
-        t_of = lambda f: gbw / (1j * f) * (1 + 1j * f / f_z) / (1 + 1j * f / f_g)
-        f_c = math.exp(brentq(lambda lf: abs(t_of(math.exp(lf))) - 1, math.log(gbw / 100), math.log(gbw * 100)))
-        pm = 180 + math.degrees(np.angle(t_of(f_c)))
-        out[c.name] = {"loop_gain_db": loop_db, "gbw_hz": gbw, "f_g_hz": f_g, "f_z_hz": f_z, "f_c_hz": f_c,
-                       "pm_deg": pm, "c_g_f": c_g}
-        rep.eq(f"loop at {c.name}: K = gm_M1 (Z_B - Z_A) = {gain_k:.2f}, A1 = gm/(gds_n + gds_p) = {a1:.0f}, "
-               f"a_f {FOLLOWER_GAIN}: DC loop gain {loop_db:.1f} dB (aim {spec.loop_gain_db:.0f} dB"
-               f"{'' if loop_db >= spec.loop_gain_db else ': NOT MET'}); C_G {c_g * 1e12:.2f} pF, pole at G "
-               f"{f_g / 1e3:.0f} kHz, C_X {c_x * 1e12:.2f} pF, zero {f_z / 1e3:.0f} kHz, GBW {gbw / 1e3:.0f} kHz, "
-               f"crossing {f_c / 1e3:.0f} kHz, PM {pm:.0f} deg")
+        t, vdd = c.temp_c, c.vdd_v
+        s0 = core.solve(t, vdd)
+        ru = core.r_unit(t)
+        # Node voltages for each device's |V_DS| (V_GS from the tables at |V_DS| 0.3 V; X = D, M = G at balance), and
+        # MNB's copies at their own V_DS: I = I_b m / m_diode (1 + (gds/I_D) (V_DS - V_GS,NB)), gds/I_D of the unit.
+        i_b = amp_bias(core, amp, c, t, vdd, tables)
+        g_nb, nb = at_density(NMOS, c.process, t, amp.nmos_unit.l_um, 0.3, i_b / (amp.m_diode * amp.nmos_unit.w_um),
+                              tables)
+        lam_nb = gmid.small_signal(NMOS, c.process, t, amp.nmos_unit.l_um, 0.3, g_nb, tables).gds_id
+        v_g = vdd - at_density(PMOS, c.process, t, mir.unit.l_um, 0.3, s0.i1_a / (mir.unit.w_um * mir.m_core),
+                               tables)[1].vgs_v
+        i_side0 = i_b * amp.m_tail / amp.m_diode / 2
+        v_t = s0.v_a - at_density(NMOS, c.process, t, amp.pair.l_um, 0.3, i_side0 / amp.pair.w_um, tables)[1].vgs_v
+        i_side = i_side0 * (1 + lam_nb * (v_t - nb.vgs_v))
+        i_sink = i_b * amp.m_sink / amp.m_diode * (1 + lam_nb * (v_g - nb.vgs_v))
+        v_x = v_g + at_density(NMOS, c.process, t, amp.follower.l_um, 0.3, i_sink / amp.follower.w_um, tables)[1].vgs_v
+        m1 = mos_point(PMOS, c.process, t, mir.unit, mir.m_core, s0.i1_a, vdd - s0.v_a, tables)
+        mi = mos_point(NMOS, c.process, t, amp.pair, 1, i_side, v_x - v_t, tables)
+        ml = mos_point(PMOS, c.process, t, amp.load, 1, i_side, vdd - v_x, tables)
+        mf = mos_point(NMOS, c.process, t, amp.follower, 1, i_sink, vdd - v_g, tables)
+        msink = mos_point(NMOS, c.process, t, amp.nmos_unit, amp.m_sink, i_sink, v_g, tables)
+        mt = mos_point(NMOS, c.process, t, amp.nmos_unit, amp.m_tail, 2 * i_side, v_t, tables)
+        alpha_t = mi.gm / (mi.gm + mi.gmb + mt.gds / 2)
+        # Core: Q1 and Q2 from the characterisation at their unit currents.
+        g_q1 = k * core.data.g_unit(c.hbt, t, s0.i_q1_a / k)
+        c_q1 = k * core.data.c_unit(c.hbt, t, s0.i_q1_a / k)
+        g_q2 = 8 * k * core.data.g_unit(c.hbt, t, s0.i_q2_a / (8 * k))
+        c_q2 = 8 * k * core.data.c_unit(c.hbt, t, s0.i_q2_a / (8 * k))
+        r1, r0 = core.n_r1 * ru, core.n_r0 * ru
+        c_gate_i = mi.cgg - alpha_t * mi.cgs
+        nodes = loop_model.CoreNodes(gm_m=m1.gm, c_dg_m=m1.cdg, g_a=1 / r1 + g_q1, c_a=c_q1 + m1.cdd + c_gate_i,
+                                     g_1=1 / r1, r0=r0, g_q2=g_q2, c_q2=c_q2, c_b=m1.cdd + c_gate_i,
+                                     c_ab=alpha_t * mi.cgs / 2)
+        carea = kit_cmim(c.cap)
+        c_x, c_d = cmim_f(carea, amp.cc_w_um, amp.cc_l_um), cmim_f(carea, amp.cd_w_um, amp.cd_l_um)
+        g_f = mf.gmb + mf.gds + msink.gds
+        a_f0 = mf.gm / (mf.gm + g_f)
+        # X's and D's own capacitance: the pair's and the load's drains, the follower's gate (MF2 is MF's size).
+        c_own = mi.cdd + ml.cdd + mf.cgd + mf.cgs * (1 - a_f0)
+        ampl = loop_model.Amplifier(gm_i=mi.gm, c_dg_i=mi.cdg, gm_l=ml.gm, c_dg_l=ml.cdg, g_x=mi.gds + ml.gds,
+                                    c_x=c_x, r_x=amp.n_rx * ru, c_xp=c_own, g_d=mi.gds + ml.gds, c_d=c_d,
+                                    r_z=amp.n_rz * ru, c_dp=c_own, gm_f2=mf.gm, g_f2=g_f, c_gs_f2=mf.cgs,
+                                    c_m=2 * ml.cgg + msink.cdd)
+        fol = loop_model.Follower(gm_f=mf.gm, g_f=g_f, c_gs_f=mf.cgs, c_g=3 * m1.cgg + msink.cdd)
+        k_s, a_s, g_s = loop_model.core_k(nodes), loop_model.amplifier(ampl), loop_model.follower(fol)
+        t_s = k_s * a_s * g_s
+        fig = loop_model.margin(t_s)
+        loop_db = 20 * math.log10(t_s.dc)
+        f_a = pole(nodes.g_a, nodes.c_a + nodes.c_ab)
+        f_b = pole(nodes.g_1 + 1 / (r0 + 1 / g_q2), nodes.c_b + nodes.c_ab)
+        f_x = pole(ampl.g_x, c_x)
+        f_z = 1 / (2 * math.pi * ampl.r_x * c_x)
+        f_d = pole(ml.gm * a_f0 + ampl.g_d, c_d)
+        f_m = pole(mf.gm + g_f, ampl.c_m + mf.cgs)
+        f_g = pole(mf.gm + g_f, fol.c_g + mf.cgs)
+        out[c.name] = {"loop_gain_db": loop_db, "pm_deg": fig["pm_deg"], "f_c_hz": fig["f_0db_hz"],
+                       "crossings": fig["crossings"], "k_dc": k_s.dc, "a_dc": a_s.dc, "a_g_dc": g_s.dc,
+                       "alpha_t": alpha_t, "c_a_f": nodes.c_a, "c_b_f": nodes.c_b, "c_ab_f": nodes.c_ab,
+                       "c_q2_f": c_q2, "c_g_f": fol.c_g, "c_m_f": ampl.c_m, "c_x_f": c_x, "c_d_f": c_d,
+                       "f_a_hz": f_a, "f_b_hz": f_b, "f_x_hz": f_x, "f_z_hz": f_z, "f_d_hz": f_d, "f_m_hz": f_m,
+                       "f_g_hz": f_g, "poles_hz": [[z.real, z.imag] for z in t_s.poles_hz()],
+                       "zeros_hz": [[z.real, z.imag] for z in t_s.zeros_hz()]}
+        rep.eq(f"loop at {c.name} ({vdd} V, {t:g} C): |V_DS| M1 {m1.vds_v:.2f}, pair {mi.vds_v:.2f}, load "
+               f"{ml.vds_v:.2f}, followers {mf.vds_v:.2f}, sinks {msink.vds_v:.2f}, tail {mt.vds_v:.2f} V "
+               f"(G {v_g:.3f}, X {v_x:.3f}, T {v_t:.3f} V; the tables hold 0.1 to 0.6 V); I_b {i_b * 1e6:.3f} uA, "
+               f"gds/I_D of MNB's unit {lam_nb:.3f} /V: each side {i_side * 1e6:.3f} uA, each sink "
+               f"{i_sink * 1e6:.3f} uA")
+        rep.eq(f"  core: gm_M {m1.gm * 1e6:.2f} uS, C_dg,M {m1.cdg * 1e12:.3f} pF (RHP zero "
+               f"{pole(m1.gm, m1.cdg) / 1e6:.2f} MHz); G_A = 1/R1 {1 / r1 * 1e6:.2f} + g_Q1 {g_q1 * 1e6:.2f} uS; "
+               f"C_A = k c_Q {c_q1 * 1e12:.3f} + C_dd,M {m1.cdd * 1e12:.3f} + C_gg,I {mi.cgg * 1e12:.3f} - alpha_T "
+               f"{alpha_t:.3f} x C_gs,I {mi.cgs * 1e12:.3f} = {nodes.c_a * 1e12:.3f} pF; G_1 {1 / r1 * 1e6:.2f} uS, "
+               f"R0 {r0 / 1e3:.1f} kohm, g_Q2 {g_q2 * 1e6:.2f} uS, C_Q2 {c_q2 * 1e12:.3f} pF, C_B "
+               f"{nodes.c_b * 1e12:.3f} pF, C_AB {nodes.c_ab * 1e12:.3f} pF")
+        rep.eq(f"  core: K(0) = gm_M (Z_B - Z_A) = {k_s.dc:.3f}; node A alone {f_a / 1e3:.0f} kHz, node B alone "
+               f"{f_b / 1e3:.0f} kHz (each with C_AB to ground); K(s) poles {loop_model.describe(k_s.poles_hz())}; "
+               f"zeros {loop_model.describe(k_s.zeros_hz())}")
+        rep.eq(f"  amplifier: gm_I {mi.gm * 1e6:.2f} uS, C_dg,I {mi.cdg * 1e12:.3f} pF (RHP zero "
+               f"{pole(mi.gm, mi.cdg) / 1e3:.0f} kHz); gm_L {ml.gm * 1e6:.2f} uS, C_dg,L {ml.cdg * 1e12:.3f} pF "
+               f"(RHP zero {pole(ml.gm, ml.cdg) / 1e3:.0f} kHz); g_X = g_D {ampl.g_x * 1e9:.1f} nS; C_X "
+               f"{c_x * 1e12:.3f} pF (cap_carea {carea[0] * 1e15:.3g} fF/um2 at {c.cap}), R_X {ampl.r_x / 1e3:.0f} "
+               f"kohm; C_D {c_d * 1e12:.3f} pF, R_Z {ampl.r_z / 1e3:.0f} kohm; C_X,par = C_D,par {c_own * 1e15:.1f} "
+               f"fF; gm_F2 {mf.gm * 1e6:.2f} uS, g_F2 {g_f * 1e6:.2f} uS, C_gs,F2 {mf.cgs * 1e15:.1f} fF, "
+               f"C_M {ampl.c_m * 1e12:.3f} pF")
+        rep.eq(f"  amplifier: A(0) = {a_s.dc:.1f}; dominant pole g_X / (2 pi C_X) {f_x / 1e3:.2f} kHz, zero "
+               f"1 / (2 pi R_X C_X) {f_z / 1e3:.0f} kHz, D -> M mirror pole (gm_L a_M + g_D) / (2 pi C_D) "
+               f"{f_d / 1e3:.0f} kHz, node M (gm_F2 + g_F2) / (2 pi (C_M + C_gs,F2)) {f_m / 1e6:.2f} MHz; A(s) poles "
+               f"{loop_model.describe(a_s.poles_hz())}; zeros {loop_model.describe(a_s.zeros_hz())}")
+        rep.eq(f"  follower: gm_F {mf.gm * 1e6:.2f} uS, g_F = gmb + gds + gds,SG {g_f * 1e6:.2f} uS, C_gs,F "
+               f"{mf.cgs * 1e15:.1f} fF, a_G(0) "
+               f"{g_s.dc:.3f}; C_G = 3 C_gg,M {3 * m1.cgg * 1e12:.3f} pF + C_dd,SG {msink.cdd * 1e15:.1f} fF = "
+               f"{fol.c_g * 1e12:.3f} pF: pole at G {f_g / 1e3:.0f} kHz")
+        rep.eq(f"  T(0) = K A a_G = {t_s.dc:.1f}: DC loop gain {loop_db:.1f} dB (aim {spec.loop_gain_db:.0f} dB"
+               f"{'' if loop_db >= spec.loop_gain_db else ': NOT MET'}); crossing {fig['f_0db_hz'] / 1e3:.0f} kHz, "
+               f"PM {fig['pm_deg']:.1f} deg ({fig['crossings']} crossing(s))")
     return out
-
-
-def _core_impedances(core: Core, c) -> tuple[float, float]:
-    """dV_A/dI and dV_B/dI of the two branches at the operating point, each fed by its own current."""
-    s0 = core.solve(c.temp_c, c.vdd_v)
-    ru = core.r_unit(c.temp_c)
-    r1, r0 = core.n_r1 * ru, core.n_r0 * ru
-    v_t = vt(c.temp_c)
-    z_q1 = v_t / s0.i_q1_a
-    z_q2 = v_t / s0.i_q2_a + r0
-    par = lambda a, b: a * b / (a + b)
-    return par(r1, z_q1), par(r1, z_q2)
 
 
 def _startup(spec, params, core_for, tables, rep):

@@ -16,7 +16,8 @@ Other targets:
 - `make budget`: the link budget of Table 6 of "Design of a SUN RF Transceiver for IEEE 802.15.4g"
   recomputed, the OFDM symbol period and the bandgap's wake budget (printed, compared, not gated).
 - `make gmid`: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid (30 ngspice runs).
-- `make hbt`: npn13G2 V_BE(T, I), ΔV_BE, V_G0, η and first-order R1/R0; rppd R(T), TC1, TC2 (build/hbt).
+- `make hbt`: npn13G2 V_BE(T, I), ΔV_BE, V_G0, η, first-order R1/R0 and a unit's capacitance; rppd R(T), TC1,
+  TC2 (build/hbt).
 - `make data`: the three above.
 - `make size`: specs/bandgap.toml + the tables -> the sized block (build/sizing/bandgap.json), every equation,
   spread term and prediction printed (docs/sizing.md).

@@ -35,6 +35,72 @@ Topology now:
 - PR-8: 9 of 15 within tolerance. PM predicted 104 to 114 deg against 70 to 72 deg (the model lacks the core's poles
   and the D loop); TC at ff_bcs 11.8 and 17.0 ppm/C off; IQ at ff_bcs +11.5%. Each is a pending row.
 
+## PR-13: the phase-margin model with the core's poles (issue 13, item 3)
+
+Runs, on branch pm-model with CWR_JOBS=3, after CH-13 (the tables' new columns, docs/characterisation.md):
+- SZ-13: `make size`. build/sizing/bandgap.json is byte for byte the one before the change: only the
+  predictions changed.
+- `make views`: every view as committed. PR-13: `make predict`.
+- ST-13: study scripts outside the project (not committed): the loop bench through `loopgain.measure` with its
+  node voltages written, the block's PSP operating point (`op`), and the model with parts removed or added; tt,
+  ss_wcs and ff_bcs, the loop bench also at sf_mixed and fs_mixed.
+- Not run for PR-13: signoff (no parameter and no view changed).
+
+Model (culwakeref.bandgap.loop_model; `make size` prints every equation, element, pole and zero):
+- T(s) = K(s)·A(s)·a_G(s), broken at the mirror gates as the loop bench breaks it.
+- K(s), nodes A, B and QB: M1 and M2 drive (gm_M - s·C_dg,M)·v_G, C_dg,M the drain current's capacitive part (a
+  right-half-plane zero at 2.32 MHz at tt). C_A: Q1's array, M1's drain, the pair's gate less its share to T.
+  C_B: M2's drain, the pair's gate less its share. Q2's array behind R0. C_AB = α_T·C_gs,I/2: the tail follows
+  the common mode of A and B (α_T = 0.867 at tt).
+- A(s), nodes X, D and M: the pair's (gm_I - s·C_dg,I)/2; the D -> M mirror through MF2 with the loads' gates on
+  M (C_M 3.04 pF) and C_D with R_Z on D; C_X with R_X on X.
+- a_G(s): MF with C_G, the mirror's gates, on G.
+- Elements: the gm/ID tables at each device's current and |V_DS| of the sized operating point; MNB's copies at
+  their own V_DS (gds/I_D of the unit); Q1 and Q2 from the npn13G2 tables (dI/dV_BE, C); the cmim from the
+  corner's cornerCAP.lib section. The assumed follower gain 0.8 of PR-8 is gone: a_G = gm/(gm + gmb + gds).
+
+| corner | predicted PM (PR-13) | loop bench PM (PR-13) | error | crossing, predicted / bench |
+|---|---|---|---|---|
+| tt | 72.3 deg | 71.6 deg | -0.8 deg | 170 / 172 kHz |
+| ss_wcs | 71.0 deg | 71.0 deg | +0.04 deg | 204 / 199 kHz |
+| ff_bcs | 70.4 deg | 69.7 deg | -0.7 deg | 157 / 163 kHz |
+
+- Tolerance 10 deg: all three within. PR-8 predicted 104 to 114 deg against the same bench figures.
+- DC loop gain predicted 34.1, 35.9, 31.9 dB; the bench's gain_db 34.7, 36.4, 31.2 dB.
+- sf_mixed and fs_mixed (ST-13, not in predict): predicted 75.5 and
+  55.0 deg, bench 74.7 and 54.2 deg.
+- Stage by stage at the bench's crossing (ST-13, tt, 168 kHz): K 0.820 at -16.5 deg, model
+  0.814 at -17.3 deg; A 1.43 at -82.5 deg, model 1.46 at -81.6 deg; a_G 0.871 at -8.8 deg, model 0.849 at -8.5 deg.
+  ss_wcs and ff_bcs agree as closely (within 1.3 deg a stage).
+
+What each part takes from the margin at tt (the model with one part removed, ST-13):
+
+| removed | PM |
+|---|---|
+| nothing | 72.3 deg |
+| C_dg of M1 to M3 / of the pair / of the loads | 76.6 / 82.4 / 75.4 deg |
+| the D -> M mirror's capacitances (an ideal mirror) | 86.2 deg |
+| C_G | 80.7 deg |
+| all but PR-8's terms (X's pole and zero, the pole at G) | 115.4 deg |
+
+The long devices run near their fT (pair 40 um, loads 40 um, mirror 20 um): their drain currents' capacitive
+parts are right-half-plane zeros at 0.6 to 2.3 MHz, and they take 16.5 deg at tt together.
+
+Checks:
+- C_G: 11.30 pF from the tables at tt (3 × 3.758 pF of mirror gates, 29 fF of the sink's drain); 11.25 pF of
+  mirror gates in the block's PSP operating point (ST-13); 11.2 to 11.5 pF from the loop bench's own follower response
+  (a_G = T / (v_X / -v_G), one pole fitted at 30 to 300 kHz, with the operating point's gm_F + g_F of 77.8 uS).
+  ss_wcs: 11.23 pF, bench 11.2 to 11.4 pF; ff_bcs: 11.50 pF, bench 11.4 to 11.7 pF.
+- The model's pole at G is 1126 kHz at tt, the bench's fit 1083 kHz: the tables hold source and bulk at 0 V, so
+  the followers' gmb/gm is 0.12 in the model and 0.09 in the block (a_G(0) 0.858 against 0.881).
+- Left out, each added to the model at tt, ss_wcs and ff_bcs (ST-13): the start-up's devices on A (8
+  replica bases at most 31 fF, MSC's gate 12 fF, MSU's source 1 fF) +0.05 deg; R1a's and R1b's own capacitance
+  (2.58 fF a unit, 34 units, a third at the node) -0.2 deg; the pair's C_gd to X (11.5 fF, 2.5 times by Miller at
+  the crossing) +0.04 deg; the power-down switches' drains (0.15 fF each) under 0.01 deg.
+- Finding for culwakeref:prediction:iq (not changed here): the IQ prediction counts MNB's copies at
+  I_b·m/m_diode; at their own V_DS they carry more: at tt the block's tail carries 0.544 uA against 0.501 uA, each
+  sink 2.456 uA against 2.003 uA.
+
 # Issue 7's circuit (history)
 
 Runs named here, all on the schematic, at the commit that added this file (issue 7):
