@@ -328,6 +328,26 @@ def test_kit_cmim_unknown_section_refused():
         sizing.kit_cmim("cap_nokit")
 
 
+@pytest.mark.parametrize("carea, why", [("0.9*1.5x-15", "is not a product of numbers"),
+                                        ("-1.5E-15", "not positive"), (None, "has no cap_carea"),
+                                        ("missing", "cornerCAP.lib is missing")])
+def test_kit_cmim_garbled_kit_refused(tmp_path, monkeypatch, carea, why):
+    """A copy of the kit's two files with cap_typ's cap_carea garbled, taken out or the file gone."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    copy = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    copy.mkdir(parents=True)
+    shutil.copy(models / "capacitors_mod.lib", copy)
+    text = (models / "cornerCAP.lib").read_text()
+    line = ".param cap_carea = 1.5E-15\n"
+    assert text.count(line) == 2     # cap_typ and cap_typ_mismatch; the first is cap_typ's
+    if carea != "missing":
+        garbled = "" if carea is None else f".param cap_carea = {carea}\n"
+        (copy / "cornerCAP.lib").write_text(text.replace(line, garbled, 1))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(InputError, match=why):
+        sizing.kit_cmim("cap_typ")
+
+
 def build_with(tmp_path: Path, gmid_dir: Path, hbt_dir: Path) -> Path:
     build = tmp_path / "build"
     build.mkdir()

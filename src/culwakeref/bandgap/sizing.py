@@ -444,6 +444,10 @@ class MosPoint:
     cdd: float
     vgs_v: float
     vds_v: float      # the |V_DS| of the table lookup
+    vds_op_v: float   # the operating point's |V_DS|, before it is pulled into the tables
+
+    def vds_text(self) -> str:
+        return f"{self.vds_v:.2f}" + ("" if self.vds_v == self.vds_op_v else f" (from {self.vds_op_v:.2f})")
 
 
 def mos_point(device: str, process: str, temp_c: float, size: Mos, m: int, i_d: float, vds_v: float,
@@ -456,19 +460,22 @@ def mos_point(device: str, process: str, temp_c: float, size: Mos, m: int, i_d: 
     ss = gmid.small_signal(device, process, temp_c, size.l_um, vds, g, tables)
     gm = g * i_d
     return MosPoint(gm, ss.gds_id * i_d, ss.gmb_gm * gm, ss.cgg_w * w, ss.cgs_w * w, ss.cgd_w * w, ss.cdg_w * w,
-                    ss.cdd_w * w, point.vgs_v, vds)
+                    ss.cdd_w * w, point.vgs_v, vds, vds_v)
 
 
 def kit_cmim(cap_corner: str) -> tuple[float, float]:
     """(F/um2, F/um) of cap_cmim at a cornerCAP.lib section: the section's cap_carea, CJSW of cmim_core."""
     import re
     models = kit.pdk_root() / kit.KIT_NAME / "libs.tech" / "ngspice" / "models"
-    path = models / "cornerCAP.lib"
-    text = path.read_text(errors="replace")
-    found = re.search(rf"^\.LIB\s+{re.escape(cap_corner)}\s*$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL | re.I)
+    path, mod = models / "cornerCAP.lib", models / "capacitors_mod.lib"
+    for needed in (path, mod):
+        if not needed.is_file():
+            raise InputError(f"{needed} is missing: the cmim's capacitance is needed for the loop model")
+    found = re.search(rf"^\.LIB\s+{re.escape(cap_corner)}\s*$(.*?)^\.ENDL", path.read_text(errors="replace"),
+                      re.MULTILINE | re.DOTALL | re.I)
     if not found:
         raise InputError(f"{path}: no section {cap_corner}: the cmim's area capacitance is needed for the loop model")
-    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)", found.group(1), re.MULTILINE)
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*(.+?)\s*$", found.group(1), re.MULTILINE)
     if not area:
         raise InputError(f"{path}: section {cap_corner} has no cap_carea")
     try:
@@ -476,7 +483,8 @@ def kit_cmim(cap_corner: str) -> tuple[float, float]:
     except ValueError:
         raise InputError(f"{path}: section {cap_corner}: cap_carea = {area.group(1)!r} is not a product of "
                          "numbers") from None
-    mod = models / "capacitors_mod.lib"
+    if not (math.isfinite(carea) and carea > 0):
+        raise InputError(f"{path}: section {cap_corner}: cap_carea = {area.group(1)!r} is not positive")
     peri = re.search(r"^\.model\s+cmim_core\s+C\s*\(.*\bCJSW\s*=\s*([0-9.eE+-]+)", mod.read_text(errors="replace"),
                      re.MULTILINE)
     if not peri:
@@ -573,8 +581,8 @@ def _loop(spec, params, core_for, tables, rep):
                        "f_a_hz": f_a, "f_b_hz": f_b, "f_x_hz": f_x, "f_z_hz": f_z, "f_d_hz": f_d, "f_m_hz": f_m,
                        "f_g_hz": f_g, "poles_hz": [[z.real, z.imag] for z in t_s.poles_hz()],
                        "zeros_hz": [[z.real, z.imag] for z in t_s.zeros_hz()]}
-        rep.eq(f"loop at {c.name} ({vdd} V, {t:g} C): |V_DS| M1 {m1.vds_v:.2f}, pair {mi.vds_v:.2f}, load "
-               f"{ml.vds_v:.2f}, followers {mf.vds_v:.2f}, sinks {msink.vds_v:.2f}, tail {mt.vds_v:.2f} V "
+        rep.eq(f"loop at {c.name} ({vdd} V, {t:g} C): |V_DS| M1 {m1.vds_text()}, pair {mi.vds_text()}, load "
+               f"{ml.vds_text()}, followers {mf.vds_text()}, sinks {msink.vds_text()}, tail {mt.vds_text()} V "
                f"(G {v_g:.3f}, X {v_x:.3f}, T {v_t:.3f} V; the tables hold 0.1 to 0.6 V); I_b {i_b * 1e6:.3f} uA, "
                f"gds/I_D of MNB's unit {lam_nb:.3f} /V: each side {i_side * 1e6:.3f} uA, each sink "
                f"{i_sink * 1e6:.3f} uA")

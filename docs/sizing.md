@@ -44,7 +44,9 @@ Runs, on branch pm-model with CWR_JOBS=3, after CH-13 (the tables' new columns, 
 - ST-13: study scripts outside the project (not committed): the loop bench through `loopgain.measure` with its
   node voltages written, the block's PSP operating point (`op`), and the model with parts removed or added; tt,
   ss_wcs and ff_bcs, the loop bench also at sf_mixed and fs_mixed.
-- Not run for PR-13: signoff (no parameter and no view changed).
+- SO-13: `signoff run signoff/bandgap.toml -j 3` on commit 8211e16 (this change before its last print line):
+  SIGNOFF OPEN as SO-8; rebuilt 10 of 10, faults 6 of 6, spec 8 of 17 (the rows open on signoff/pending), lock
+  not applicable (a worktree has no ../shared/lock); 1298 s.
 
 Model (culwakeref.bandgap.loop_model; `make size` prints every equation, element, pole and zero):
 - T(s) = K(s)·A(s)·a_G(s), broken at the mirror gates as the loop bench breaks it.
@@ -55,7 +57,8 @@ Model (culwakeref.bandgap.loop_model; `make size` prints every equation, element
 - A(s), nodes X, D and M: the pair's (gm_I - s·C_dg,I)/2; the D -> M mirror through MF2 with the loads' gates on
   M (C_M 3.04 pF) and C_D with R_Z on D; C_X with R_X on X.
 - a_G(s): MF with C_G, the mirror's gates, on G.
-- Elements: the gm/ID tables at each device's current and |V_DS| of the sized operating point; MNB's copies at
+- Elements: the gm/ID tables at each device's current and |V_DS| of the sized operating point, pulled into the
+  tables' 0.1 to 0.6 V where it lies outside (M1 0.85 V and the sinks 0.81 V at ff_bcs); MNB's copies at
   their own V_DS (gds/I_D of the unit); Q1 and Q2 from the npn13G2 tables (dI/dV_BE, C); the cmim from the
   corner's cornerCAP.lib section. The assumed follower gain 0.8 of PR-8 is gone: a_G = gm/(gm + gmb + gds).
 
