@@ -37,7 +37,7 @@ CELLS = {circuit.NPN_CC: (NpnCcParams, "npn"), circuit.RPPD_ARRAY: (RppdArrayPar
 SCHEMATIC_CELLS = (circuit.MIRROR, circuit.AMP, circuit.STARTUP, circuit.PD, circuit.TOP)
 ALL_CELLS = tuple(CELLS) + SCHEMATIC_CELLS
 SIZED = "cwr_bandgap_sized.spice"   # the sized VREF, beside the netlists, for the benches
-LAYOUT_SCRIPT = Path(__file__).resolve().parent / "bandgap" / "layout.py"
+LAYOUT_SCRIPT = Path(__file__).resolve().parent / "bandgap" / "layout" / "draw.py"
 
 
 def _overrides(cells: list[str], sets: list[str], kit: str | None) -> dict[str, dict]:

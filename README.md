@@ -54,8 +54,9 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
 - `gmid.py`, `hbt.py`: the sizing's own tables, from ngspice (docs/characterisation.md).
 - `src/culwakeref/bandgap/params.py`: typed parameters of each cell; a value out of range is refused.
 - `circuit.py`: parameters -> one device list (instances, nets, sizes, placement).
-- `netlist.py` (SPICE, through templates/), `layout.py` (GDS, under `klayout -zz` with SG13_dev PCells),
-  `lef.py` (LEF abstract): every view from that one list.
+- `netlist.py` (SPICE, through templates/), `layout/` (GDS, under `klayout -zz` with SG13_dev PCells: `draw.py`
+  is the script, `common.py` the shared pieces, one module a cell style), `lef.py` (LEF abstract): every view from
+  that one list.
 - benches/: plain ngspice decks (op, tempco, startup, ramp, pd, psrr, line, noise); `loopgain.py` is the loop
   bench (Tian's probe on net G); `runcount.py` counts a signoff run's bench runs (docs/benches.md).
 - `layoutcheck.py`: the project's own structure check of cwr_npn_cc's GDS (guard ring closed, dummy ring
