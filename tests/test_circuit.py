@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from culwakeref.bandgap import circuit, netlist
-from culwakeref.bandgap.params import NpnCcParams, RppdArrayParams
+from culwakeref.bandgap.params import MirrorParams, Mos, NpnCcParams, PdParams, RppdArrayParams
+from culwakeref.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -135,3 +136,68 @@ def test_subckt_lines(cell, make):
     for line, d in zip(x_lines, devices["devices"]):
         assert line.endswith(" " + LINE[d["model"]]), line
     # The committed view is the sized parameters' output: signoff's [[rebuilt]] holds it after `make views`.
+
+
+# --- cwr_mirror ---
+
+def slot_centroid(order: list[str], name: str) -> Fraction:
+    slots = [i for i, n in enumerate(order) if n == name]
+    return Fraction(sum(slots), len(slots))
+
+
+def test_mirror_row_default_hand_values():
+    # m_core = 4: 12 units and 2 dummies in slots 0 to 13; the row's centre is slot 6.5
+    devices = circuit.mirror_devices(MirrorParams(unit=Mos(5.75, 20.0, 1), m_core=4))
+    order = devices["layout"]["rows"][0]["order"]
+    assert order == ["MD_0", "M1", "M2", "M3", "M1", "M2", "M3", "M3", "M2", "M1", "M3", "M2", "M1", "MD_1"]
+    # M1 in slots 1, 4, 9, 12; M2 in 2, 5, 8, 11; M3 in 3, 6, 7, 10: each sums to 26, so 26 / 4 = 6.5
+    assert [slot_centroid(order, m) for m in ("M1", "M2", "M3")] == [Fraction(13, 2)] * 3
+
+
+@pytest.mark.parametrize("m_core", [2, 4, 6, 16])
+def test_mirror_row_common_centroid_and_end_dummies(m_core):
+    devices = circuit.mirror_devices(MirrorParams(m_core=m_core))
+    (row,) = devices["layout"]["rows"]
+    order = row["order"]
+    by_name = {d["name"]: d for d in devices["devices"]}
+    assert len(order) == 3 * m_core + 2
+    centre = Fraction(len(order) - 1, 2)
+    for m in ("M1", "M2", "M3"):
+        assert order.count(m) == by_name[m]["params"]["m"] == m_core, m
+        assert slot_centroid(order, m) == centre, m
+    # a dummy at each end: one unit of the same PMOS, every terminal on VDD
+    assert by_name[order[0]]["role"] == by_name[order[-1]]["role"] == "MD"
+    assert [n for n in order if by_name[n]["role"] == "MD"] == [order[0], order[-1]]
+    for name in (order[0], order[-1]):
+        d = by_name[name]
+        assert d["pins"] == {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"}
+        assert d["model"] == by_name["M1"]["model"] and d["params"]["m"] == 1
+        assert (d["params"]["w_um"], d["params"]["l_um"]) == (by_name["M1"]["params"]["w_um"], by_name["M1"]["params"]["l_um"])
+
+
+def test_mirror_netlist_adds_only_the_dummies():
+    devices = circuit.mirror_devices(MirrorParams(unit=Mos(5.75, 20.0, 1), m_core=4))
+    x_lines = [line for line in netlist.subckt(devices, source="test").splitlines() if line.startswith("X")]
+    assert x_lines == ["XM1 A G VDD VDD sg13_lv_pmos w=5.75u l=20u m=4",
+                       "XM2 B G VDD VDD sg13_lv_pmos w=5.75u l=20u m=4",
+                       "XM3 VREF G VDD VDD sg13_lv_pmos w=5.75u l=20u m=4",
+                       "XMD_0 VDD VDD VDD VDD sg13_lv_pmos w=5.75u l=20u m=1",
+                       "XMD_1 VDD VDD VDD VDD sg13_lv_pmos w=5.75u l=20u m=1"]
+
+
+def test_mirror_odd_count_is_refused():
+    with pytest.raises(InputError, match="m_core = 3"):
+        circuit.mirror_devices(MirrorParams(m_core=3))
+
+
+# --- cwr_pd ---
+
+def test_pd_rows_hold_every_switch_once_by_kind():
+    devices = circuit.pd_devices(PdParams())
+    nmos_row, pmos_row = (row["order"] for row in devices["layout"]["rows"])
+    models = {d["name"]: d["model"] for d in devices["devices"]}
+    assert sorted(nmos_row + pmos_row) == sorted(models)
+    assert {models[n] for n in nmos_row} == {circuit.NMOS}
+    assert {models[n] for n in pmos_row} == {circuit.PMOS}
+    # the inverter's two devices meet where the rows do: the top of the NMOS row, the bottom of the PMOS row
+    assert (nmos_row[-1], pmos_row[0]) == ("MNI", "MPI")

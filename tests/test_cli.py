@@ -14,6 +14,7 @@ from culwakeref.errors import InputError
 ROOT = Path(__file__).resolve().parents[1]
 NPN = "cwr_npn_cc"
 RPPD = "cwr_rppd_array"
+MIRROR, PD = "cwr_mirror", "cwr_pd"
 FAST = f"--set={NPN}.k=1"  # k = 1: a 5 x 5 lattice, about 3 s of klayout
 
 
@@ -87,6 +88,10 @@ BAD = {
     "both cells": ([f"--cell={NPN}", f"--cell={RPPD}", FAST, f"--set={RPPD}.n_r3=0"], "n_r3"),
     # a parameter for a cell that is not built is refused, not dropped unread
     "cell not asked": ([f"--cell={NPN}", FAST, f"--set={RPPD}.n_r3=0"], RPPD),
+    # three devices in a mirror-symmetric row need an even count each
+    "m_core=3": ([f"--cell={MIRROR}", f"--set={MIRROR}.m_core=3"], "m_core = 3"),
+    # a size is three values, not one
+    "unit=5": ([f"--cell={MIRROR}", f"--set={MIRROR}.unit=5"], "unit"),
 }
 
 
@@ -135,3 +140,15 @@ def test_gds_keeps_the_kit_pcell_scratch_file_private(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     assert (build / "gds" / f"{NPN}.gds").is_file()
     assert sorted(p.name for p in shared.iterdir()) == ["NoFillerStack_code_pre.py"]
+
+
+def test_views_of_the_mirror_and_power_down_cells(tmp_path):
+    build = tmp_path / "build"
+    run = run_cli(build, "views", f"--cell={MIRROR}", f"--cell={PD}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    for cell, ports in ((MIRROR, "VDD G A B VREF"), (PD, "VDD VSS PD G M D X A B NB S")):
+        for path in (f"devices/{cell}.json", f"gds/{cell}.gds", f"views/{cell}.spice", f"views/{cell}.lef"):
+            assert (build / path).is_file(), path
+        # lef.abstract writes a PIN only for a port labelled on a pin shape, and refuses a cell short of one
+        lef = (build / "views" / f"{cell}.lef").read_text()
+        assert [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")] == ports.split()

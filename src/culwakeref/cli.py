@@ -27,14 +27,16 @@ from pathlib import Path
 from culwakeref.bandgap import circuit, lef, netlist
 from dataclasses import replace
 
-from culwakeref.bandgap.params import NpnCcParams, RppdArrayParams, bandgap_from_dict, from_overrides
+from culwakeref.bandgap.params import (MirrorParams, NpnCcParams, PdParams, RppdArrayParams, bandgap_from_dict,
+                                        from_overrides)
 from culwakeref.errors import InputError
 from culwakeref.kit import klayout_path, tool
 from culwakeref.ngspice import SimulationError
 
 # Cells with a layout, and the field of BandgapParams that holds each one's parameters.
-CELLS = {circuit.NPN_CC: (NpnCcParams, "npn"), circuit.RPPD_ARRAY: (RppdArrayParams, "rppd")}
-SCHEMATIC_CELLS = (circuit.MIRROR, circuit.AMP, circuit.STARTUP, circuit.PD, circuit.TOP)
+CELLS = {circuit.NPN_CC: (NpnCcParams, "npn"), circuit.RPPD_ARRAY: (RppdArrayParams, "rppd"),
+         circuit.MIRROR: (MirrorParams, "mirror"), circuit.PD: (PdParams, "pd")}
+SCHEMATIC_CELLS = (circuit.AMP, circuit.STARTUP, circuit.TOP)
 ALL_CELLS = tuple(CELLS) + SCHEMATIC_CELLS
 SIZED = "cwr_bandgap_sized.spice"   # the sized VREF, beside the netlists, for the benches
 LAYOUT_SCRIPT = Path(__file__).resolve().parent / "bandgap" / "layout" / "draw.py"
@@ -81,7 +83,7 @@ def plan(cells: list[str], sets: list[str], kit: str | None, params_path: Path) 
         parts[field] = replace(base, **changed) if changed else base
     if kit is not None:
         for field in ("mirror", "amp", "startup", "pd"):
-            parts[field] = replace(getattr(sized, field), kit=kit)
+            parts[field] = replace(parts.get(field, getattr(sized, field)), kit=kit)
     lists = circuit.bandgap_devices(replace(sized, **parts))
     return {cell: lists[cell] for cell in cells}
 

@@ -5,6 +5,7 @@ construction. The list is plain data (JSON), because the layout writer runs insi
 """
 from culwakeref.bandgap.params import (NPN_LE_UM, NPN_WE_UM, AmpParams, BandgapParams, MirrorParams, Mos,
                                         NpnCcParams, PdParams, RppdArrayParams, StartupParams)
+from culwakeref.errors import InputError
 
 NPN_CC = "cwr_npn_cc"
 RPPD_ARRAY = "cwr_rppd_array"
@@ -137,12 +138,25 @@ def _cell(cell: str, kit: str, ports: list[str], devices: list[dict]) -> dict:
 
 
 def mirror_devices(p: MirrorParams) -> dict:
-    """M1 -> A, M2 -> B, M3 -> VREF, all from one PMOS unit."""
+    """M1 -> A, M2 -> B, M3 -> VREF, all from one PMOS unit; m_core units each in one common-centroid row.
+
+    Row (layout.rows, one name a unit, bottom to top): a dummy, the units in a mirror-symmetric order
+    (interdigitate), a dummy; every device's centroid is the row's centre. A dummy is an off PMOS unit with
+    every terminal on VDD.
+    """
     u = p.unit
+    if p.m_core % 2:
+        raise InputError(f"m_core = {p.m_core}: three devices take a mirror-symmetric row only with an even count")
     devices = [_mos("M1", PMOS, "A", "G", "VDD", "VDD", u, p.m_core),
                _mos("M2", PMOS, "B", "G", "VDD", "VDD", u, p.m_core),
                _mos("M3", PMOS, "VREF", "G", "VDD", "VDD", u, p.m_core)]
-    return _cell(MIRROR, p.kit, ["VDD", "G", "A", "B", "VREF"], devices)
+    dummies = [_mos(f"MD_{i}", PMOS, "VDD", "VDD", "VDD", "VDD", u, 1) for i in range(2)]
+    for d in dummies:
+        d["role"] = "MD"
+    order = ["MD_0"] + interdigitate({d["name"]: p.m_core for d in devices}) + ["MD_1"]
+    cell = _cell(MIRROR, p.kit, ["VDD", "G", "A", "B", "VREF"], devices + dummies)
+    cell["layout"] = {"style": "mirror", "rows": [{"order": order}]}
+    return cell
 
 
 def _rppd_chain(name: str, a: str, b: str, n: int, w_um: float, l_um: float) -> list[dict]:
@@ -211,7 +225,12 @@ def pd_devices(p: PdParams) -> dict:
                _mos("MNB", NMOS, "B", "PD", "VSS", "VSS", p.core_switch),
                _mos("MNNB", NMOS, "NB", "PD", "VSS", "VSS", p.n_switch),
                _mos("MNS", NMOS, "S", "PD", "VSS", "VSS", p.n_switch)]
-    return _cell(PD, p.kit, ["VDD", "VSS", "PD", "G", "M", "D", "X", "A", "B", "NB", "S"], devices)
+    cell = _cell(PD, p.kit, ["VDD", "VSS", "PD", "G", "M", "D", "X", "A", "B", "NB", "S"], devices)
+    # Rows, bottom to top: the NMOS switches, the PMOS ones; the inverter's pair meets where the rows do.
+    nmos = [d["name"] for d in devices if d["model"] == NMOS for _ in range(d["params"]["m"])]
+    pmos = [d["name"] for d in devices if d["model"] == PMOS for _ in range(d["params"]["m"])]
+    cell["layout"] = {"style": "pd", "rows": [{"order": nmos[::-1]}, {"order": pmos}]}
+    return cell
 
 
 def _instance(name: str, cell: dict, nets: dict[str, str]) -> dict:
@@ -239,7 +258,7 @@ def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
 # Every device of cwr_bandgap with a terminal on VDD, in groups of VDD connections (culwakeref.psrr_paths splits
 # VREF's response to VDD by them). A path is the instance names inside cwr_bandgap, without 'X', joined by '/'.
 VDD_GROUPS: dict[str, tuple[str, ...]] = {
-    "mirror": ("MIR/M1", "MIR/M2", "MIR/M3"),
+    "mirror": ("MIR/M1", "MIR/M2", "MIR/M3", "MIR/MD_0", "MIR/MD_1"),
     "rc_x_d": ("AMP/CX", "AMP/RZ_3"),
     "loads": ("AMP/MLD", "AMP/MLX"),
     "bias": ("AMP/MPB",),

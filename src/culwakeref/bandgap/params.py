@@ -111,9 +111,11 @@ def from_overrides(cls, overrides: dict):
 
 
 def _parse(name: str, text: str, kind: type):
-    """Text -> the field's type (str, int or float; the dataclasses hold no other)."""
+    """Text -> the field's type (str, int or float); a size (Mos) is not one value and is refused."""
     if kind is str:
         return text
+    if kind not in (int, float):
+        raise InputError(f"{name} is a {getattr(kind, '__name__', kind)} (w_um, l_um, m), not one value to set")
     try:
         return kind(text)
     except ValueError:
