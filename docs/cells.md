@@ -54,6 +54,76 @@ The HBT array is the largest single item of the area row. The plan's estimate wa
 | unit resistance, tt, 27 C | 13.52 kohm from the sheet value (260 ohm/sq); 13.34 kohm in ngspice | tests/test_rppd_unit.py (held within 3%) |
 | R0, R1a = R1b, R3 at tt (ngspice unit) | 53.4, 373.5, 226.8 kohm | counts x 13.34 kohm |
 
+## cwr_mirror and cwr_pd
+
+Run named below as **LAY-14a**: `make views`, then `signoff run signoff/bandgap.toml --only drc,lvs,pex,lef -j 2`
+under `taskset -c 0,1` (2 cores), from the worktree's root on commit fcbacd0 (branch lay-mirror-pd), 2026-12-20.
+Verdict SIGNOFF PARTIAL (--only): drc, lvs, pex and lef passed on cwr_npn_cc, cwr_rppd_array, cwr_mirror and
+cwr_pd; cwr_amp, cwr_startup and cwr_bandgap are not laid out. 18 s.
+
+Both cells are drawn by the MOS row helper of bandgap/layout/common.py (`mos_row`):
+- A row stands up the y axis: one kit PCell (pmos or nmos, ng 1) a unit, source on the left, drain on the right,
+  a poly gate pad above each unit with a row of Cont and a Metal1 strip.
+- Sources and gates leave on Metal2 to Metal3 tracks on the left, drains to tracks on the right, one track a net,
+  0.6 um pitch. A gate on a net of the right channel leaves to the right. A terminal on the gate's net is joined
+  to the gate on Metal1.
+- Every NMOS row sits in a closed p+ ring on VSS, every PMOS row in one n-well with a closed n+ ring on VDD; ring
+  0.6 um wide, 0.6 um from the row's outermost shape; the bulk's track is tied to the ring's top and bottom sides.
+- Ports on Metal3, at the cell's top or bottom edge, each the end of its net's track.
+
+### cwr_mirror
+
+- M1 (drain A), M2 (B), M3 (VREF): m_core = 4 PMOS units each of 5.75 / 20 um (the sizing's values), gates on G,
+  sources on VDD.
+- One row of 14 units, bottom to top: MD_0, M1 M2 M3 M1 M2 M3 M3 M2 M1 M3 M2 M1, MD_1. The order is
+  mirror-symmetric (circuit.interdigitate): M1 in slots 1, 4, 9, 12, M2 in 2, 5, 8, 11, M3 in 3, 6, 7, 10; each
+  sums to 26, so all three centroids lie at slot 6.5, the row's centre. A linear gradient along the row cancels
+  in all three.
+- A dummy at each end: one unit of the same PMOS, gate, source, drain and bulk on VDD (off), drawn with its three
+  terminals joined on Metal1. Both are in the device list and the netlist (XMD_0, XMD_1 in views/cwr_mirror.spice);
+  signoff's lvs drops them as shorted dummies.
+- Unit pitch 6.59 um; tracks G and VDD on the left, A, B and VREF on the right.
+- One n-well, n+ ring on VDD. Ports VDD, G, A, B, VREF at the top edge.
+
+| figure | value | run |
+|---|---|---|
+| area | 2,565 um^2 (26.55 x 96.61 um) | LAY-14a, signoff lvs and lef: cwr_mirror.area_um2 |
+| wiring capacitance | 216.0 fF | LAY-14a, signoff pex: cwr_mirror.wiring_fF |
+| by net (sum of the net's wiring capacitors) | G 174.9, VDD 179.8, A 20.2, B 27.9, VREF 18.7 fF | LAY-14a, build/signoff/bandgap/netlists/cwr_mirror.spice |
+| devices matched in LVS | 5 (M1, M2, M3 at m = 4; two dummies), 5 ports | LAY-14a, signoff lvs |
+
+G's 174.9 fF (167 fF of it to VDD: the gate strips over the n-well) is 1.6% of the gate capacitance on G
+(about 11 pF, params.py, PdParams). A and B couple by 12.2 fF, B and VREF by 10.9 fF (neighbouring tracks).
+
+### cwr_pd
+
+- The ten switches of pd_devices, one unit each at its own size (PdParams). No matching and no dummies: each
+  switch is either on or off.
+- Two rows, bottom to top: the NMOS switches MNS, MNNB, MNB, MNA, MNI in a p+ ring on VSS; 1.0 um above that ring
+  the PMOS switches MPI, MPG, MPM, MPX, MPD in an n-well with an n+ ring on VDD. The inverter's MNI and MPI meet
+  where the rows do.
+- PD (every NMOS gate, MPI's gate) and PDB (the inverter's output, the PMOS switches' gates) are each one
+  straight Metal3 track through both rows.
+- Ports VDD, G, M, X, D at the top edge; VSS, PD, A, B, NB, S at the bottom edge.
+
+| figure | value | run |
+|---|---|---|
+| area | 347.2 um^2 (17.81 x 19.495 um) | LAY-14a, signoff lvs and lef: cwr_pd.area_um2 |
+| wiring capacitance | 33.25 fF | LAY-14a, signoff pex: cwr_pd.wiring_fF |
+| by net | PDB 14.3, VSS 13.2, VDD 9.3, PD 9.2; the switched nodes G 4.6, M 5.3, A 1.5, B 1.8, X 1.9, D 1.4, NB 2.3, S 1.8 fF | LAY-14a, build/signoff/bandgap/netlists/cwr_pd.spice |
+| devices matched in LVS | 10, 11 ports | LAY-14a, signoff lvs |
+
+### Area so far
+
+The four laid-out cells take 26,604 um^2 in LAY-14a (cwr_npn_cc 18,465, cwr_rppd_array 5,226, cwr_mirror 2,565,
+cwr_pd 347): 89% of the 30,000 um^2 stretch row, before cwr_amp and cwr_startup.
+
+### Not done for these two cells
+
+- layoutcheck does not yet read cwr_mirror: the centroids above come from the device list
+  (tests/test_circuit.py), not from the GDS.
+- No picture of either cell; no simulation on their extracted netlists (the rows stay judged on the schematic).
+
 ## Faults
 
 | fault | patch | build, command | caught in CI-1 |
