@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from culwakeref.bandgap import circuit, netlist
-from culwakeref.bandgap.params import MirrorParams, Mos, NpnCcParams, PdParams, RppdArrayParams
+from culwakeref.bandgap.params import MirrorParams, Mos, NpnCcParams, PdParams, RppdArrayParams, StartupParams
 from culwakeref.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -201,3 +201,69 @@ def test_pd_rows_hold_every_switch_once_by_kind():
     assert {models[n] for n in pmos_row} == {circuit.PMOS}
     # the inverter's two devices meet where the rows do: the top of the NMOS row, the bottom of the PMOS row
     assert (nmos_row[-1], pmos_row[0]) == ("MNI", "MPI")
+
+
+# --- cwr_startup ---
+
+def npn_rows(devices: dict) -> dict[int, list[dict]]:
+    """The npn13G2 units of a cell by row of the array, each row left to right."""
+    rows: dict[int, list[dict]] = {}
+    for d in sorted((d for d in devices["devices"] if d["model"] == "npn13G2"), key=lambda d: d["grid"]):
+        rows.setdefault(d["grid"][1], []).append(d)
+    return rows
+
+
+def test_startup_default_hand_values():
+    # 8 replicas in rows of at most 4: 2 rows of QD, 4 QR, QD; 12 npn13G2, 4 of them dummies
+    devices = circuit.startup_devices(StartupParams())
+    rows = npn_rows(devices)
+    assert [[d["role"] for d in row] for row in rows.values()] == [["QD", "QR", "QR", "QR", "QR", "QD"]] * 2
+    assert [d["grid"][0] for row in rows.values() for d in row] == list(range(6)) * 2
+    assert roles(devices)["QR"] == 8 and roles(devices)["QD"] == 4
+
+
+@pytest.mark.parametrize("n_replica, per_row", [(1, [1]), (4, [4]), (5, [3, 2]), (8, [4, 4]), (9, [3, 3, 3]),
+                                                (32, [4] * 8)])
+def test_startup_rows_have_a_dummy_at_each_end(n_replica, per_row):
+    devices = circuit.startup_devices(StartupParams(n_replica=n_replica))
+    rows = npn_rows(devices)
+    assert list(rows) == list(range(len(per_row)))
+    for row, n in zip(rows.values(), per_row):
+        assert [d["role"] for d in row] == ["QD"] + ["QR"] * n + ["QD"]
+        assert [d["grid"][0] for d in row] == list(range(n + 2))
+    assert roles(devices)["QR"] == n_replica and roles(devices)["QD"] == 2 * len(per_row)
+
+
+def test_startup_nets_of_replicas_and_dummies():
+    devices = circuit.startup_devices(StartupParams())
+    replica, = {str(d["params"]) for d in devices["devices"] if d["role"] == "QR"}
+    for d in devices["devices"]:
+        if d["role"] == "QR":
+            assert d["pins"] == {"c": "SC", "b": "A", "e": "VSS", "bn": "VSS"}, d["name"]
+        elif d["role"] == "QD":
+            # a dummy: the replicas' size, every terminal on VSS (off)
+            assert d["pins"] == {"c": "VSS", "b": "VSS", "e": "VSS", "bn": "VSS"}, d["name"]
+            assert d["model"] == "npn13G2" and str(d["params"]) == replica, d["name"]
+
+
+def test_startup_mos_rows_hold_every_mos_once_by_kind():
+    devices = circuit.startup_devices(StartupParams())
+    nmos_row, pmos_row = (row["order"] for row in devices["layout"]["rows"])
+    assert nmos_row == ["MSC", "MSU"]
+    assert pmos_row == ["MSP1", "MSP2", "MSP3", "MSP4", "MSPD"]
+    assert devices["layout"]["style"] == "startup"
+
+
+def test_startup_netlist_adds_only_the_dummies():
+    # the circuit's lines first, as before the layout; the dummies after them
+    x_lines = [line for line in netlist.subckt(circuit.startup_devices(StartupParams()), source="test").splitlines()
+               if line.startswith("X")]
+    assert x_lines[:8] == [f"XQR_{i} SC A VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u selft=0" for i in range(8)]
+    assert x_lines[8:15] == ["XMSC S A SC VSS sg13_lv_nmos w=1u l=1u m=1",
+                             "XMSP1 SP1 VREF VDD VDD sg13_lv_pmos w=0.15u l=10u m=1",
+                             "XMSP2 SP2 VREF SP1 VDD sg13_lv_pmos w=0.15u l=10u m=1",
+                             "XMSP3 SP3 VREF SP2 VDD sg13_lv_pmos w=0.15u l=10u m=1",
+                             "XMSP4 SP4 VREF SP3 VDD sg13_lv_pmos w=0.15u l=10u m=1",
+                             "XMSPD S PD SP4 VDD sg13_lv_pmos w=0.15u l=1u m=1",
+                             "XMSU VDD S A VSS sg13_lv_nmos w=1u l=0.5u m=1"]
+    assert x_lines[15:] == [f"XQD_{i} VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u selft=0" for i in range(4)]

@@ -14,7 +14,7 @@ from culwakeref.errors import InputError
 ROOT = Path(__file__).resolve().parents[1]
 NPN = "cwr_npn_cc"
 RPPD = "cwr_rppd_array"
-MIRROR, PD = "cwr_mirror", "cwr_pd"
+MIRROR, PD, STARTUP = "cwr_mirror", "cwr_pd", "cwr_startup"
 FAST = f"--set={NPN}.k=1"  # k = 1: a 5 x 5 lattice, about 3 s of klayout
 
 
@@ -92,6 +92,8 @@ BAD = {
     "m_core=3": ([f"--cell={MIRROR}", f"--set={MIRROR}.m_core=3"], "m_core = 3"),
     # a size is three values, not one
     "unit=5": ([f"--cell={MIRROR}", f"--set={MIRROR}.unit=5"], "unit"),
+    # the start-up's replicas: 1 to 32
+    "n_replica=0": ([f"--cell={STARTUP}", f"--set={STARTUP}.n_replica=0"], "n_replica"),
 }
 
 
@@ -152,3 +154,13 @@ def test_views_of_the_mirror_and_power_down_cells(tmp_path):
         # lef.abstract writes a PIN only for a port labelled on a pin shape, and refuses a cell short of one
         lef = (build / "views" / f"{cell}.lef").read_text()
         assert [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")] == ports.split()
+
+
+def test_views_of_the_startup_cell(tmp_path):
+    build = tmp_path / "build"
+    run = run_cli(build, "views", f"--cell={STARTUP}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    for path in (f"devices/{STARTUP}.json", f"gds/{STARTUP}.gds", f"views/{STARTUP}.spice", f"views/{STARTUP}.lef"):
+        assert (build / path).is_file(), path
+    lef = (build / "views" / f"{STARTUP}.lef").read_text()
+    assert [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")] == "VDD VSS A VREF PD S".split()

@@ -198,7 +198,38 @@ def amp_devices(p: AmpParams) -> dict:
     return _cell(AMP, p.kit, ["VDD", "VSS", "A", "B", "G", "NB", "X", "D", "M", "PD"], devices)
 
 
+REPLICAS_A_ROW = 4   # replicas in one row of cwr_startup's array at most: the sizing's 8 take 2 rows of 4
+
+
 def startup_devices(p: StartupParams) -> dict:
+    """The start-up circuit (_startup_circuit) and its placement.
+
+    The replicas QR stand in rows of at most REPLICAS_A_ROW, balanced, with a dummy npn13G2 (QD, every terminal
+    on VSS, the replicas' size) at each end of every row: each npn13G2 carries its place as 'grid' [col, row].
+    MOS rows (layout.rows, bottom to top), one each in its own ring: the NMOS, then the PMOS, in list order.
+    """
+    cell = _startup_circuit(p)
+    replicas = [d for d in cell["devices"] if d["role"] == "QR"]
+    n_rows = -(-len(replicas) // REPLICAS_A_ROW)
+    dummies = []
+    first = 0
+    for row in range(n_rows):
+        n = len(replicas) // n_rows + (row < len(replicas) % n_rows)
+        ends = [{"name": f"QD_{len(dummies) + i}", "role": "QD", "model": "npn13G2",
+                 "pins": {"c": "VSS", "b": "VSS", "e": "VSS", "bn": "VSS"},
+                 "params": dict(replicas[0]["params"])} for i in range(2)]
+        for col, d in enumerate([ends[0]] + replicas[first:first + n] + [ends[1]]):
+            d["grid"] = [col, row]
+        dummies += ends
+        first += n
+    cell["devices"] += dummies
+    cell["layout"] = {"style": "startup",
+                      "rows": [{"order": [d["name"] for d in cell["devices"] if d["model"] == model]}
+                               for model in (NMOS, PMOS)]}
+    return cell
+
+
+def _startup_circuit(p: StartupParams) -> dict:
     """Replicas QR (base A) pull S low through MSC once Q1 conducts; until then the stack holds S high and
     MSU, the start-up device, sources current into A. In power-down MSPD opens the stack."""
     devices = [{"name": f"QR_{i}", "role": "QR", "model": "npn13G2",

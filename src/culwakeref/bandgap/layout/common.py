@@ -430,3 +430,155 @@ def _cont_row(x1: int, x2: int) -> list:
     n = max(1, (x2 - x1 - CONT_SIZE) // CONT_PITCH + 1)
     first = (x1 + x2 - (n - 1) * CONT_PITCH) // 2 // 5 * 5
     return [first + i * CONT_PITCH for i in range(n)]
+
+
+# --- Joins of tracks -------------------------------------------------------------------------------------------
+
+def join_tracks(drawer: Drawer, tracks: list, y: int):
+    """Metal3 tracks of one net joined at y by a Metal2 bar, TRACK high, with a Via2 on each (each track carried
+    to the bar). Other nets' tracks may cross the bar: they have no via there. Keep y clear of other Metal2."""
+    nets = {t.net for t in tracks}
+    if len(nets) != 1 or len(tracks) < 2:
+        raise ValueError(f"a join takes two or more tracks of one net, not {len(tracks)} of {sorted(nets)}")
+    for t in tracks:
+        drawer.via(VIA2, t.x, y)
+        drawer.extend(t, y - REACH)
+        drawer.extend(t, y + REACH)
+    xs = [t.x for t in tracks]
+    drawer.box(M2, min(xs) - REACH, y - TRACK // 2, max(xs) + REACH, y + TRACK // 2)
+
+
+def tie_track(drawer: Drawer, track: Track, y: int):
+    """A track carried to y and tied there to the Metal1 below (a ring's side) through Via1 and Via2."""
+    drawer.via_stack(track.x, y)
+    drawer.extend(track, y - REACH)
+    drawer.extend(track, y + REACH)
+
+
+# --- Arrays of npn13G2 units -----------------------------------------------------------------------------------
+# Units abut on the PCell's pSD box, on a lattice of columns and rows (the device dict's 'grid': [col, row]). Each
+# row's emitters lie on one Metal2 strap, tied to the guard ring at both ends; a row's collectors share one Metal2
+# bus and its bases another, over their pins' Via1s; a level above reaches a bus with a Metal3 track and Via2.
+
+NPN_PAD_HALF_H = 110    # Metal2 over a collector or base pin: a Via1 (0.19 um) with 0.015 um above and below
+NPN_PIN_VIA_DX = 300    # two Via1 on each pin, this far either side of its centre
+NPN_E_HALF_H = 500      # the emitter strap's half height, inside the emitter's own Metal2
+NPN_RING_VIA_DY = 250   # two Via1 where an emitter strap meets the ring, this far either side of its centre
+
+
+class NpnShape:
+    """One kit npn13G2 PCell and where the wiring lands on it, in the PCell's own frame (nm): its pSD box (the
+    pitch of an abutted array), the outer edge of its own substrate ring (Activ), the collector and base pins
+    (Metal1) and the emitter pin (Metal2)."""
+
+    def __init__(self, drawer: Drawer, params: dict):
+        self.cell = drawer.pcell("npn13G2", {"Nx": params["Nx"], "le": f"{params['le_um']}u",
+                                             "we": f"{params['we_um']}u"})
+
+        def boxes(ld):
+            return [p.bbox() for p in db.Region(self.cell.begin_shapes_rec(drawer.layer(ld))).merged().each()]
+        psd = db.Region(self.cell.begin_shapes_rec(drawer.layer(PSD))).bbox()
+        self.pitch_x, self.pitch_y = psd.width(), psd.height()
+        self.activ = db.Region(self.cell.begin_shapes_rec(drawer.layer(ACTIV))).bbox()
+        m1_pins = sorted(boxes(PIN[M1]), key=lambda b: b.center().y)
+        m2_pins = boxes(PIN[M2])
+        if len(m1_pins) != 2 or len(m2_pins) != 1:
+            raise RuntimeError(f"npn13G2 {params}: {len(m1_pins)} Metal1 pins and {len(m2_pins)} Metal2 pins, "
+                               "not a base and a collector on Metal1 and an emitter on Metal2")
+        self.pins = {"b": m1_pins[0], "c": m1_pins[1]}
+        self.emitter = m2_pins[0]
+
+
+class NpnArray:
+    """A drawn npn13G2 array: its guard ring and its Metal2 buses, {net: [(x1, x2, y), ...]} (nm)."""
+
+    def __init__(self, ring: "Ring", buses: dict):
+        self.ring, self.buses = ring, buses
+
+    def reach(self, drawer: Drawer, track: Track):
+        """A Metal3 track carried over every bus of its net, with a Via2 on each."""
+        buses = self.buses.get(track.net)
+        if not buses:
+            raise ValueError(f"net {track.net} has no bus in the array")
+        for x1, x2, y in buses:
+            if not x1 + REACH <= track.x <= x2 - REACH:
+                raise ValueError(f"{track.net}'s track at x = {track.x} nm misses its bus ({x1} to {x2} nm)")
+            drawer.via(VIA2, track.x, y)
+            drawer.extend(track, y - REACH)
+            drawer.extend(track, y + REACH)
+
+
+def npn_grid(units: list) -> tuple:
+    """The lattice an array's units take: (columns, rows)."""
+    return (max(u["grid"][0] for u in units) + 1, max(u["grid"][1] for u in units) + 1)
+
+
+def npn_ring_box(shape: NpnShape, units: list, gap: int, width: int) -> db.Box:
+    """The outer box of an array's guard ring, unit (0, 0) at the origin: `gap` outside the units' own substrate
+    rings, `width` wide."""
+    cols, rows = npn_grid(units)
+    return db.Box(shape.activ.left - gap - width, shape.activ.bottom - gap - width,
+                  (cols - 1) * shape.pitch_x + shape.activ.right + gap + width,
+                  (rows - 1) * shape.pitch_y + shape.activ.top + gap + width)
+
+
+def npn_array(drawer: Drawer, units: list, x0: int, y0: int, gap: int, width: int) -> NpnArray:
+    """npn13G2 units (device dicts: name, params Nx, le_um, we_um, pins c b e bn, grid [col, row]) abutted on the
+    PCell's pSD box, unit (0, 0) at (x0, y0), in a closed p+ guard ring (Drawer.guard_ring) `gap` outside their
+    own substrate rings, `width` wide.
+
+    Every emitter and substrate pin is on the ring's net. A unit with all its pins on that net (a dummy) has
+    collector, base and emitter joined on Metal2. In each row the other units' collectors share one net and one
+    Metal2 bus, and their bases another; a row with no such unit has no bus.
+    """
+    params = {tuple(sorted(u["params"].items())) for u in units}
+    if len(params) != 1:
+        raise ValueError(f"an array's units are of one size, not {len(params)}")
+    shape = NpnShape(drawer, units[0]["params"])
+    ring_net = {u["pins"][t] for u in units for t in ("e", "bn")}
+    if len(ring_net) != 1:
+        raise ValueError(f"an array's emitters and substrate pins are on one net (the ring's), not {sorted(ring_net)}")
+    ring_net, = ring_net
+    places = [tuple(u["grid"]) for u in units]
+    if len(set(places)) != len(places):
+        raise ValueError("two units of the array share a place")
+    cols, rows = npn_grid(units)
+    outer = npn_ring_box(shape, units, gap, width).moved(x0, y0)
+    ring = Ring(outer.left + width, outer.bottom + width, outer.right - width, outer.top - width, width)
+    drawer.guard_ring(ring.x1, ring.y1, ring.x2, ring.y2, width)
+    by_row = {}
+    for u in units:
+        col, row = u["grid"]
+        x, y = x0 + col * shape.pitch_x, y0 + row * shape.pitch_y
+        drawer.cell.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(x, y)))
+        for term in ("c", "b"):
+            for dx in (-NPN_PIN_VIA_DX, NPN_PIN_VIA_DX):
+                drawer.via(VIA1, x + dx, y + shape.pins[term].center().y)
+        if all(u["pins"][t] == ring_net for t in ("c", "b")):
+            pin_c, pin_b = shape.pins["c"], shape.pins["b"]
+            drawer.box(M2, x + pin_c.left, y + pin_b.center().y - NPN_PAD_HALF_H,
+                       x + pin_c.right, y + pin_c.center().y + NPN_PAD_HALF_H)
+        else:
+            by_row.setdefault(row, []).append((x, u))
+    # Emitters: a strap along every row, across the ring's sides, tied to them.
+    ye = shape.emitter.center().y // 5 * 5
+    for row in range(rows):
+        y = y0 + row * shape.pitch_y + ye
+        drawer.box(M2, outer.left, y - NPN_E_HALF_H, outer.right, y + NPN_E_HALF_H)
+        for xr in (ring.x1 - width // 2, ring.x2 + width // 2):
+            for dy in (-NPN_RING_VIA_DY, NPN_RING_VIA_DY):
+                drawer.via(VIA1, xr, y + dy)
+    buses = {}
+    for row, placed in sorted(by_row.items()):
+        y_row = y0 + row * shape.pitch_y
+        for term in ("c", "b"):
+            nets = sorted({u["pins"][term] for _, u in placed})
+            if len(nets) != 1:
+                raise ValueError(f"row {row}: the units' {term} pins are on {nets}, not on one net")
+            pin = shape.pins[term]
+            xs = [x for x, _ in placed]
+            x1, x2 = min(xs) + pin.left, max(xs) + pin.right
+            yb = y_row + pin.center().y
+            drawer.box(M2, x1, yb - NPN_PAD_HALF_H, x2, yb + NPN_PAD_HALF_H)
+            buses.setdefault(nets[0], []).append((x1, x2, yb))
+    return NpnArray(ring, buses)

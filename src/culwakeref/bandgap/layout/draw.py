@@ -18,8 +18,10 @@ from mirror import draw_mirror  # noqa: E402
 from npn_cc import draw_npn_cc  # noqa: E402
 from pd import draw_pd  # noqa: E402
 from rppd_array import draw_rppd_array  # noqa: E402
+from startup import draw_startup  # noqa: E402
 
-STYLES = {"npn_cc": draw_npn_cc, "rppd_array": draw_rppd_array, "mirror": draw_mirror, "pd": draw_pd}
+STYLES = {"npn_cc": draw_npn_cc, "rppd_array": draw_rppd_array, "mirror": draw_mirror, "pd": draw_pd,
+          "startup": draw_startup}
 
 
 def main(devices_path: str, gds_path: str):

@@ -66,8 +66,8 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
   signoff/bandgap.limits.toml, copied with `rsync -rl --exclude pending ../shared/lock/ .`.
 - signoff/pending: the one list of what is not met or not built yet.
 
-Built so far: the two central cells, cwr_npn_cc and cwr_rppd_array, and the mirror and power-down cells,
-cwr_mirror and cwr_pd (docs/cells.md); the budget, the ngspice
+Built so far: the two central cells, cwr_npn_cc and cwr_rppd_array, and the mirror, power-down and start-up
+cells, cwr_mirror, cwr_pd and cwr_startup (docs/cells.md); the budget, the ngspice
 runner, the gm/ID tables and the npn13G2 and rppd characterisation (docs/characterisation.md). Review findings and
 the tests that keep them: docs/review.md.
 
