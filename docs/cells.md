@@ -124,6 +124,49 @@ cwr_pd 347): 89% of the 30,000 um^2 stretch row, before cwr_amp and cwr_startup.
   (tests/test_circuit.py), not from the GDS.
 - No picture of either cell; no simulation on their extracted netlists (the rows stay judged on the schematic).
 
+## cwr_startup
+
+Run named below as **LAY-14b**: `make views`, then `signoff run signoff/bandgap.toml --only drc,lvs,pex,lef -j 2`
+under `taskset -c 2,3` (2 cores), from the worktree's root on commit 190b571 (branch lay-su), 2026-12-20. Verdict
+SIGNOFF PARTIAL (--only): drc, lvs, pex and lef passed on cwr_npn_cc, cwr_rppd_array, cwr_mirror, cwr_pd and
+cwr_startup; cwr_amp and cwr_bandgap are not laid out. 22 s. Not run: lock, spec, rebuilt, goals, faults.
+
+- Replicas: the 8 QR of the sizing (npn13G2, Nx 1, le 0.9 um; collector SC, base A, emitter VSS) in one array of
+  2 rows of 4 (rows of at most 4, balanced: circuit.REPLICAS_A_ROW), units abutted on the PCell's pSD box
+  (6.7 x 7.11 um). A dummy npn13G2 (QD, every terminal on VSS) at each end of every row: 4 dummies, in the device
+  list and the netlist (XQD_0 to XQD_3 in views/cwr_startup.spice); lvs matches them (19 devices).
+- A closed p+ guard ring on VSS round the array, 1.0 um outside the units' own substrate rings, 0.6 um wide.
+- Wiring of the array: emitters on a Metal2 strap a row, tied to the ring at both ends; a row's collectors on one
+  Metal2 bus (SC) and its bases on another (A); a dummy's collector, base and emitter joined on Metal2.
+- Above the array: MSC and MSU in one NMOS row (bottom to top) in a p+ ring on VSS; SC and A come up on its
+  Metal3 tracks straight from the buses. Beside it, 1.0 um from the p+ ring: MSP1 to MSP4 and MSPD in one PMOS
+  row (bottom to top), in an n-well with an n+ ring on VDD. The switches sit next to the nodes they drive: MSC and
+  MSU on A's and SC's tracks, 2.1 um above the array's guard ring.
+- Joins on Metal2 bars: the stack's links SP1 to SP4 above the n+ ring (a drain on the right is the next unit's
+  source on the left); S and VDD between the two rows, below the rings. The NMOS ring's VSS track is tied to the
+  array's guard ring: one VSS.
+- Ports VDD, VSS, A, VREF, PD, S on Metal3 at the top edge.
+- Sizes come from the device list (StartupParams): MSC 1 / 1 um, MSU 1 / 0.5 um, MSP1 to MSP4 0.15 / 10 um,
+  MSPD 0.15 / 1 um.
+
+| figure | value | run |
+|---|---|---|
+| area | 1,351.7 um^2 (43.36 x 31.175 um) | LAY-14b, signoff lvs and lef: cwr_startup.area_um2 |
+| wiring capacitance | 61.9 fF | LAY-14b, signoff pex: cwr_startup.wiring_fF |
+| by net (sum of the net's wiring capacitors) | VSS 27.1, VDD 16.4, A 14.1, SC 12.9, VREF 9.7, S 7.5, PD 2.6; SP1 to SP4 7.0 to 9.6 fF | LAY-14b, build/signoff/bandgap/netlists/cwr_startup.spice |
+| devices matched in LVS | 19 (8 QR, 4 QD, 7 MOS), 6 ports | LAY-14b, signoff lvs |
+
+A's 14.1 fF is 10.7 fF to VSS and 2.9 fF to SC. The five laid-out
+cells take 27,956 um^2 in LAY-14b (cwr_npn_cc 18,465, cwr_rppd_array 5,226, cwr_mirror 2,565, cwr_startup 1,352,
+cwr_pd 347): 93% of the 30,000 um^2 stretch row, before cwr_amp. The other cells' figures in LAY-14b equal
+LAY-14a's.
+
+Not done for this cell:
+- No simulation on the extracted netlist; the rows stay judged on the schematic. The four dummies each draw an
+  npn13G2 area sample in a Monte Carlo run, so the block's seeds are dealt again (TR2); vref_spread and
+  startup_mc were not re-run here.
+- layoutcheck does not read cwr_startup; no picture of the cell.
+
 ## Faults
 
 | fault | patch | build, command | caught in CI-1 |
