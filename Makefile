@@ -71,8 +71,9 @@ views: venv size
 update-views: views
 	cp $(foreach c,$(CELLS),build/views/$(c).spice build/views/$(c).lef) $(foreach c,$(SCHEMATIC_CELLS),build/views/$(c).spice) build/views/cwr_bandgap_sized.spice views/
 
+# Every cell that layoutcheck has a check for (layoutcheck.CHECKED_CELLS), from build/gds; fails if any fails.
 layoutcheck: venv
-	$(RUN) -m culwakeref.layoutcheck build/gds/cwr_npn_cc.gds
+	$(RUN) -m culwakeref.layoutcheck --all build/gds
 
 signoff:
 	signoff run signoff/bandgap.toml

@@ -110,8 +110,8 @@ def test_missing_cell_exit_2(clean_gds: Path) -> None:
     proc = run_cli(clean_gds, "--cell", "no_such_cell")
     assert proc.returncode == 2
     assert proc.stdout == ""
-    assert "no cell no_such_cell" in proc.stderr
-    with pytest.raises(LayoutCheckError):
+    assert "no check for cell no_such_cell" in proc.stderr
+    with pytest.raises(LayoutCheckError, match="no cell no_such_cell"):
         check(clean_gds, cell="no_such_cell")
 
 

@@ -59,8 +59,9 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
   that one list.
 - benches/: plain ngspice decks (op, tempco, startup, ramp, pd, psrr, line, noise); `loopgain.py` is the loop
   bench (Tian's probe on net G); `runcount.py` counts a signoff run's bench runs (docs/benches.md).
-- `layoutcheck.py`: the project's own structure check of cwr_npn_cc's GDS (guard ring closed, dummy ring
-  whole, Q1 and Q2 centroids within 5 nm).
+- `layoutcheck.py`: the project's own structure checks of the matched arrays' GDS: cwr_npn_cc (guard ring
+  closed, dummy ring whole, Q1 and Q2 centroids within 5 nm) and the MOS arrays of its table MOS_ARRAYS, now
+  cwr_mirror (a dummy at each end of every row, M1, M2 and M3 centroids within 5 nm).
 - views/: the committed netlists and LEFs; signoff's `[[rebuilt]]` holds them equal to the built ones.
 - signoff/bandgap.toml: cells, rebuilt views and planted faults; it includes the locked
   signoff/bandgap.limits.toml, copied with `rsync -rl --exclude pending ../shared/lock/ .`.
