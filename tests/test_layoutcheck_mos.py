@@ -271,6 +271,17 @@ def test_cell_without_the_array(tmp_path, mirrors):
     assert_bad_input(run_cli(path), "no pmos unit of cwr_mirror has its drain on A, B, VREF")
 
 
+def test_gds_with_two_top_cells_needs_a_cell(tmp_path, mirrors):
+    layout = db.Layout()
+    layout.read(str(mirrors["clean"]))
+    layout.create_cell("stray")
+    path = tmp_path / "two_tops.gds"
+    layout.write(str(path))
+    assert_bad_input(run_cli(path), "has 2 top cells (")
+    assert "name one with --cell" in run_cli(path).stderr
+    assert run_cli(path, "--cell", "cwr_mirror").returncode == 0
+
+
 def test_cell_with_no_check(mirrors):
     assert_bad_input(run_cli(mirrors["clean"], "--cell", "cwr_pd"), "no check for cell cwr_pd")
 

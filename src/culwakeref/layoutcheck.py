@@ -109,8 +109,8 @@ def _fmt_pos(points_um: list[tuple[float, float]]) -> str:
     return f"{shown}{more} um"
 
 
-def read_cell(gds_path: str, cell: str) -> tuple[db.Layout, db.Cell]:
-    """Read the GDS and return the named cell, flattened (PCell sub-cells included)."""
+def read_layout(gds_path: str) -> db.Layout:
+    """The whole GDS; LayoutCheckError if it is missing or unreadable."""
     if not os.path.isfile(gds_path):
         raise LayoutCheckError(f"no such file: {gds_path}")
     layout = db.Layout()
@@ -118,6 +118,12 @@ def read_cell(gds_path: str, cell: str) -> tuple[db.Layout, db.Cell]:
         layout.read(gds_path)
     except Exception as exc:  # klayout raises RuntimeError on truncated or unknown streams
         raise LayoutCheckError(f"cannot read {gds_path}: {exc}") from exc
+    return layout
+
+
+def read_cell(gds_path: str, cell: str) -> tuple[db.Layout, db.Cell]:
+    """Read the GDS and return the named cell, flattened (PCell sub-cells included)."""
+    layout = read_layout(gds_path)
     top = layout.cell(cell)
     if top is None:
         raise LayoutCheckError(f"no cell {cell} in {gds_path}")
@@ -520,13 +526,7 @@ def check_cell(gds_path: str, cell: str) -> Result | MosResult:
 
 def top_cell_name(gds_path: str) -> str:
     """The GDS's single top cell."""
-    if not os.path.isfile(gds_path):
-        raise LayoutCheckError(f"no such file: {gds_path}")
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except Exception as exc:  # klayout raises RuntimeError on truncated or unknown streams
-        raise LayoutCheckError(f"cannot read {gds_path}: {exc}") from exc
+    layout = read_layout(gds_path)   # held: its cells die with it
     tops = [c.name for c in layout.top_cells()]
     if len(tops) != 1:
         raise LayoutCheckError(f"{gds_path} has {len(tops)} top cells ({', '.join(tops)}): name one with --cell")
