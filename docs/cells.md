@@ -91,6 +91,10 @@ Both cells are drawn by the MOS row helper of bandgap/layout/common.py (`mos_row
 | wiring capacitance | 216.0 fF | LAY-14a, signoff pex: cwr_mirror.wiring_fF |
 | by net (sum of the net's wiring capacitors) | G 174.9, VDD 179.8, A 20.2, B 27.9, VREF 18.7 fF | LAY-14a, build/signoff/bandgap/netlists/cwr_mirror.spice |
 | devices matched in LVS | 5 (M1, M2, M3 at m = 4; two dummies), 5 ports | LAY-14a, signoff lvs |
+| row read from the GDS, bottom to top | dummy M1 M2 M3 M1 M2 M3 M3 M2 M1 M3 M2 M1 dummy (x 12.975 um) | LAY-14d, `make layoutcheck` in the clean copy |
+| dummies at row ends | 2 of 2 | LAY-14d, `make layoutcheck` in the clean copy |
+| M1, M2, M3 centroids (mean channel centre) | each at (12.975, 47.720) um | LAY-14d, `make layoutcheck` in the clean copy |
+| centroid offset, worst pair | 0.0 nm (limit 5 nm) | LAY-14d, `make layoutcheck` in the clean copy |
 
 G's 174.9 fF (167 fF of it to VDD: the gate strips over the n-well) is 1.6% of the gate capacitance on G
 (about 11 pF, params.py, PdParams). A and B couple by 12.2 fF, B and VREF by 10.9 fF (neighbouring tracks).
@@ -120,16 +124,40 @@ cwr_pd 347): 89% of the 30,000 um^2 stretch row, before cwr_amp and cwr_startup.
 
 ### Not done for these two cells
 
-- layoutcheck does not yet read cwr_mirror: the centroids above come from the device list
-  (tests/test_circuit.py), not from the GDS.
+- cwr_pd has no matched array and no layoutcheck entry.
 - No picture of either cell; no simulation on their extracted netlists (the rows stay judged on the schematic).
 
 ## Faults
 
-| fault | patch | build, command | caught in CI-1 |
+Run named below as **LAY-14d**: `make gds`, then `signoff run signoff/bandgap.toml --only faults -j 2 -v` under
+`taskset -c 6,7` (2 cores), from the worktree's root on commit 9fc6935 (branch lay-chk), 2026-12-20. Verdict
+SIGNOFF PARTIAL (--only): faults 8 of 8 caught, 1914 s; most of it the clean copy's spec rows on one core (with
+--only, signoff runs every row there). The four circuit faults were caught by their rows as before (docs/benches.md).
+LAY-14d ran the faults check alone: no drc, lvs, pex, lef or spec on the tree itself, and no `.ci/run`.
+
+layoutcheck (src/culwakeref/layoutcheck.py) checks cwr_npn_cc and the MOS arrays of its table MOS_ARRAYS (now
+cwr_mirror: M1 on A, M2 on B, M3 on VREF, dummies on VDD). A MOS unit is a channel (GatPoly over Activ); its role
+is the net that its drain (the Activ right of the gate, as mos_row draws it) reaches through Cont and Metal1 to
+Metal3 and a label. `make layoutcheck` runs both cells and fails if either fails.
+
+| fault | patch | build, command | caught |
 |---|---|---|---|
-| no_guard_ring | tests/faults/no_guard_ring.patch: the guard ring of cwr_npn_cc not drawn | `make gds`, `make layoutcheck` | yes, says "guard ring open" |
-| no_dummy_row | tests/faults/no_dummy_row.patch: the top dummy row not drawn | `make gds`, `make layoutcheck` | yes, says "dummy missing" |
+| no_guard_ring | tests/faults/no_guard_ring.patch: the guard ring of cwr_npn_cc not drawn | `make gds`, `make layoutcheck` | CI-1 and LAY-14d, says "guard ring open" |
+| no_dummy_row | tests/faults/no_dummy_row.patch: the top dummy row not drawn | `make gds`, `make layoutcheck` | CI-1 and LAY-14d, says "dummy missing" |
+| mirror_no_dummies | tests/faults/mirror_no_dummies.patch: layout/mirror.py draws cwr_mirror's row without its first and last units, the two dummies (the device list keeps them) | `make gds`, `make layoutcheck` | LAY-14d, says "dummy missing" |
+| mirror_units_swapped | tests/faults/mirror_units_swapped.patch: circuit.mirror_devices exchanges the first M1 and the first M3 unit in the row order (slots 1 and 3) | `make gds`, `make layoutcheck` | LAY-14d, says "centroids apart" |
+
+What layoutcheck printed for cwr_mirror in the two new faults' copies (LAY-14d; cwr_npn_cc passed in both):
+- mirror_no_dummies: `row 1 (x 12.975 um, bottom to top): M1 M2 M3 M1 M2 M3 M3 M2 M1 M3 M2 M1`,
+  `dummies at row ends: 0 of 2`, `centroid offset: 0.0 nm (limit 5 nm), worst pair M1-M2`, then
+  `dummy missing: 0 of 2 row ends hold a dummy; row 1 bottom end: M1 at (12.975, 4.625) um; row 1 top end: M1 at
+  (12.975, 77.555) um`.
+- mirror_units_swapped: `row 1 (x 12.975 um, bottom to top): dummy M3 M2 M1 M1 M2 M3 M3 M2 M1 M3 M2 M1 dummy`,
+  `centroid offset: 6630.0 nm (limit 5 nm), worst pair M1-M3` (one unit pitch, 6.63 um), then `centroids apart:
+  M1-M3 6630.0 nm over 5 nm; M1 (12.975, 51.035), M2 (12.975, 47.720), M3 (12.975, 44.405) um`.
+
+A clean run prints "centroid offset" for both cells, so no fault's says text is that (fourth review, TR3).
+tests/test_layoutcheck_mos.py asserts that the clean mirror prints neither "dummy missing" nor "centroids apart".
 
 ## Time
 
@@ -139,6 +167,6 @@ build of both cells, and the whole signoff run (drc 20 s, lvs 10 s, pex 10 s, fa
 ## Not done here
 
 - No simulation of either cell: no bench exists yet (step 3). The spec rows stand on signoff/pending.
-- The rppd array has no structure check of its own (layoutcheck covers cwr_npn_cc only); its ratios rest
-  on LVS, which compares every segment's w and l.
+- The rppd array has no structure check of its own (layoutcheck covers cwr_npn_cc and cwr_mirror); its ratios
+  rest on LVS, which compares every segment's w and l.
 - The resistor counts and k are the first study's, not the sizing's (culwakeref:sizing is pending).

@@ -50,6 +50,6 @@ the test or run that covers it.
 |---|---|---|---|
 | TR1 | The MIM capacitors use Metal4, Metal5 and TopMetal1; lef.py writes OBS on Metal1 to Metal3 only. | signoff's lef check on cwr_amp and cwr_bandgap. | Not built: cwr_amp has no layout (step 5). Pending: culwakeref:layout:cells. |
 | TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 10 were not landed, and no sizing or Monte Carlo run was made on them); the figures of the present circuit stand: predicted 0.5876%, MC-8a 0.5655% over 1000 samples, SO-8 0.607% over 40 seeds. |
-| TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). |
+| TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. tests/test_layoutcheck_mos.py: the clean cwr_mirror prints neither "dummy missing" nor "centroids apart". | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). Issue 14 adds two layout faults of cwr_mirror: mirror_no_dummies (the row's end dummies not drawn; says "dummy missing") and mirror_units_swapped (the first M1 and M3 units exchanged; says "centroids apart", not "centroid offset", which a clean run prints). Both caught in LAY-14d, with no_guard_ring and no_dummy_row (docs/cells.md, Faults). |
 | TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Not built: cwr_bandgap has no layout (step 6). |
 | TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Not built: the top cell is not placed (step 6). |
