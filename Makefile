@@ -6,8 +6,8 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
 # ngspice with the kit's .spiceinit needs PDK=ihp-sg13g2, whatever the caller's environment says.
 export PDK := ihp-sg13g2
-CELLS := cwr_npn_cc cwr_rppd_array cwr_mirror cwr_pd
-SCHEMATIC_CELLS := cwr_amp cwr_startup cwr_bandgap
+CELLS := cwr_npn_cc cwr_rppd_array cwr_mirror cwr_amp cwr_pd
+SCHEMATIC_CELLS := cwr_startup cwr_bandgap
 
 .PHONY: all test venv budget gmid hbt data size predict mc psrr-paths table6 gds views update-views layoutcheck signoff pending clean
 all: data views signoff

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from culwakeref.bandgap import circuit, netlist
-from culwakeref.bandgap.params import MirrorParams, Mos, NpnCcParams, PdParams, RppdArrayParams
+from culwakeref.bandgap.params import AmpParams, MirrorParams, Mos, NpnCcParams, PdParams, RppdArrayParams
 from culwakeref.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -201,3 +201,129 @@ def test_pd_rows_hold_every_switch_once_by_kind():
     assert {models[n] for n in pmos_row} == {circuit.PMOS}
     # the inverter's two devices meet where the rows do: the top of the NMOS row, the bottom of the PMOS row
     assert (nmos_row[-1], pmos_row[0]) == ("MNI", "MPI")
+
+
+# --- cwr_amp ---
+
+# The sizing's values (build/sizing/bandgap.json at LAY-14c): pair 19.5 / 40 um, loads 4.5 / 40 um.
+SIZED_AMP = AmpParams(nmos_unit=Mos(4.0, 5.0, 1), m_diode=3, m_tail=2, m_sink=8, pair=Mos(19.5, 40.0, 1),
+                      load=Mos(4.5, 40.0, 1), follower=Mos(15.0, 1.0, 1), n_rb=102, n_rx=10, n_rz=4)
+
+
+def amp_rows(devices: dict) -> dict[str, list[str]]:
+    return {row["name"]: row["order"] for row in devices["layout"]["rows"]}
+
+
+def test_amp_pair_and_loads_abba_hand_values():
+    rows = amp_rows(circuit.amp_devices(SIZED_AMP))
+    assert rows["pair"] == ["MDP_0", "MIA", "MIB", "MIB", "MIA", "MDP_1"]
+    assert rows["loads"] == ["MDL_0", "MLD", "MLX", "MLX", "MLD", "MDL_1"]
+    # MIA in slots 1 and 4, MIB in 2 and 3: both sum to 5, so both centroids lie at slot 5 / 2, the row's centre;
+    # the loads the same with MLD for MIA
+    for row, pair in (("pair", ("MIA", "MIB")), ("loads", ("MLD", "MLX"))):
+        assert [slot_centroid(rows[row], m) for m in pair] == [Fraction(5, 2)] * 2, row
+
+
+@pytest.mark.parametrize("params", [SIZED_AMP, AmpParams(),
+                                    AmpParams(m_diode=5, m_tail=4, m_sink=12, pair=Mos(8.0, 20.0, 2))])
+def test_amp_rows_common_centroid_end_dummies_and_unit_totals(params):
+    devices = circuit.amp_devices(params)
+    by_name = {d["name"]: d for d in devices["devices"]}
+    units = devices["layout"]["units"]
+    rows = amp_rows(devices)
+    drawn = Counter(name for order in rows.values() for name in order)
+    for name, order in rows.items():
+        if name == "bias_switch":
+            assert order == ["MPB"]
+            continue
+        # a dummy at each end, none inside; same model and unit as the row's other units, off on its rail
+        centre = Fraction(len(order) - 1, 2)
+        assert [n for n in order if by_name[n]["role"] == "MD"] == [order[0], order[-1]], name
+        models = {by_name[n]["model"] for n in order}
+        assert len(models) == 1 and len({(units[n]["w_um"], units[n]["l_um"]) for n in order}) == 1, name
+        rail = "VDD" if models == {circuit.PMOS} else "VSS"
+        for end in (order[0], order[-1]):
+            assert set(by_name[end]["pins"].values()) == {rail}, end
+        # every device's centroid at the row's centre
+        for device in set(order[1:-1]):
+            assert slot_centroid(order, device) == centre, (name, device)
+    # each sized device drawn as units whose total W equals its W x m, at its own L
+    for d in devices["devices"]:
+        if d["model"] not in (circuit.NMOS, circuit.PMOS) or d["role"] == "MD":
+            continue
+        p = d["params"]
+        assert drawn[d["name"]] * units[d["name"]]["w_um"] == pytest.approx(p["w_um"] * p["m"]), d["name"]
+        assert units[d["name"]]["l_um"] == p["l_um"], d["name"]
+    assert {n for n, c in drawn.items() if by_name[n]["role"] != "MD"} == \
+        {d["name"] for d in devices["devices"] if d["model"] in (circuit.NMOS, circuit.PMOS) and d["role"] != "MD"}
+
+
+def test_amp_netlist_keeps_the_sized_lines_and_adds_only_dummies():
+    devices = circuit.amp_devices(SIZED_AMP)
+    x_lines = [line for line in netlist.subckt(devices, source="test").splitlines() if line.startswith("X")]
+    sized = [line for line in x_lines if not line.startswith(("XMD", "XRD"))]
+    assert "XMIA X A T VSS sg13_lv_nmos w=19.5u l=40u m=1" in sized
+    assert "XMLX X M VDD VDD sg13_lv_pmos w=4.5u l=40u m=1" in sized
+    assert "XMNSG G NB VSS VSS sg13_lv_nmos w=4u l=5u m=8" in sized
+    assert "XCX XC VDD cap_cmim w=54u l=54u" in sized
+    assert len(sized) == 13 + 102 + 10 + 4
+    # the dummies follow the sized devices: 10 MOS units and 6 rppd segments
+    assert x_lines[len(sized):] == [line for line in x_lines if line.startswith(("XMD", "XRD"))]
+    assert Counter(line[:3] for line in x_lines[len(sized):]) == {"XMD": 10, "XRD": 6}
+
+
+def test_amp_split_off_the_grid_is_refused():
+    # 19.505 um in two units is 9.7525 um a unit, off the kit's 5 nm grid; 19.51 um gives 9.755 um, on it
+    with pytest.raises(InputError, match="MIA: w = 19.505 um in 2 units"):
+        circuit.amp_devices(AmpParams(pair=Mos(19.505, 40.0, 1)))
+    circuit.amp_devices(AmpParams(pair=Mos(19.51, 40.0, 1)))
+
+
+def test_amp_bias_rows_without_a_symmetric_order_are_refused():
+    # m_sink = 6: three units of each sink in each bias row, with MNB's 3: three odd counts in one row
+    with pytest.raises(InputError, match="cwr_amp row bias_a: .*more than one odd count"):
+        circuit.amp_devices(AmpParams(m_sink=6))
+
+
+def res_ends(devices: dict) -> dict[str, list[tuple[int, int, str]]]:
+    """net -> the (row, slot, side) of each rppd end on it: terminal 1 at the bottom unless the unit is flipped."""
+    by_name = {d["name"]: d for d in devices["devices"]}
+    flipped = set(devices["layout"]["res_flipped"])
+    ends: dict[str, list] = {}
+    for r, row in enumerate(devices["layout"]["res_rows"]):
+        for i, name in enumerate(row["order"]):
+            lower, upper = ("2", "1") if name in flipped else ("1", "2")
+            for term, side in ((lower, "bottom"), (upper, "top")):
+                ends.setdefault(by_name[name]["pins"][term], []).append((r, row["first_slot"] + i, side))
+    return ends
+
+
+@pytest.mark.parametrize("n_rb, n_rx, n_rz", [(102, 10, 4), (120, 10, 4), (7, 3, 2), (40, 11, 5)])
+def test_amp_resistor_rows_link_neighbouring_ends(n_rb, n_rx, n_rz):
+    devices = circuit.amp_devices(AmpParams(n_rb=n_rb, n_rx=n_rx, n_rz=n_rz))
+    rows = devices["layout"]["res_rows"]
+    roles_of = {d["name"]: d["role"] for d in devices["devices"]}
+    assert len(rows) == circuit.AMP_RES_ROWS
+    # every rppd unit once; a dummy at each end of every row and nowhere else
+    placed = [n for row in rows for n in row["order"]]
+    assert sorted(placed) == sorted(d["name"] for d in devices["devices"] if d["model"] == "rppd")
+    for row in rows:
+        assert [n for n in row["order"] if roles_of[n] == "RD"] == [row["order"][0], row["order"][-1]]
+    # each link of a chain joins two neighbouring ends: along a row on one side, or up across the gap in one slot
+    for net, where in res_ends(devices).items():
+        if net == "VSS" or not net.startswith(("RB_n", "RX_n", "RZ_n")):
+            continue
+        (ra, sa, side_a), (rb, sb, side_b) = sorted(where)
+        along = ra == rb and abs(sa - sb) == 1 and side_a == side_b
+        across = rb == ra + 1 and sa == sb and (side_a, side_b) == ("top", "bottom")
+        assert along or across, (net, where)
+
+
+def test_amp_resistor_rows_hand_values():
+    # 116 units in 3 rows of at most 39: R_B's 102 run 39 right, 39 left, then 24 right, R_X and R_Z after them
+    rows = circuit.amp_devices(SIZED_AMP)["layout"]["res_rows"]
+    assert [len(row["order"]) for row in rows] == [41, 41, 40]
+    assert rows[0]["order"][1:3] == ["RB_0", "RB_1"] and rows[0]["order"][-2] == "RB_38"
+    assert rows[1]["order"][1] == "RB_77" and rows[1]["order"][-2] == "RB_39"
+    assert rows[2]["order"][1] == "RB_78" and rows[2]["order"][24:27] == ["RB_101", "RX_0", "RX_1"]
+    assert rows[2]["order"][-2] == "RZ_3"

@@ -27,16 +27,16 @@ from pathlib import Path
 from culwakeref.bandgap import circuit, lef, netlist
 from dataclasses import replace
 
-from culwakeref.bandgap.params import (MirrorParams, NpnCcParams, PdParams, RppdArrayParams, bandgap_from_dict,
-                                        from_overrides)
+from culwakeref.bandgap.params import (AmpParams, MirrorParams, NpnCcParams, PdParams, RppdArrayParams,
+                                        bandgap_from_dict, from_overrides)
 from culwakeref.errors import InputError
 from culwakeref.kit import klayout_path, tool
 from culwakeref.ngspice import SimulationError
 
 # Cells with a layout, and the field of BandgapParams that holds each one's parameters.
 CELLS = {circuit.NPN_CC: (NpnCcParams, "npn"), circuit.RPPD_ARRAY: (RppdArrayParams, "rppd"),
-         circuit.MIRROR: (MirrorParams, "mirror"), circuit.PD: (PdParams, "pd")}
-SCHEMATIC_CELLS = (circuit.AMP, circuit.STARTUP, circuit.TOP)
+         circuit.MIRROR: (MirrorParams, "mirror"), circuit.AMP: (AmpParams, "amp"), circuit.PD: (PdParams, "pd")}
+SCHEMATIC_CELLS = (circuit.STARTUP, circuit.TOP)
 ALL_CELLS = tuple(CELLS) + SCHEMATIC_CELLS
 SIZED = "cwr_bandgap_sized.spice"   # the sized VREF, beside the netlists, for the benches
 LAYOUT_SCRIPT = Path(__file__).resolve().parent / "bandgap" / "layout" / "draw.py"

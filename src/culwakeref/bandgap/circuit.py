@@ -172,11 +172,77 @@ def _cmim(name: str, plus: str, minus: str, w_um: float, l_um: float) -> dict:
             "params": {"w_um": w_um, "l_um": l_um}}
 
 
+AMP_SPLIT = 2        # the pair, the loads and the followers: each device drawn as 2 units (ABBA in its row)
+AMP_RES_ROWS = 3     # rows of the amplifier's rppd array; the MIM capacitors sit over it
+
+
+def _unit(name: str, w_um: float, l_um: float, split: int) -> dict:
+    """The drawn unit of a device split into `split` units a device: w / split, the same l (W.L.m unchanged)."""
+    w_nm = w_um * 1000 / split
+    if abs(w_nm - round(w_nm / 5) * 5) > 1e-6:
+        raise InputError(f"{name}: w = {w_um:g} um in {split} units is off the kit's 5 nm grid")
+    return {"w_um": round(w_nm / 1000, 4), "l_um": l_um}
+
+
+def _dummy(name: str, model: str, rail: str, unit: dict) -> dict:
+    """An off MOS unit with every terminal on one rail."""
+    return {"name": name, "role": "MD", "model": model, "pins": {"d": rail, "g": rail, "s": rail, "b": rail},
+            "params": {"w_um": unit["w_um"], "l_um": unit["l_um"], "m": 1}}
+
+
+def serpentine(chains: list[list[str]], n_rows: int) -> tuple[list[dict], list[str]]:
+    """Series chains of rppd units in n_rows rows, a dummy segment at each end of every row.
+
+    The chains run one after another, left to right in even rows and right to left in odd rows, so that a chain
+    that leaves a row enters the next one in the same slot. Consecutive units of a chain are drawn alternately
+    upright (terminal 1 at the bottom) and flipped, so that each link joins two neighbouring ends: along a row,
+    or across the gap to the next row, where a row is closed only on a unit whose terminal 2 is at its top.
+    Returns the rows (bottom to top: order of names left to right, dummies included, and the slot of the first)
+    and the names of the flipped units.
+    """
+    units = [(name, i == 0) for chain in chains for i, name in enumerate(chain)]
+    target = -(-len(units) // n_rows)
+    rows: list[list[str]] = [[]]
+    flipped: list[str] = []
+    flip = False
+    for k, (name, starts) in enumerate(units):
+        # A chain's first unit, and a unit that enters a row from the one below, stand upright.
+        flip = False if starts or not rows[-1] else not flip
+        rows[-1].append(name)
+        if flip:
+            flipped.append(name)
+        following = units[k + 1] if k + 1 < len(units) else None
+        if following is not None and len(rows) < n_rows and len(rows[-1]) >= target and (following[1] or not flip):
+            rows.append([])
+    placed = []
+    slot = 1
+    for r, row in enumerate(rows):
+        # Even rows run right from the slot where the row below ended, odd rows left.
+        first = slot if r % 2 == 0 else slot - len(row) + 1
+        order = row if r % 2 == 0 else row[::-1]
+        placed.append({"first_slot": first - 1, "order": order})
+        slot = first + len(row) - 1 if r % 2 == 0 else first
+    shift = -min(p["first_slot"] for p in placed)
+    dummies = 0
+    out = []
+    for p in placed:
+        order = [f"RD_{dummies}"] + p["order"] + [f"RD_{dummies + 1}"]
+        dummies += 2
+        out.append({"first_slot": p["first_slot"] + shift, "order": order})
+    return out, flipped
+
+
 def amp_devices(p: AmpParams) -> dict:
     """Pair: MIA (gate A) drives X, MIB (gate B) drives D. Loads MLD, MLX share gate M = D - V_GS(MF2).
 
     MF follows X onto G. Loop sense: B above A raises X and G, which lowers the core's current. The bias diode
     MNB takes its current from VDD through MPB (on while PD is low) and R_B.
+
+    Layout (layout.rows, one name a unit, bottom to top; layout.units, each device's drawn unit): the pair, the
+    loads and the followers each in one row of AMP_SPLIT units a device in a mirror-symmetric order (ABBA), a
+    dummy at each end; the NMOS bias units in two such rows; MPB alone. R_B, R_X and R_Z in AMP_RES_ROWS rows
+    (serpentine), a dummy segment at each end of every row. Dummies (MD: off, every terminal on the rail; RD:
+    both ends and the bulk on VSS) are in the netlist; the sized devices' lines are unchanged.
     """
     n = p.nmos_unit
     devices = [_mos("MPB", PMOS, "RBT", "PD", "VDD", "VDD", p.bias_switch)]
@@ -195,7 +261,43 @@ def amp_devices(p: AmpParams) -> dict:
     devices.append(_cmim("CX", "XC", "VDD", p.cc_w_um, p.cc_l_um))
     devices.append(_cmim("CD", "D", "DZ", p.cd_w_um, p.cd_l_um))
     devices += _rppd_chain("RZ", "DZ", "VDD", p.n_rz, p.res_w_um, p.res_l_um)
-    return _cell(AMP, p.kit, ["VDD", "VSS", "A", "B", "G", "NB", "X", "D", "M", "PD"], devices)
+
+    units, count = {}, {}
+    for d in devices:
+        if d["model"] in (NMOS, PMOS):
+            split = AMP_SPLIT if d["name"] in ("MIA", "MIB", "MLD", "MLX", "MF", "MF2") else 1
+            units[d["name"]] = _unit(d["name"], d["params"]["w_um"], d["params"]["l_um"], split)
+            count[d["name"]] = d["params"]["m"] * split
+    # The bias units in two rows: MNB with half of each sink, MNT with the other half.
+    half = count["MNSM"] // 2
+    groups = [("pair", "MDP", NMOS, "VSS", {"MIA": count["MIA"], "MIB": count["MIB"]}),
+              ("loads", "MDL", PMOS, "VDD", {"MLD": count["MLD"], "MLX": count["MLX"]}),
+              ("followers", "MDF", NMOS, "VSS", {"MF": count["MF"], "MF2": count["MF2"]}),
+              ("bias_a", "MDBA", NMOS, "VSS", {"MNB": count["MNB"], "MNSM": half, "MNSG": count["MNSG"] // 2}),
+              ("bias_b", "MDBB", NMOS, "VSS", {"MNT": count["MNT"], "MNSM": count["MNSM"] - half,
+                                               "MNSG": count["MNSG"] - count["MNSG"] // 2})]
+    rows = [{"name": "bias_switch", "order": ["MPB"]}]
+    dummies = []
+    for row, prefix, model, rail, counts in groups:
+        try:
+            inner = interdigitate(counts)
+        except ValueError as exc:
+            raise InputError(f"cwr_amp row {row}: {exc}") from None
+        unit = units[next(iter(counts))]
+        ends = [f"{prefix}_{i}" for i in range(2)]
+        for name in ends:
+            dummies.append(_dummy(name, model, rail, unit))
+            units[name] = dict(unit)
+        rows.append({"name": row, "order": [ends[0]] + inner + [ends[1]]})
+    chains = [[d["name"] for d in devices if d["role"] == chain] for chain in ("RB", "RX", "RZ")]
+    res_rows, flipped = serpentine(chains, AMP_RES_ROWS)
+    res_dummies = [{"name": name, "role": "RD", "model": "rppd", "pins": {"1": "VSS", "2": "VSS", "bn": "VSS"},
+                    "params": {"w_um": p.res_w_um, "l_um": p.res_l_um}}
+                   for row in res_rows for name in (row["order"][0], row["order"][-1])]
+    cell = _cell(AMP, p.kit, ["VDD", "VSS", "A", "B", "G", "NB", "X", "D", "M", "PD"],
+                 devices + dummies + res_dummies)
+    cell["layout"] = {"style": "amp", "units": units, "rows": rows, "res_rows": res_rows, "res_flipped": flipped}
+    return cell
 
 
 def startup_devices(p: StartupParams) -> dict:
@@ -260,7 +362,7 @@ def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
 VDD_GROUPS: dict[str, tuple[str, ...]] = {
     "mirror": ("MIR/M1", "MIR/M2", "MIR/M3", "MIR/MD_0", "MIR/MD_1"),
     "rc_x_d": ("AMP/CX", "AMP/RZ_3"),
-    "loads": ("AMP/MLD", "AMP/MLX"),
+    "loads": ("AMP/MLD", "AMP/MLX", "AMP/MDL_0", "AMP/MDL_1"),
     "bias": ("AMP/MPB",),
     "followers": ("AMP/MF", "AMP/MF2"),
     "startup": ("SU/MSP1", "SU/MSP2", "SU/MSP3", "SU/MSP4", "SU/MSPD", "SU/MSU"),

@@ -1,4 +1,4 @@
-"""GDS -> LEF abstract: size, one PIN a labelled port, and OBS over all metal of Metal1 to Metal3.
+"""GDS -> LEF abstract: size, one PIN a labelled port, and OBS over all metal that the cell draws, Metal1 to TopMetal1.
 
 A port is a pin shape (datatype 2) with a label (datatype 25) inside it, in the top cell.
 """
@@ -8,7 +8,8 @@ import klayout.db as db
 
 from culwakeref.errors import InputError
 
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
+# A cmim's plates are Metal5 and TopMetal1, reached through Via3, Metal4 and Via4 (fourth review, TR1).
+METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
 PIN_DATATYPE, LABEL_DATATYPE = 2, 25
 GROUND = {"VSS"}
 POWER = {"VDD"}

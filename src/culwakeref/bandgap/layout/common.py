@@ -9,10 +9,13 @@ import klayout.db as db
 ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
 GATPOLY, NWELL = (5, 0), (31, 0)
 M1, VIA1, M2, VIA2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, M4, VIA4, M5, TOPVIA1, TM1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 LABEL = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
-VIA = 190            # Via1 and Via2 are 0.19 um squares
+VIA = 190            # Via1 to Via4 are 0.19 um squares
+TOPVIA = 420         # TopVia1 is a 0.42 um square (TV1.a)
+TOP_PAD = 1000       # Metal5 under a TopVia1: 0.29 um round it (TV1.c 0.1 um)
 VIA_END = 100        # metal past a via's edge at a wire's end (endcap rule 0.05 um, with margin)
 CONT_SIZE, CONT_PITCH = 160, 360
 PSD_OVER_ACTIV = 180
@@ -56,6 +59,17 @@ class Drawer:
         self.via(VIA1, x, y)
         self.box(M2, x - VIA_PAD // 2, y - VIA_PAD // 2, x + VIA_PAD // 2, y + VIA_PAD // 2)
         self.via(VIA2, x, y)
+
+    def via_stack_high(self, x, y):
+        """Metal3 up to Metal5 at one point: Via3, a Metal4 pad, Via4 (the Metal3 and Metal5 are the caller's)."""
+        self.via(VIA3, x, y)
+        self.box(M4, x - VIA_PAD // 2, y - VIA_PAD // 2, x + VIA_PAD // 2, y + VIA_PAD // 2)
+        self.via(VIA4, x, y)
+
+    def top_via(self, x, y):
+        """Metal5 up to TopMetal1 at one point: a Metal5 pad and TopVia1 (the TopMetal1 is the caller's)."""
+        self.box(M5, x - TOP_PAD // 2, y - TOP_PAD // 2, x + TOP_PAD // 2, y + TOP_PAD // 2)
+        self.box(TOPVIA1, x - TOPVIA // 2, y - TOPVIA // 2, x + TOPVIA // 2, y + TOPVIA // 2)
 
     def pcell(self, name: str, params: dict) -> db.Cell:
         """One variant of a kit PCell (SG13_dev), made once a layout."""
@@ -297,6 +311,19 @@ class Row:
         if len(found) != 1:
             raise ValueError(f"net {net} has {len(found)} tracks in the row, not 1")
         return found[0]
+
+
+def row_x_span(drawer: Drawer, units: list, left: list, right: list, right_edge: int | None = None) -> tuple:
+    """x of the outer edges of a row's outermost left and right tracks, as mos_row draws the units at x0 = 0 with
+    these channels (each list holding the bulk net or not; every net of it given its place); right_edge as in
+    mos_row, relative to x0. For placing a row beside others before it is drawn."""
+    shapes = [mos_shape(drawer, u["model"], u["params"]["w_um"], u["params"]["l_um"]) for u in units]
+    left_edge = min(s.source.center().x for s in shapes) - STRAP_HALF
+    if right_edge is None:
+        right_edge = max(s.drain.center().x for s in shapes) + STRAP_HALF
+    n_left = len(left) + (0 if units[0]["pins"]["b"] in left + right else 1)
+    return (left_edge - CH_CLEAR - (n_left - 1) * TRACK_PITCH - TRACK // 2,
+            right_edge + CH_CLEAR + (len(right) - 1) * TRACK_PITCH + TRACK // 2)
 
 
 def mos_row(drawer: Drawer, units: list, x0: int, y_bottom: int, left: list | None = None,

@@ -13,13 +13,15 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))   # KLayout puts no script folder on the path
 
+from amp import draw_amp  # noqa: E402
 from common import Drawer  # noqa: E402
 from mirror import draw_mirror  # noqa: E402
 from npn_cc import draw_npn_cc  # noqa: E402
 from pd import draw_pd  # noqa: E402
 from rppd_array import draw_rppd_array  # noqa: E402
 
-STYLES = {"npn_cc": draw_npn_cc, "rppd_array": draw_rppd_array, "mirror": draw_mirror, "pd": draw_pd}
+STYLES = {"npn_cc": draw_npn_cc, "rppd_array": draw_rppd_array, "mirror": draw_mirror, "pd": draw_pd,
+          "amp": draw_amp}
 
 
 def main(devices_path: str, gds_path: str):
