@@ -124,6 +124,95 @@ cwr_pd 347): 89% of the 30,000 um^2 stretch row, before cwr_amp and cwr_startup.
   (tests/test_circuit.py), not from the GDS.
 - No picture of either cell; no simulation on their extracted netlists (the rows stay judged on the schematic).
 
+## cwr_amp
+
+Run named below as **LAY-14c**: `make gds views update-views`, then `signoff run signoff/bandgap.toml --only
+drc,lvs,pex,lef -j 2` under `taskset -c 4,5` (2 cores), from the worktree's root on commit 953eb29 (branch lay-amp),
+2026-12-20. Verdict SIGNOFF PARTIAL (--only): drc, lvs, pex and lef passed on cwr_npn_cc, cwr_rppd_array, cwr_mirror,
+cwr_amp and cwr_pd; cwr_startup and cwr_bandgap are not laid out. 24 s.
+
+Drawn by bandgap/layout/amp.py from circuit.amp_devices; every size is the sizing's (build/sizing/bandgap.json).
+Left to right: the rppd array with the two cmim over it, the pair under the loads, the followers, two rows of bias
+units; below them a Metal2 channel.
+
+### Matching
+
+- Pair: MIA and MIB (19.5 / 40 um each in the netlist) each drawn as 2 units of 9.75 / 40 um. One NMOS row, bottom to
+  top: MDP_0, MIA, MIB, MIB, MIA, MDP_1 (ABBA). MIA in slots 1 and 4, MIB in 2 and 3: both sum to 5, so both
+  centroids lie at slot 2.5, the row's centre (equal unit pitch, 10.63 um); a linear gradient along the row cancels.
+- Loads: MLD and MLX (4.5 / 40 um) as 2 units of 2.25 / 40 um, the same pattern: MDL_0, MLD, MLX, MLX, MLD, MDL_1.
+- Followers: MF and MF2 (15 / 1 um) as 2 units of 7.5 / 1 um: MDF_0, MF, MF2, MF2, MF, MDF_1.
+- Bias units (4 / 5 um, one unit for MNB, MNT, MNSM, MNSG): two rows, each mirror-symmetric (circuit.interdigitate).
+  bias_a: MNB's 3 units and 4 each of MNSM and MNSG; bias_b: MNT's 2 and the other 4 each. Every device's centroid
+  lies at its row's centre.
+- Dummies: one unit of the row's size at each end of every row, every terminal on the row's rail (VSS; the loads'
+  VDD), source, gate and drain joined on Metal1. They are in the device list and the netlist (XMDP_0 to XMDBB_1);
+  signoff's lvs drops them as shorted dummies. The loads' dummies join VDD group "loads" (circuit.VDD_GROUPS).
+- MPB (1 / 0.5 um), the bias switch: one unit beside the loads, in their n-well; no dummies.
+- Splitting changes only the drawn units: the netlist keeps each sized device's line (`XMIA X A T VSS sg13_lv_nmos
+  w=19.5u l=40u m=1`); lvs merges the two units. views/cwr_amp.spice against the one before: only the 16 dummies and
+  the count line differ; build/views/cwr_bandgap.spice unchanged.
+- Rings: the pair, the followers and each bias row in a closed p+ ring on VSS; the loads and MPB in one n-well with
+  a closed n+ ring on VDD.
+
+### Resistors and capacitors
+
+- R_B 102, R_X 10 and R_Z 4 units of the core's rppd unit (w 0.5 um, l 26 um, straight), 1.4 um pitch (the core's),
+  in 3 rows of 39, 39 and 38 units: R_B runs right, left, right; R_X and R_Z follow it in the top row. A dummy segment
+  at each end of every row (RD_0 to RD_5), both ends on Metal1 to the ring. One p+ ring on VSS round the three rows.
+- A chain's units stand alternately upright and mirrored top to bottom, so each link is Metal1 between neighbouring
+  ends: along a row, or across the 1 um gap to the next row in the same slot. The netlist's terminal order stays.
+- C_X (cmim 54 x 54 um) low at the array's left, C_D (24 x 24 um) above it, right-aligned: both over the rppd rows.
+  Top plate (PLUS, TopMetal1) first, as in the netlist.
+- A Metal5 plate (MINUS): Via4 on its rim, Metal4, Via3 onto the Metal3 track of its net: C_X onto R_Z's VDD end,
+  C_D onto R_Z's first end (DZ).
+- A TopMetal1 plate (PLUS): a 2 um TopMetal1 tab out of the plate to a TopVia1 on a 1 x 1 um Metal5 pad 0.6 um clear
+  of the plates, then Via4, Metal4, Via3: C_X below it onto R_X's last end (XC), C_D at its left onto a Metal3
+  riser of D from the channel.
+- Metal4, Metal5 and TopMetal1 lie only within the rppd array's outline (architecture, section 2; TR1).
+
+### Routing and ports
+
+- Each row's tracks (Metal3) and the array's chain ends come down past the rings' common bottom edge into a channel
+  of Metal2 straps, one a net (left-edge assignment: 9 straps on 8 tracks, 0.6 um pitch).
+- Ports VDD, VSS, A, B, G, NB, X, D, M, PD on Metal3 at the bottom edge, each the end of one of its net's tracks.
+
+| figure | value | run |
+|---|---|---|
+| area | 13,733 um^2 (145.29 x 94.52 um) | LAY-14c, signoff lvs and lef: cwr_amp.area_um2 |
+| rppd array (ring, outer edge) | 5,220 um^2 (60.10 x 86.86 um): 38% of the cell, its largest part; the cmim (4,471 um^2 with their plates) over it | LAY-14c GDS |
+| MOS groups (rings, outer edge) | pair 3,080, loads and MPB 1,081, followers 403, bias rows 688 and 673 um^2: 5,924 um^2, 43% | LAY-14c GDS |
+| channel below the rings | 894 um^2 (145.29 x 6.15 um), 7% | LAY-14c GDS |
+| wiring capacitance | 1,098.7 fF | LAY-14c, signoff pex: cwr_amp.wiring_fF |
+| by net (sum of the net's wiring capacitors) | A 107.6, B 103.8, G 48.4, X 62.9, D 86.3, M 159.2, NB 121.7, PD 14.6, T 55.4, RBT 36.8, XC 18.6, DZ 12.7, VDD 178.8, VSS 723.0 fF | LAY-14c, build/signoff/bandgap/netlists/cwr_amp.spice |
+| devices matched in LVS | 145 (129 sized, 16 dummies), 10 ports | LAY-14c, signoff lvs |
+
+- A and B: 86.2 and 76.2 fF of it to VSS (the gate strips along the 40 um gates); A to B 16.5 fF (neighbouring tracks).
+- M: 79.5 fF to VDD (the loads' gate strips over the n-well). X and D beside C_X (4.37 pF) and C_D (0.86 pF), from the
+  kit's cmim_caspec of 1.5 fF/um^2.
+- TR1: with lef.py's OBS on Metal1 to Metal3 only, signoff's lef check on this GDS failed ("10 pieces of metal under
+  no PIN or OBS: Metal4 (49.83, 6.78), ..."; a probe run, not kept). With OBS on Metal1 to TopMetal1 it passes.
+
+### The whole flow on the same commit
+
+- `make test` (the README's test command) on 953eb29 under `taskset -c 4,5`, 2026-12-20, 27.6 min: pytest 696 passed;
+  signoff SIGNOFF OPEN: rebuilt, lef, lvs, pex, drc and faults (6 of 6 caught) passed; spec open on pending rows only
+  (psrr/schematic 22.62 dB, as before).
+- vref_spread/schematic: 0.6295% over the 40 seeds; 0.6291% with the amplifier's 16 dummies taken out of the built
+  netlist (a probe, `signoff sim ... op --schematic --samples 40`). The dummies move it by 0.0004 percentage points; against
+  0.607% at SO-8 the rise comes from changes before this one, not traced here. `make mc RUNS=1000` was not run (TR2).
+
+### Area with cwr_amp
+
+The five laid-out cells take 40,337 um^2 in LAY-14c (cwr_npn_cc 18,465, cwr_amp 13,733, cwr_rppd_array 5,226,
+cwr_mirror 2,565, cwr_pd 347): 134% of the 30,000 um^2 stretch row, before cwr_startup and the top cell's wiring.
+
+### Not done for cwr_amp
+
+- layoutcheck does not read cwr_amp: the centroids above come from the device list (tests/test_circuit.py), not from
+  the GDS.
+- No picture; no simulation on the extracted netlist (the rows stay judged on the schematic).
+
 ## Faults
 
 | fault | patch | build, command | caught in CI-1 |

@@ -48,7 +48,7 @@ the test or run that covers it.
 
 | ID | finding | covering test or run | state |
 |---|---|---|---|
-| TR1 | The MIM capacitors use Metal4, Metal5 and TopMetal1; lef.py writes OBS on Metal1 to Metal3 only. | signoff's lef check on cwr_amp and cwr_bandgap. | Not built: cwr_amp has no layout (step 5). Pending: culwakeref:layout:cells. |
+| TR1 | The MIM capacitors use Metal4, Metal5 and TopMetal1; lef.py writes OBS on Metal1 to Metal3 only. | signoff's lef check on cwr_amp and cwr_bandgap. | Built for cwr_amp (issue 14): its cmim plates and their vias lie over the rppd array; lef.py writes OBS on every metal that a cell draws, Metal1 to TopMetal1 (tests/test_lef.py). signoff's lef check passes on cwr_amp in LAY-14c; with OBS on Metal1 to Metal3 only it failed on 10 pieces of Metal4, Metal5 and TopMetal1 (a probe on the same GDS; docs/cells.md). cwr_bandgap: not laid out (step 6). |
 | TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 10 were not landed, and no sizing or Monte Carlo run was made on them); the figures of the present circuit stand: predicted 0.5876%, MC-8a 0.5655% over 1000 samples, SO-8 0.607% over 40 seeds. |
 | TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). |
 | TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Not built: cwr_bandgap has no layout (step 6). |
