@@ -27,7 +27,7 @@ from pathlib import Path
 from culwakeref.bandgap import circuit, lef, netlist
 from dataclasses import replace
 
-from culwakeref.bandgap.params import (MirrorParams, NpnCcParams, PdParams, RppdArrayParams, StartupParams,
+from culwakeref.bandgap.params import (AmpParams, MirrorParams, NpnCcParams, PdParams, RppdArrayParams, StartupParams,
                                         bandgap_from_dict, from_overrides)
 from culwakeref.errors import InputError
 from culwakeref.kit import klayout_path, tool
@@ -35,9 +35,9 @@ from culwakeref.ngspice import SimulationError
 
 # Cells with a layout, and the field of BandgapParams that holds each one's parameters.
 CELLS = {circuit.NPN_CC: (NpnCcParams, "npn"), circuit.RPPD_ARRAY: (RppdArrayParams, "rppd"),
-         circuit.MIRROR: (MirrorParams, "mirror"), circuit.PD: (PdParams, "pd"),
+         circuit.MIRROR: (MirrorParams, "mirror"), circuit.AMP: (AmpParams, "amp"), circuit.PD: (PdParams, "pd"),
          circuit.STARTUP: (StartupParams, "startup")}
-SCHEMATIC_CELLS = (circuit.AMP, circuit.TOP)
+SCHEMATIC_CELLS = (circuit.TOP,)
 ALL_CELLS = tuple(CELLS) + SCHEMATIC_CELLS
 SIZED = "cwr_bandgap_sized.spice"   # the sized VREF, beside the netlists, for the benches
 LAYOUT_SCRIPT = Path(__file__).resolve().parent / "bandgap" / "layout" / "draw.py"

@@ -13,6 +13,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))   # KLayout puts no script folder on the path
 
+from amp import draw_amp  # noqa: E402
 from common import Drawer  # noqa: E402
 from mirror import draw_mirror  # noqa: E402
 from npn_cc import draw_npn_cc  # noqa: E402
@@ -21,7 +22,7 @@ from rppd_array import draw_rppd_array  # noqa: E402
 from startup import draw_startup  # noqa: E402
 
 STYLES = {"npn_cc": draw_npn_cc, "rppd_array": draw_rppd_array, "mirror": draw_mirror, "pd": draw_pd,
-          "startup": draw_startup}
+          "startup": draw_startup, "amp": draw_amp}
 
 
 def main(devices_path: str, gds_path: str):
