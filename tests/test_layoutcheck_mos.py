@@ -1,4 +1,4 @@
-"""layoutcheck on the MOS arrays (MOS_ARRAYS: cwr_mirror): the pure steps on stand-in units, then cwr_mirror GDS
+"""layoutcheck on the MOS arrays (MOS_ARRAYS: cwr_mirror; cwr_amp's pair and loads): the pure steps on stand-in units, then cwr_mirror GDS
 drawn in the test's folder by the project's own writer (cli.write_gds, as `make gds`), and bad input."""
 
 from __future__ import annotations
@@ -17,13 +17,13 @@ import gds_cases  # noqa: E402
 
 from culwakeref import cli  # noqa: E402
 from culwakeref.bandgap import circuit  # noqa: E402
-from culwakeref.bandgap.params import MirrorParams  # noqa: E402
+from culwakeref.bandgap.params import AmpParams, MirrorParams  # noqa: E402
 from culwakeref.layoutcheck import (CENTROID_LIMIT_NM, MOS_ARRAYS, ROW_GAP_MAX_UM, LayoutCheckError,  # noqa: E402
                                     MosUnit, check_mos_array, check_row_ends, judge_mos_array, mos_rows,
                                     worst_centroid_pair)
 
 ROOT = Path(__file__).resolve().parents[1]
-MIRROR = MOS_ARRAYS["cwr_mirror"]
+MIRROR, = MOS_ARRAYS["cwr_mirror"]
 FAULT_TEXTS = ("dummy missing", "centroids apart")
 PITCH_UM = 6.63     # a mirror unit's pitch in the row (W 5.75 um + 0.88 um)
 W_UM, L_UM = 5.75, 20.0
@@ -220,6 +220,63 @@ def test_drawn_mirror_with_units_swapped_fails(mirrors):
     assert "dummy missing" not in proc.stdout
 
 
+# --- cwr_amp's input pair and loads, drawn by the project's writer ---
+
+def draw_amp(folder: Path, row: str | None = None, edit=None) -> Path:
+    """cwr_amp from the default parameters, the named row's order changed by edit, drawn as `make gds` does."""
+    devices = circuit.amp_devices(AmpParams())
+    if row is not None:
+        spec, = [r for r in devices["layout"]["rows"] if r["name"] == row]
+        spec["order"] = edit(spec["order"])
+    for sub in ("devices", "gds"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    (folder / "devices" / "cwr_amp.json").write_text(json.dumps(devices))
+    return cli.write_gds(devices, folder)
+
+
+def _sort_inner(order: list[str]) -> list[str]:
+    """ABBA -> AABB between the end dummies: the two devices' centroids part by two unit pitches."""
+    return [order[0], *sorted(order[1:-1]), order[-1]]
+
+
+@pytest.fixture(scope="module")
+def amps(tmp_path_factory) -> dict[str, Path]:
+    cases = {"clean": (None, None), "pair_aabb": ("pair", _sort_inner), "loads_aabb": ("loads", _sort_inner)}
+    return {name: draw_amp(tmp_path_factory.mktemp(name), row, edit) for name, (row, edit) in cases.items()}
+
+
+def test_amp_arrays_are_the_pair_and_the_loads():
+    pair, loads = MOS_ARRAYS["cwr_amp"]
+    assert (pair.name, pair.kind, pair.drains, pair.supply) == ("pair", "nmos", {"MIA": "X", "MIB": "D"}, "VSS")
+    assert (loads.name, loads.kind, loads.drains, loads.supply) == ("loads", "pmos", {"MLD": "D", "MLX": "X"}, "VDD")
+
+
+def test_drawn_amp_passes(amps):
+    proc = run_cli(amps["clean"])
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    out = proc.stdout.splitlines()
+    assert out[0] == "-- pair" and "-- loads" in out
+    rows = [line.split(": ", 1)[1] for line in out if line.startswith("row 1 ")]
+    assert rows == ["dummy MIA MIB MIB MIA dummy", "dummy MLD MLX MLX MLD dummy"]
+    assert out.count("dummies at row ends: 2 of 2") == 2
+    assert "centroid offset: 0.0 nm (limit 5 nm), worst pair MIA-MIB" in out
+    assert "centroid offset: 0.0 nm (limit 5 nm), worst pair MLD-MLX" in out
+    assert out[-1] == "layoutcheck: pass"
+    assert not any(t in proc.stdout for t in FAULT_TEXTS)
+
+
+@pytest.mark.parametrize("case, failing, passing", [("pair_aabb", "MIA-MIB", "MLD-MLX"),
+                                                    ("loads_aabb", "MLD-MLX", "MIA-MIB")])
+def test_drawn_amp_fails_when_either_array_parts(amps, case, failing, passing):
+    # one array of the two fails, the first or the second: the cell fails either way
+    proc = run_cli(amps[case])
+    assert proc.returncode == 1, proc.stdout + proc.stderr
+    apart = [line for line in proc.stdout.splitlines() if line.startswith("centroids apart: ")]
+    assert len(apart) == 1 and apart[0].startswith(f"centroids apart: {failing} ")
+    assert f"centroid offset: 0.0 nm (limit 5 nm), worst pair {passing}" in proc.stdout
+    assert "layoutcheck: pass" not in proc.stdout
+
+
 # --- bad input: one line on stderr, exit 2 ---
 
 def assert_bad_input(proc: subprocess.CompletedProcess, text: str) -> None:
@@ -288,30 +345,34 @@ def test_cell_with_no_check(mirrors):
 
 # --- every checked cell at once (make layoutcheck) ---
 
-def test_all_cells(tmp_path, mirrors):
+def test_all_cells(tmp_path, mirrors, amps):
     gds_cases.draw_case("clean", tmp_path).rename(tmp_path / "cwr_npn_cc.gds")
     (tmp_path / "cwr_mirror.gds").write_bytes(mirrors["clean"].read_bytes())
+    (tmp_path / "cwr_amp.gds").write_bytes(amps["clean"].read_bytes())
     proc = run_cli("--all", tmp_path)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     out = proc.stdout.splitlines()
     assert [line for line in out if line.startswith("== ")] == [f"== cwr_npn_cc: {tmp_path}/cwr_npn_cc.gds",
-                                                                 f"== cwr_mirror: {tmp_path}/cwr_mirror.gds"]
-    assert out.count("layoutcheck: pass") == 2
-    assert out[-1] == "layoutcheck: 2 cells, all pass"
+                                                                 f"== cwr_mirror: {tmp_path}/cwr_mirror.gds",
+                                                                 f"== cwr_amp: {tmp_path}/cwr_amp.gds"]
+    assert out.count("layoutcheck: pass") == 3
+    assert out[-1] == "layoutcheck: 3 cells, all pass"
 
 
-def test_all_cells_fail_if_one_fails(tmp_path, mirrors):
+def test_all_cells_fail_if_one_fails(tmp_path, mirrors, amps):
     gds_cases.draw_case("clean", tmp_path).rename(tmp_path / "cwr_npn_cc.gds")
     (tmp_path / "cwr_mirror.gds").write_bytes(mirrors["no_top_dummy"].read_bytes())
+    (tmp_path / "cwr_amp.gds").write_bytes(amps["clean"].read_bytes())
     proc = run_cli("--all", tmp_path)
     assert proc.returncode == 1, proc.stdout + proc.stderr
-    assert proc.stdout.splitlines()[-1] == "layoutcheck: 2 cells, failed: cwr_mirror"
+    assert proc.stdout.splitlines()[-1] == "layoutcheck: 3 cells, failed: cwr_mirror"
 
 
-def test_all_cells_with_one_missing(tmp_path, mirrors):
+def test_all_cells_with_one_missing(tmp_path, mirrors, amps):
     (tmp_path / "cwr_mirror.gds").write_bytes(mirrors["clean"].read_bytes())
+    (tmp_path / "cwr_amp.gds").write_bytes(amps["clean"].read_bytes())
     proc = run_cli("--all", tmp_path)
     assert proc.returncode == 2, proc.stdout + proc.stderr
     assert proc.stderr.splitlines() == [f"layoutcheck: error: no such file: {tmp_path}/cwr_npn_cc.gds"]
-    assert "layoutcheck: pass" in proc.stdout    # the mirror is still checked
-    assert proc.stdout.splitlines()[-1] == "layoutcheck: 2 cells, failed: cwr_npn_cc"
+    assert "layoutcheck: pass" in proc.stdout    # the mirror and the amplifier are still checked
+    assert proc.stdout.splitlines()[-1] == "layoutcheck: 3 cells, failed: cwr_npn_cc"

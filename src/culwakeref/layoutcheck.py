@@ -8,7 +8,7 @@ cwr_npn_cc (1:8 common-centroid npn13G2 array, dummy ring, guard ring):
 3. Centroid: mean emitter positions of Q1 and Q2 within 5 nm.
 4. Guard ring: Activ & pSD & Metal1 forms a closed ring around all EmWind, with Cont on four sides.
 
-A MOS array (cwr_mirror; a table entry of MOS_ARRAYS each):
+A MOS array (cwr_mirror's row; cwr_amp's input pair and loads; a table entry of MOS_ARRAYS each):
 1. Units: one per channel (GatPoly over Activ) of the entry's kind; its role follows the net its drain
    reaches (a device's drain net -> that device, the supply -> dummy, else unclassified).
 2. Rows: units on one x line, split where channels lie more than 1.5 um apart; the array's rows are
@@ -310,15 +310,18 @@ def check(gds_path: str, cell: str = CELL) -> Result:
 class MosArray:
     """A matched MOS array of a cell: its units' kind, each device's drain net, and the net of a dummy's drain."""
     cell: str
+    name: str                  # the array within its cell: 'mirror', 'pair', 'loads'
     kind: str                  # 'pmos' (channel in NWell) or 'nmos'
     drains: dict[str, str]     # device -> the net its drain reaches
     supply: str                # a dummy's drain
 
 
-# The arrays checked, stated here apart from circuit.py: a fault in the generator then cannot move the check too.
-# The input pair of cwr_amp is one more entry once that cell is drawn.
+# The arrays checked, by cell, stated here apart from circuit.py: a fault in the generator then cannot move the
+# check too.
 MOS_ARRAYS = {
-    "cwr_mirror": MosArray("cwr_mirror", "pmos", {"M1": "A", "M2": "B", "M3": "VREF"}, "VDD"),
+    "cwr_mirror": (MosArray("cwr_mirror", "mirror", "pmos", {"M1": "A", "M2": "B", "M3": "VREF"}, "VDD"),),
+    "cwr_amp": (MosArray("cwr_amp", "pair", "nmos", {"MIA": "X", "MIB": "D"}, "VSS"),
+                MosArray("cwr_amp", "loads", "pmos", {"MLD": "D", "MLX": "X"}, "VDD")),
 }
 
 # mos_row (bandgap/layout/common.py) draws each unit as the kit's PCell does, drain right of the gate: the drain
@@ -515,12 +518,30 @@ def check_mos_array(gds_path: str, array: MosArray) -> MosResult:
 CHECKED_CELLS = (CELL, *MOS_ARRAYS)
 
 
-def check_cell(gds_path: str, cell: str) -> Result | MosResult:
+@dataclass
+class MosCellResult:
+    """Every MOS array of one cell: it passes when each array passes."""
+    results: list[MosResult]
+
+    @property
+    def passed(self) -> bool:
+        return all(r.passed for r in self.results)
+
+    def report_lines(self) -> list[str]:
+        if len(self.results) == 1:
+            return self.results[0].report_lines()
+        lines = []
+        for r in self.results:
+            lines += [f"-- {r.array.name}"] + r.figure_lines() + r.failures
+        return lines + ([] if not self.passed else ["layoutcheck: pass"])
+
+
+def check_cell(gds_path: str, cell: str) -> Result | MosCellResult:
     """The check of the named cell; LayoutCheckError for a cell that has none."""
     if cell == CELL:
         return check(gds_path, cell)
     if cell in MOS_ARRAYS:
-        return check_mos_array(gds_path, MOS_ARRAYS[cell])
+        return MosCellResult([check_mos_array(gds_path, array) for array in MOS_ARRAYS[cell]])
     raise LayoutCheckError(f"no check for cell {cell} (checked: {', '.join(CHECKED_CELLS)})")
 
 
