@@ -291,6 +291,13 @@ What layoutcheck printed for cwr_mirror in the two new faults' copies (LAY-14d; 
 A clean run prints "centroid offset" for both cells, so no fault's says text is that (fourth review, TR3).
 tests/test_layoutcheck_mos.py asserts that the clean mirror prints neither "dummy missing" nor "centroids apart".
 
+## Pictures
+
+docs/pictures/cwr_mirror.png, cwr_amp.png, cwr_startup.png and cwr_pd.png: each cell's GDS (`make gds` on the
+commit that adds them) drawn by docs/pictures/draw_cells.py through KLayout's LayoutView, 800 pixels wide, with
+fixed layer colours (Metal4 to TopMetal1 hatched, so that the MIM plates show over the resistors). Generated
+files: run the script again after a layout change.
+
 ## Time
 
 CI-1 took 97 s in all on 2 cores: the apt step and the venv's pip install, pytest (75 passed, 18.8 s), the
@@ -299,6 +306,6 @@ build of both cells, and the whole signoff run (drc 20 s, lvs 10 s, pex 10 s, fa
 ## Not done here
 
 - No simulation of either cell: no bench exists yet (step 3). The spec rows stand on signoff/pending.
-- The rppd array has no structure check of its own (layoutcheck covers cwr_npn_cc and cwr_mirror); its ratios
+- The rppd array has no structure check of its own (layoutcheck covers cwr_npn_cc, cwr_mirror and cwr_amp's pair and loads); its ratios
   rest on LVS, which compares every segment's w and l.
 - The resistor counts and k are the first study's, not the sizing's (culwakeref:sizing is pending).
