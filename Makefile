@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 CELLS := cwr_npn_cc cwr_rppd_array
 SCHEMATIC_CELLS := cwr_mirror cwr_amp cwr_startup cwr_pd cwr_bandgap
 
-.PHONY: all test venv budget gmid hbt data size predict mc psrr-paths table6 gds views update-views layoutcheck signoff pending clean
+.PHONY: all test venv budget gmid hbt leakage data size predict mc psrr-paths table6 gds views update-views layoutcheck signoff pending clean
 all: data views signoff
 
 # The Python packages of pyproject.toml (dependencies and the test extra), in a venv under build/.
@@ -19,7 +19,8 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 venv: $(VENV)/.installed
 
-# The sizing's own data (architecture, sections 4 and 5): link and wake budget, gm/ID tables, npn13G2 and rppd.
+# The sizing's own data (architecture, sections 4 and 5): link and wake budget, gm/ID tables, npn13G2 and rppd,
+# the power-down switches' off current (RR4).
 budget: venv
 	$(RUN) -m culwakeref.cli budget
 
@@ -29,7 +30,10 @@ gmid: venv
 hbt: venv
 	$(RUN) -m culwakeref.cli hbt
 
-data: budget gmid hbt
+leakage: venv
+	$(RUN) -m culwakeref.cli leakage
+
+data: budget gmid hbt leakage
 
 # Regenerates specs/sun_option4_table6.csv from the paper's Markdown copy (tests/fixtures holds one).
 PAPER ?= tests/fixtures/sun_paper.md
@@ -92,4 +96,4 @@ test: venv
 	$(MAKE) signoff
 
 clean:
-	rm -rf build/gds build/views build/devices build/signoff build/gmid build/hbt build/sizing build/predict build/mc build/psrr_paths
+	rm -rf build/gds build/views build/devices build/signoff build/gmid build/hbt build/leakage build/sizing build/predict build/mc build/psrr_paths

@@ -1,8 +1,9 @@
 """The sizing (culwakeref.bandgap.sizing, `culwakeref size`): k's choice, the printed equations against a hand
 calculation, the headroom inequality at its edge, a unit count that rounds to zero, missing input, the box TC.
 
-One full run (about 70 s) in a module fixture writes into a temporary build folder whose gmid and hbt are links to
-the project's build/gmid and build/hbt (make gmid, make hbt); every other test calls the functions directly.
+One full run (about 70 s) in a module fixture writes into a temporary build folder whose gmid, hbt and leakage are
+links to the project's build/gmid, build/hbt and build/leakage (make gmid, make hbt, make leakage); every other test
+calls the functions directly. Section 7: the power-down switches' leakage in the core's predictions (RR4).
 """
 import dataclasses
 import json
@@ -18,15 +19,16 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from culwakeref import gmid, hbt
+from culwakeref import gmid, hbt, leakage
 from culwakeref.bandgap import sizing
-from culwakeref.bandgap.params import bandgap_from_dict
+from culwakeref.bandgap.params import PdParams, bandgap_from_dict
 from culwakeref.errors import InputError
 from culwakeref.spec import ReferenceSpec, load as load_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 SPEC = ROOT / "specs" / "bandgap.toml"
+TABLES = ("gmid", "hbt", "leakage")     # the sizing's own data under build/
 
 
 def run_size(build: Path, spec: Path = SPEC) -> subprocess.CompletedProcess:
@@ -38,11 +40,11 @@ def run_size(build: Path, spec: Path = SPEC) -> subprocess.CompletedProcess:
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     """(stdout lines, build folder) of one `culwakeref size`; tables missing is a failure, not a skip."""
-    for needed in ("gmid", "hbt"):
+    for needed in TABLES:
         assert (BUILD / needed).is_dir(), f"build/{needed} is missing: run `make {needed}`"
     build = tmp_path_factory.mktemp("size") / "build"
     build.mkdir()
-    for needed in ("gmid", "hbt"):
+    for needed in TABLES:
         (build / needed).symlink_to(BUILD / needed)
     run = run_size(build)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -276,3 +278,247 @@ def test_box_tc_ppm_on_a_parabola():
     assert hand_ppm == pytest.approx(730.96, abs=0.01)
     assert sizing.box_tc_ppm(curve) == pytest.approx(hand_ppm, rel=1e-9)
     assert sizing.box_tc_ppm(curve[::-1]) == pytest.approx(hand_ppm, rel=1e-9)
+
+
+# --- 7. the power-down switches' leakage in the core's predictions (RR4) ---
+
+I_S_A = 1e-17
+X0_A = 0.5e-6                       # I_Q1 = I_Q2 without leakage
+K_STANDIN = 4                       # Q1 at 125 nA a unit, Q2 at 15.6 nA: inside the clamps of Core.solve
+LEAK_A = 2e-9
+
+
+class ExpData:
+    """A stand-in characterisation: V_BE = V_T ln(I / I_S) at every corner, rppd without TC."""
+
+    def __init__(self, r_unit_ohm: float):
+        self.r_unit_ohm = r_unit_ohm
+
+    def vbe(self, corner: str, temp_c: float, i_unit_a: float) -> float:
+        return sizing.vt(temp_c) * math.log(i_unit_a / I_S_A)
+
+    def rppd(self, corner: str):
+        return hbt.RppdTc(r27_ohm=self.r_unit_ohm, tc1_per_k=0.0, tc2_per_k2=0.0)
+
+
+class FixedLeak:
+    """A stand-in leakage: a fixed current drawn from each node named."""
+
+    def __init__(self, **by_node: float):
+        self.by_node = by_node
+
+    def at(self, node: str, temp_c: float, v_node: float) -> float:
+        assert v_node > 0, f"{node} asked at {v_node} V"
+        return self.by_node.get(node, 0.0)
+
+
+R0_STANDIN = sizing.vt(27.0) * math.log(8) / X0_A
+
+
+def standin_core(leak=None) -> sizing.Core:
+    """R0 = V_T ln 8 / 0.5 uA (107.6 kohm), R1 = 8 R0, R3 = 4 R0, lambda = 0."""
+    return sizing.Core(ExpData(R0_STANDIN), "hbt_typ", "res_typ", K_STANDIN, 1, 8.0, 4.0, 0.0, leak)
+
+
+def hand_shift_first_order(l_a: float, l_b: float) -> float:
+    """I_Q2 = I_Q1 + delta, delta = L_A - L_B, and V_T ln(8 I_Q1 / I_Q2) = I_Q2 R0. To first order in delta:
+    dI_Q1 = -delta (1 + 1/ln 8); dV_A = V_T dI_Q1 / x0; dI1 = dI_Q1 (1 + V_T / (x0 R1)) + L_A
+    = dI_Q1 (1 + 1 / (8 ln 8)) + L_A; dVREF = R3 dI1 (lambda = 0)."""
+    d_iq1 = -(l_a - l_b) * (1 + 1 / math.log(8))
+    return 4 * R0_STANDIN * (d_iq1 * (1 + 1 / (8 * math.log(8))) + l_a)
+
+
+def hand_shift_exact(l_a: float, l_b: float) -> float:
+    """The same two equations solved for I_Q1 without linearising; VREF = R3 (I_Q1 + V_A / R1 + L_A)."""
+    v_t, delta = sizing.vt(27.0), l_a - l_b
+    x = brentq(lambda x: v_t * math.log(8 * x / (x + delta)) - (x + delta) * R0_STANDIN, 0.1 * X0_A, 10 * X0_A,
+               xtol=1e-18)
+    vref = lambda i_q1, l: 4 * R0_STANDIN * (i_q1 + v_t * math.log(i_q1 / (K_STANDIN * I_S_A)) / (8 * R0_STANDIN) + l)
+    return vref(x, l_a) - vref(X0_A, 0.0)
+
+
+def test_standin_core_without_leakage_is_the_hand_solution():
+    state = standin_core().solve(27.0, 1.2)
+    assert state.i_q1_a == pytest.approx(X0_A, rel=1e-7)
+    assert state.i_q2_a == pytest.approx(X0_A, rel=1e-7)
+    assert (state.i_leak_a, state.i_leak_b, state.i_leak_vref) == (0.0, 0.0, 0.0)
+
+
+def test_equal_leakage_on_a_and_b_raises_vref_by_l_r3():
+    """L on both nodes: I_Q1 = I_Q2 stay (the loop balances the two branches), the mirror supplies L more:
+    dVREF = L R3 = 2 nA x 430.3 kohm = 0.861 mV. Half of it or its negative is far outside 0.1%."""
+    base = standin_core().solve(27.0, 1.2)
+    leaky = standin_core(FixedLeak(A=LEAK_A, B=LEAK_A)).solve(27.0, 1.2)
+    shift = leaky.vref_v - base.vref_v
+    assert shift == pytest.approx(LEAK_A * 4 * R0_STANDIN, rel=1e-3)
+    assert shift == pytest.approx(0.8606e-3, rel=1e-3)
+    assert leaky.i_q1_a == pytest.approx(base.i_q1_a, rel=1e-6)
+    assert (leaky.i_leak_a, leaky.i_leak_b) == (LEAK_A, LEAK_A)
+
+
+@pytest.mark.parametrize("l_a, l_b, hand_mv", [
+    (LEAK_A, 0.0, -0.4905),      # only A leaks: Q2 takes L (1 + 1/ln 8) more, Q1 less; VREF falls
+    (0.0, LEAK_A, +1.3510),      # only B leaks: the other order, VREF rises
+    (2 * LEAK_A, LEAK_A, +0.3701),
+    (LEAK_A, 2 * LEAK_A, +2.2116),
+])
+def test_unequal_leakage_in_both_orders_against_the_hand_calculation(l_a, l_b, hand_mv):
+    base = standin_core().solve(27.0, 1.2).vref_v
+    shift = standin_core(FixedLeak(A=l_a, B=l_b)).solve(27.0, 1.2).vref_v - base
+    assert hand_shift_first_order(l_a, l_b) == pytest.approx(hand_mv * 1e-3, rel=1e-3)
+    assert shift == pytest.approx(hand_shift_first_order(l_a, l_b), rel=1e-2)
+    assert shift == pytest.approx(hand_shift_exact(l_a, l_b), rel=1e-4)
+
+
+def test_leakage_on_vref_lowers_it_by_l_r3():
+    base = standin_core().solve(27.0, 1.2)
+    leaky = standin_core(FixedLeak(VREF=LEAK_A)).solve(27.0, 1.2)
+    assert leaky.vref_v - base.vref_v == pytest.approx(-LEAK_A * 4 * R0_STANDIN, rel=1e-6)
+    assert leaky.i_leak_vref == LEAK_A
+    assert leaky.i1_a == pytest.approx(base.i1_a, rel=1e-9)
+
+
+def test_leakage_moves_the_tc_curve_where_it_leaks():
+    """A leakage that only exists above 60 C raises VREF there and nowhere else."""
+    class HotLeak(FixedLeak):
+        def at(self, node, temp_c, v_node):
+            return LEAK_A if temp_c > 60 and node in ("A", "B") else 0.0
+    base, leaky = standin_core().vref_curve(1.2), standin_core(HotLeak()).vref_curve(1.2)
+    hot = np.array(sizing.TEMPS_C) > 60
+    assert np.allclose(leaky[~hot], base[~hot], rtol=0, atol=1e-12)
+    assert np.allclose(leaky[hot] - base[hot], LEAK_A * 4 * R0_STANDIN, rtol=1e-3)
+
+
+def numbers_table(tmp_path: Path) -> leakage.Leakage:
+    """Every switch size at a fixed current: 1 nA times (its index + 1), at tt and ff."""
+    kinds = leakage.sizes(leakage.switches(PdParams()))
+    shape = (len(leakage.TEMPS_C), len(leakage.VDS_V))
+    leakage.write_table(tmp_path / "leakage", kinds,
+                        {c: np.array([np.full(shape, 1e-9 * (i + 1)) for i in range(len(kinds))]) for c in ("tt", "ff")})
+    return leakage.load(tmp_path, PdParams())
+
+
+def test_core_leakage_counts_the_switches_on_a_and_b_only(tmp_path):
+    table = numbers_table(tmp_path)
+    kinds = leakage.sizes(table.switches)
+    index = {s.name: kinds.index(s.size) for s in table.switches}
+    leak = sizing.core_leakage(table, "ff")
+    assert dict(leak.on_node) == {"A": ("MNA",), "B": ("MNB",)}
+    assert leak.at("A", 50.0, 0.5) == pytest.approx(1e-9 * (index["MNA"] + 1), rel=1e-12)
+    assert leak.at("B", 50.0, 0.5) == pytest.approx(1e-9 * (index["MNB"] + 1), rel=1e-12)
+    for node in ("VREF", "X", "D", "G", "M", "NB", "S"):
+        assert leak.at(node, 50.0, 0.5) == 0.0
+
+
+@pytest.mark.parametrize("switch", [
+    leakage.Switch("MNQ", "QB", leakage.NMOS, 0.15, 10.0, 1),     # a node of the core without a term
+    leakage.Switch("MPA", "A", leakage.PMOS, 0.15, 10.0, 1),      # a PMOS to VDD: a current into A, not modelled
+])
+def test_core_leakage_refuses_a_switch_it_has_no_term_for(switch):
+    table = type("Table", (), {"switches": (switch,)})()
+    with pytest.raises(InputError, match=f"power-down switch {switch.name}"):
+        sizing.core_leakage(table, "ff")
+
+
+@pytest.mark.parametrize("totals, worst", [
+    ({"tt": 2.5e-11, "ss_wcs": 3e-14, "ff_bcs": 3.1e-9}, "ff_bcs"),
+    ({"tt": 3.1e-9, "ss_wcs": 3e-14, "ff_bcs": 2.5e-11}, "tt"),
+    ({"tt": 1e-9, "ff_bcs": 1e-9}, "ff_bcs"),                      # a tie: the first name in sorted order
+])
+def test_worst_leakage_in_both_orders(totals, worst):
+    assert sizing.worst_leakage(totals) == worst
+    assert sizing.worst_leakage(reversed_dict(totals)) == worst
+
+
+@pytest.mark.parametrize("totals", [{}, {"tt": math.nan, "ff_bcs": 1e-9}, {"tt": -1e-12, "ff_bcs": 1e-9}])
+def test_worst_leakage_of_no_or_bad_figures_is_refused(totals):
+    with pytest.raises(InputError):
+        sizing.worst_leakage(totals)
+
+
+LEAK_LINE = (r"^switch leakage at ff_bcs \(1\.32 V, 85 C\): I_LA (\S+) nA \(MNA, V_A (\S+) V\), I_LB (\S+) nA "
+             r"\(MNB, V_B (\S+) V\): VREF (\S+) -> (\S+) V \((\S+) mV\), TC (\S+) -> (\S+) / (\S+) -> (\S+) ppm/C "
+             r"at 1\.08 / 1\.32 V$")
+
+
+def test_sized_leakage_at_ff_bcs_against_the_table_and_a_hand_calculation(sized, data):
+    """The printed I_LA is the table's MNA at ff, 85 C and the printed V_A; the VREF shift is, with I_LA = I_LB,
+    dVREF = I_L R3 (1 + lambda (V_A - VREF)) / (1 + lambda VREF), R3 from the rppd table at res_bcs, 85 C."""
+    lines, build = sized
+    m = line_of(lines, LEAK_LINE)
+    i_la, v_a, i_lb, v_b = float(m[1]) * 1e-9, float(m[2]), float(m[3]) * 1e-9, float(m[4])
+    before, after, shift = float(m[5]), float(m[6]), float(m[7]) * 1e-3
+    table = leakage.load(BUILD, PdParams())
+    assert i_la == pytest.approx(table.current("MNA", "ff", 85.0, v_a), rel=1e-3)
+    assert i_lb == pytest.approx(table.current("MNB", "ff", 85.0, v_b), rel=1e-3)
+    params = bandgap_from_dict(json.loads((build / "sizing" / "bandgap.json").read_text()))
+    pred = json.loads((build / "sizing" / "predictions.json").read_text())["corners"]["ff_bcs"]
+    m1 = gmid.lookup(sizing.PMOS, "tt", 27, sizing.L_MIRROR_UM, 0.6, sizing.GM_ID_MIRROR, BUILD / "gmid")
+    lam = sizing.GM_ID_MIRROR / m1.gm_gds
+    r = params.rppd
+    r3 = r.n_r3 * sizing.Core(data, "hbt_bcs", "res_bcs", params.npn.k, r.n_r0, r.n_r1, r.n_r3, lam).r_unit(85.0)
+    hand = i_la * r3 * (1 + lam * (v_a - after)) / (1 + lam * after)
+    assert shift == pytest.approx(hand, rel=5e-3)
+    assert after - before == pytest.approx(shift, abs=1.1e-5)
+    assert pred["vref_v"] == pytest.approx(after, abs=0.6e-5)
+    assert pred["switch_leakage"]["vref_shift_v"] == pytest.approx(shift, abs=0.6e-6)
+    assert pred["tc_ppm_per_c"]["1.32"] == pytest.approx(float(m[11]), abs=0.006)
+    assert pred["switch_leakage"]["tc_without_ppm_per_c"]["1.32"] == pytest.approx(float(m[10]), abs=0.006)
+
+
+def test_sized_amplifier_switches_are_named_outside_the_core(sized):
+    lines, _ = sized
+    m = line_of(lines, r"^switch leakage, worst point (\S+) .*not in the core's equations \(\|V_DS\| = V_DD, a bound\): "
+                       r"(.*)$")
+    assert m[1] == "ff_bcs"
+    named = re.findall(r"(\w+) on (\w+) \S+ nA against .+? \S+ nA \(\S+%\)", m[2])
+    assert sorted(named) == sorted([("MPG", "G"), ("MPM", "M"), ("MPX", "X"), ("MPD", "D"), ("MNNB", "NB"),
+                                    ("MNS", "S")])
+
+
+def linked_build(tmp_path: Path, leak: bool) -> Path:
+    build = tmp_path / "build"
+    build.mkdir()
+    for needed in ("gmid", "hbt"):
+        (build / needed).symlink_to(BUILD / needed)
+    if leak:
+        (build / "leakage").mkdir()
+        shutil.copy(BUILD / "leakage" / leakage.TABLE, build / "leakage" / leakage.TABLE)
+    return build
+
+
+def test_cli_without_the_leakage_table_refused(tmp_path):
+    build = linked_build(tmp_path, leak=False)
+    assert_refused(run_size(build), "make leakage")
+    assert not (build / "sizing").exists()
+
+
+A_B_SIZE = "sg13_lv_nmos,0.15,10.0,1,"     # the rows of MNA and MNB
+
+
+@pytest.mark.parametrize("column, value, says", [
+    ("id_a", "x", "id_a = 'x' is not a finite number"),
+    ("id_a", "", "id_a = '' is not a finite number"),
+    ("temp_c", "26", "temp_c = 26 is not on the table's grid"),
+])
+def test_cli_with_a_garbled_leakage_table_refused(tmp_path, column, value, says):
+    build = linked_build(tmp_path, leak=True)
+    path = build / "leakage" / leakage.TABLE
+    lines = path.read_text().splitlines()
+    hit = next(i for i, line in enumerate(lines) if line.startswith(A_B_SIZE))
+    cells = lines[hit].split(",")
+    cells[leakage.COLUMNS.index(column)] = value
+    lines[hit] = ",".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    assert_refused(run_size(build), str(path), f"line {hit + 1}", says)
+    assert not (build / "sizing").exists()
+
+
+def test_cli_with_a_table_without_the_a_and_b_switch_size_refused(tmp_path):
+    """A table built before the switches on A and B had their size: refused, not read as no leakage."""
+    build = linked_build(tmp_path, leak=True)
+    path = build / "leakage" / leakage.TABLE
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith(A_B_SIZE)) + "\n")
+    assert_refused(run_size(build), str(path), "no rows of sg13_lv_nmos 0.15 / 10 um x 1 (MNA, MNB)", "make leakage")
+    assert not (build / "sizing").exists()

@@ -3,6 +3,7 @@
     culwakeref budget                                                          link and wake budget (Table 6)
     culwakeref gmid  [--device D]... [--corner C]... [--temp T]...             gm/ID tables in build/gmid
     culwakeref hbt                                                             npn13G2 and rppd characterisation
+    culwakeref leakage                                                         power-down switches' off current
     culwakeref size  [--spec FILE]                                             sized parameters in build/sizing
     culwakeref gds   [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists and GDS of the laid-out cells
     culwakeref views [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists, SPICE of every cell, GDS and LEF
@@ -132,7 +133,7 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
 
 
 # Steps that are one module each (the sizing's data, the sizing, the predictions): add_arguments and command.
-DATA_STEPS = ("budget", "gmid", "hbt", "size", "predict", "mc", "psrr-paths")
+DATA_STEPS = ("budget", "gmid", "hbt", "leakage", "size", "predict", "mc", "psrr-paths")
 
 
 STEP_MODULES = {"size": "bandgap.sizing", "psrr-paths": "psrr_paths"}

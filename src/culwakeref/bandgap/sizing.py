@@ -6,7 +6,11 @@ build/sizing/predictions.json (what predict.py holds against ngspice); prints ev
 
 The core is solved as a DC model from the characterised V_BE(T, I) at the units' own current densities:
   V_A = V_BE1(I_Q1 / k),  V_B = V_A - V_os = I_Q2 R0 + V_BE2(I_Q2 / 8k),
-  I1 = I_Q1 + V_A / R1a,  I2 = I_Q2 + V_B / R1b,  I_j = I0 (1 + lambda V_SD,j) (1 + e_j),  VREF = I3 R3.
+  I1 = I_Q1 + V_A / R1a + I_LA,  I2 = I_Q2 + V_B / R1b + I_LB,  I_j = I0 (1 + lambda V_SD,j) (1 + e_j),
+  VREF = (I3 - I_LV) R3,
+I_LA, I_LB, I_LV the off current of the power-down switches on A, B and VREF while active (RR4), from the switches'
+table (build/leakage, culwakeref.leakage), in the predictions only: the sizing of R1/R0, R3 and the spread, the
+headroom, loop and start-up take the core without them.
 Mismatch terms are the same model's finite differences (design review DR5).
 """
 import argparse
@@ -22,6 +26,7 @@ from culwakeref import gmid, hbt, kit
 from culwakeref.bandgap.params import (AmpParams, BandgapParams, MirrorParams, Mos, NpnCcParams, PdParams,
                                         RppdArrayParams, StartupParams, to_dict)
 from culwakeref.errors import InputError
+from culwakeref.leakage import Leakage, load as load_leakage
 from culwakeref.spec import ReferenceSpec, load as load_spec
 
 K_B_Q = 8.617333e-5          # k/q, V/K
@@ -50,6 +55,9 @@ CD_SIDE_UM, N_RZ = 24.0, 4
 AMP_OFFSET_SHARE = 0.2e-2        # sigma(VREF)/VREF given to the pair (first split, architecture section 1)
 FOLLOWER_GAIN = 0.8              # NMOS follower with its body on VSS: gm / (gm + gmb), assumed
 RPPD_W_UM, RPPD_L_UM = 0.5, 26.0
+# Nodes of the power-down switches: with a term in the core's equations, or the amplifier's and start-up's (outside).
+CORE_NODES = ("A", "B", "VREF")
+AMP_NODES = ("X", "D", "G", "M", "NB", "S")
 VT_MISMATCH = {NMOS: "sg13g2_lv_nmos_delvto_mm", PMOS: "sg13g2_lv_pmos_delvto_mm"}
 UO_MISMATCH = {NMOS: "sg13g2_lv_nmos_factuo_mm", PMOS: "sg13g2_lv_pmos_factuo_mm"}
 
@@ -119,11 +127,41 @@ class CoreState:
     i1_a: float
     i3_a: float
     vref_v: float
+    i_leak_a: float = 0.0
+    i_leak_b: float = 0.0
+    i_leak_vref: float = 0.0
+
+
+@dataclass(frozen=True)
+class CoreLeakage:
+    """The off current that the NMOS switches on the core's nodes draw to VSS at one MOS corner (RR4)."""
+    table: Leakage
+    process: str
+    on_node: tuple      # (node, switch names) for each node of CORE_NODES that has switches
+
+    def at(self, node: str, temp_c: float, v_node: float) -> float:
+        """I_D (A) drawn from node at v_node (V_GS = 0, |V_DS| = v_node); 0 on a node without a switch."""
+        names = dict(self.on_node).get(node, ())
+        return sum(self.table.current(name, self.process, temp_c, v_node) for name in names)
+
+
+def core_leakage(table: Leakage, process: str) -> CoreLeakage:
+    """The switches of the table by node; a switch that the core's model has no term for is refused."""
+    on_node: dict[str, list[str]] = {}
+    for s in table.switches:
+        if s.node in CORE_NODES and s.model == NMOS:
+            on_node.setdefault(s.node, []).append(s.name)
+        elif s.node not in AMP_NODES:
+            raise InputError(f"power-down switch {s.name} ({s.model}) on {s.node}: the core's model counts NMOS "
+                             f"switches on {', '.join(CORE_NODES)} only, and {s.node} is not an amplifier node "
+                             f"({', '.join(AMP_NODES)})")
+    return CoreLeakage(table, process, tuple((node, tuple(names)) for node, names in on_node.items()))
 
 
 @dataclass(frozen=True)
 class Core:
-    """One core at one corner: the characterisation, the counts and the mirror's lambda."""
+    """One core at one corner: the characterisation, the counts, the mirror's lambda and, for the predictions, the
+    switches' leakage (anything with at(node, temp_c, v_node) -> A; None: none)."""
     data: hbt.Characterisation
     hbt_corner: str
     res_corner: str
@@ -132,6 +170,7 @@ class Core:
     n_r1: float
     n_r3: float
     lam_per_v: float
+    leak: CoreLeakage | None = None
 
     def r_unit(self, temp_c: float) -> float:
         t = self.data.rppd(self.res_corner)
@@ -147,6 +186,7 @@ class Core:
         r1b = self.n_r1 * ru * (1 + d.get("r1b", 0))
         r3 = self.n_r3 * ru * (1 + d.get("r3", 0))
         v_t = vt(temp_c)
+        leak = (lambda node, v: self.leak.at(node, temp_c, v)) if self.leak else (lambda node, v: 0.0)
         vbe = lambda i, n, area: (self.data.vbe(self.hbt_corner, temp_c, min(max(i / n, 1.01e-9), 0.99e-6))
                                   - v_t * math.log(1 + area))
 
@@ -164,8 +204,8 @@ class Core:
             v_a = vbe(i_q1, self.k, d.get("area1", 0))
             v_b = v_a - d.get("vos_v", 0)
             i_q2 = q2_for(v_b)
-            i1 = i_q1 + v_a / r1a
-            i2 = i_q2 + v_b / r1b
+            i1 = i_q1 + v_a / r1a + leak("A", v_a)
+            i2 = i_q2 + v_b / r1b + leak("B", v_b)
             want = i1 * (1 + self.lam_per_v * (v_a - v_b)) * (1 + d.get("e2", 0))
             return i2 - want
 
@@ -173,13 +213,15 @@ class Core:
         v_a = vbe(i_q1, self.k, d.get("area1", 0))
         v_b = v_a - d.get("vos_v", 0)
         i_q2 = q2_for(v_b)
-        i1 = i_q1 + v_a / r1a
+        i_la, i_lb = leak("A", v_a), leak("B", v_b)
+        i1 = i_q1 + v_a / r1a + i_la
         # M3's drain sits at VREF, M1's at A: lambda turns the difference into a current ratio.
-        vref = 0.0
+        vref, i_lv = 0.0, 0.0
         for _ in range(20):
             i3 = i1 * (1 + self.lam_per_v * (v_a - vref)) * (1 + d.get("e3", 0))
-            vref = i3 * r3
-        return CoreState(i_q1, i_q2, v_a, v_b, i1, i3, vref)
+            vref = (i3 - i_lv) * r3
+            i_lv = leak("VREF", vref)
+        return CoreState(i_q1, i_q2, v_a, v_b, i1, i3, vref, i_la, i_lb, i_lv)
 
     def vref_curve(self, vdd_v: float, d: dict | None = None) -> np.ndarray:
         return np.array([self.solve(t, vdd_v, d).vref_v for t in TEMPS_C])
@@ -203,6 +245,9 @@ class Report:
 def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[str]]:
     tables = build / "gmid"
     data = hbt.load(build)
+    # The power-down cell is not sized: its switches' off current is read first, against its parameters.
+    pd = PdParams()
+    switch_table = load_leakage(build, pd)
     mm = kit_mismatch()
     rep = Report([])
     typ = next(c for c in spec.corners if c.name == "tt")
@@ -249,7 +294,7 @@ def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[st
         npn=NpnCcParams(k=k),
         rppd=RppdArrayParams(w_um=RPPD_W_UM, l_um=RPPD_L_UM, n_r0=n_r0, n_r1=n_r1, n_r3=n_r3),
         mirror=MirrorParams(unit=Mos(w_unit, L_MIRROR_UM, 1), m_core=M_CORE),
-        amp=amp, startup=StartupParams(), pd=PdParams(), vref_v=round(sized["vref_typ_v"], 4))
+        amp=amp, startup=StartupParams(), pd=pd, vref_v=round(sized["vref_typ_v"], 4))
 
     core_for = lambda c: Core(data, c.hbt, c.res, k, n_r0, n_r1, n_r3, lam)
     _headroom(spec, params, core_for, tables, rep)
@@ -259,20 +304,93 @@ def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[st
 
     predictions = {"vref_sized_v": params.vref_v, "spread": sized["spread"], "loop": loop, "startup": startup,
                    "ipd_a": ipd, "corners": {}}
+    vdds = (spec.vdd_min_v, spec.vdd_max_v)
+    _leakage_equation(switch_table, rep)
     for c in spec.corners:
         if c.name not in ("tt", "ss_wcs", "ff_bcs"):
             continue
-        core = core_for(c)
+        core = replace(core_for(c), leak=core_leakage(switch_table, c.process))
         state = core.solve(c.temp_c, c.vdd_v)
         iq = 3 * state.i1_a + amp_factor * amp_bias(core, params.amp, c, c.temp_c, c.vdd_v, tables) + startup["static_a"]
+        tc = {str(v): box_tc_ppm(core.vref_curve(v)) for v in vdds}
         predictions["corners"][c.name] = {
-            "vdd_v": c.vdd_v, "temp_c": c.temp_c, "vref_v": state.vref_v, "iq_a": iq,
-            "tc_ppm_per_c": {str(v): box_tc_ppm(core.vref_curve(v)) for v in (spec.vdd_min_v, spec.vdd_max_v)}}
+            "vdd_v": c.vdd_v, "temp_c": c.temp_c, "vref_v": state.vref_v, "iq_a": iq, "tc_ppm_per_c": tc,
+            "switch_leakage": _leakage_shift(core, c, vdds, tc, rep)}
         p = predictions["corners"][c.name]
         rep.eq(f"predicted at {c.name} ({c.vdd_v} V, {c.temp_c:g} C): VREF {state.vref_v:.4f} V, IQ {iq * 1e6:.3f} uA, "
                f"TC {p['tc_ppm_per_c'][str(spec.vdd_min_v)]:.1f} / {p['tc_ppm_per_c'][str(spec.vdd_max_v)]:.1f} ppm/C "
                f"at {spec.vdd_min_v} / {spec.vdd_max_v} V")
+    worst = worst_leakage({name: p["switch_leakage"]["i_total_a"] for name, p in predictions["corners"].items()})
+    predictions["switch_leakage"] = _leakage_amp_nodes(params, core_for, switch_table, spec, worst,
+                                                       predictions["corners"][worst], tables, rep)
     return params, predictions, rep.lines
+
+
+def _leakage_equation(table: Leakage, rep) -> None:
+    on = "; ".join(f"{s.name} on {s.node} ({s.model} {s.w_um:g} / {s.l_um:g} um x {s.m})"
+                   for s in table.switches if s.node in CORE_NODES)
+    rep.eq(f"switch leakage (RR4): the power-down switches on the core's nodes are off while active (V_GS = 0) and "
+           f"draw I_D(T, |V_DS| = the node's voltage) from {table.path}: {on}. I1 = I_Q1 + V_A / R1a + I_LA, "
+           f"I2 = I_Q2 + V_B / R1b + I_LB, VREF = (I3 - I_LV) R3; in the VREF, TC and IQ predictions only")
+
+
+def _leakage_shift(core: Core, c, vdds: tuple[float, ...], tc: dict, rep) -> dict:
+    """The leakage at the corner's own point and the VREF and TC shift it causes (the core without it beside);
+    tc: the core's predicted TC with the leakage, by supply."""
+    bare = replace(core, leak=None)
+    state, before = core.solve(c.temp_c, c.vdd_v), bare.solve(c.temp_c, c.vdd_v)
+    tc_before = {str(v): box_tc_ppm(bare.vref_curve(v)) for v in vdds}
+    on = dict(core.leak.on_node)
+    parts = [f"I_LA {state.i_leak_a * 1e9:.4g} nA ({', '.join(on.get('A', ())) or 'no switch'}, V_A {state.v_a:.4f} V)",
+             f"I_LB {state.i_leak_b * 1e9:.4g} nA ({', '.join(on.get('B', ())) or 'no switch'}, V_B {state.v_b:.4f} V)"]
+    if "VREF" in on:
+        parts.append(f"I_LV {state.i_leak_vref * 1e9:.4g} nA ({', '.join(on['VREF'])})")
+    shift_v = state.vref_v - before.vref_v
+    rep.eq(f"switch leakage at {c.name} ({c.vdd_v} V, {c.temp_c:g} C): {', '.join(parts)}: VREF {before.vref_v:.5f} -> "
+           f"{state.vref_v:.5f} V ({shift_v * 1e3:+.3f} mV), TC "
+           + " / ".join(f"{tc_before[str(v)]:.2f} -> {tc[str(v)]:.2f}" for v in vdds)
+           + f" ppm/C at {' / '.join(f'{v:g}' for v in vdds)} V")
+    return {"i_leak_a": state.i_leak_a, "i_leak_b": state.i_leak_b, "i_leak_vref": state.i_leak_vref,
+            "i_total_a": state.i_leak_a + state.i_leak_b + state.i_leak_vref,
+            "vref_without_v": before.vref_v, "vref_shift_v": shift_v, "tc_without_ppm_per_c": tc_before}
+
+
+def worst_leakage(total_by_corner: dict[str, float]) -> str:
+    """The corner whose switches draw the most from the core; a tie goes to the first name in sorted order."""
+    if not total_by_corner or any(not math.isfinite(v) or v < 0 for v in total_by_corner.values()):
+        raise InputError(f"switch leakage by corner {total_by_corner}: none, or not a finite current")
+    names = sorted(total_by_corner)
+    return max(names, key=lambda name: total_by_corner[name])
+
+
+def _leakage_amp_nodes(params, core_for, table: Leakage, spec, worst: str, at: dict, tables: Path,
+                       rep) -> dict:
+    """The switches on the amplifier's and start-up's nodes at the worst point, each against its node's bias
+    current. They do not enter the core's equations; |V_DS| = V_DD bounds what each holds while active."""
+    c = next(c for c in spec.corners if c.name == worst)
+    amp, su = params.amp, params.startup
+    i_b = amp_bias(core_for(c), amp, c, c.temp_c, c.vdd_v, tables)
+    i_side, i_sink = i_b * amp.m_tail / amp.m_diode / 2, i_b * amp.m_sink / amp.m_diode
+    i_stack = _current_at_vgs(PMOS, c.process, c.temp_c, min(su.pullup.l_um * su.n_pullup, 40.0),
+                              c.vdd_v - at["vref_v"], tables) * su.pullup.w_um
+    bias = {"X": ("the pair's side", i_side), "D": ("the pair's side", i_side), "G": ("MF's sink", i_sink),
+            "M": ("MF2's sink", i_sink), "NB": ("R_B's bias", i_b), "S": ("the start-up stack", i_stack)}
+    out, parts = {}, []
+    for s in table.switches:
+        if s.node not in AMP_NODES:
+            continue
+        what, i_node = bias[s.node]
+        i_off = table.current(s.name, c.process, c.temp_c, c.vdd_v)
+        out[s.name] = {"node": s.node, "i_off_a": i_off, "bias_a": i_node}
+        parts.append(f"{s.name} on {s.node} {i_off * 1e9:.3g} nA against {what} {i_node * 1e9:.4g} nA "
+                     f"({i_off / i_node * 100:.2g}%)")
+    leak = at["switch_leakage"]
+    tc = " / ".join(f"{leak['tc_without_ppm_per_c'][v]:.2f} -> {at['tc_ppm_per_c'][v]:.2f}" for v in at["tc_ppm_per_c"])
+    rep.eq(f"switch leakage, worst point {worst} ({c.vdd_v} V, {c.temp_c:g} C): I_LA {leak['i_leak_a'] * 1e9:.4g} nA, "
+           f"I_LB {leak['i_leak_b'] * 1e9:.4g} nA: VREF {leak['vref_shift_v'] * 1e3:+.3f} mV, TC {tc} ppm/C at "
+           f"{' / '.join(at['tc_ppm_per_c'])} V. Switches on the amplifier's and start-up's nodes, not in the core's "
+           f"equations (|V_DS| = V_DD, a bound): {'; '.join(parts)}")
+    return {"worst_corner": worst, "amp_nodes": out}
 
 
 def pick_k(totals: dict[int, float], aim: float, limit: float) -> int:
@@ -544,7 +662,8 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
 
 def command(args) -> int:
     spec = load_spec(args.spec)
-    for needed, step in ((args.build / "gmid", "make gmid"), (args.build / "hbt", "make hbt")):
+    for needed, step in ((args.build / "gmid", "make gmid"), (args.build / "hbt", "make hbt"),
+                         (args.build / "leakage", "make leakage")):
         if not needed.is_dir():
             raise InputError(f"{needed} is missing: run `{step}` first")
     params, predictions, lines = size(spec, args.build)

@@ -18,6 +18,9 @@ Other targets:
 - `make gmid`: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid (30 ngspice runs).
 - `make hbt`: npn13G2 V_BE(T, I), ΔV_BE, V_G0, η and first-order R1/R0; rppd R(T), TC1, TC2 (build/hbt).
 - `make data`: the three above.
+- `make leakage`: the off current of every power-down switch of cwr_pd at its own size, V_GS = 0, over |V_DS|
+  and temperature at the five MOS corners (build/leakage, 5 ngspice runs); the VREF and TC predictions count the
+  switches on A and B (third review, RR4). `make data` runs it after the three above.
 - `make size`: specs/bandgap.toml + the tables -> the sized block (build/sizing/bandgap.json), every equation,
   spread term and prediction printed (docs/sizing.md).
 - `make predict`: the predicted VREF, TC, IQ and phase margin against ngspice on the schematic at tt, ss_wcs and
@@ -51,7 +54,7 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
   wake budget against the locked limits.
 - `ngspice.py`: the one runner of the project's own simulations: a run folder each with its own .spiceinit,
   PDK=ihp-sg13g2 whatever the caller's environment says, one thread a run, a fixed seed in the deck.
-- `gmid.py`, `hbt.py`: the sizing's own tables, from ngspice (docs/characterisation.md).
+- `gmid.py`, `hbt.py`, `leakage.py`: the sizing's own tables, from ngspice (docs/characterisation.md).
 - `src/culwakeref/bandgap/params.py`: typed parameters of each cell; a value out of range is refused.
 - `circuit.py`: parameters -> one device list (instances, nets, sizes, placement).
 - `netlist.py` (SPICE, through templates/), `layout.py` (GDS, under `klayout -zz` with SG13_dev PCells),

@@ -117,6 +117,35 @@ In the Banba core VREF = R3·(V_BE1/R1 + ΔV_BE/R0): the rppd's TC cancels in th
 first order. Its drift (R up 1.05% from 27 to 85 C at res_typ) enters the core current and R3·cload, not the
 ratios.
 
+## Power-down switches (`make leakage`)
+
+The off current of every switch of cwr_pd that is off while PD is low (third review, RR4): the NMOS with the gate
+on PD (MNA on A, MNB on B, MNNB on NB, MNS on S) and the PMOS with the gate on PDB (MPG on G, MPM on M, MPX on X,
+MPD on D), each at its own size; not the PD inverter.
+- Gate, source and bulk tied (V_GS = V_BS = 0, as in the block); |V_DS| 0.1 to 1.4 V in 0.1 V steps; -40 to 85 C
+  in 5 C steps (`dc temp`). One run a MOS corner (tt, ss, ff, sf, fs): 5 runs, one table build/leakage/switches.csv.
+- The table holds each switch size (model, W, L, m) once: 5 sizes for the 8 switches. A switch moved to another
+  node at a size the table holds reads the same rows (the fault pd_load_gate_grounded puts an NMOS 0.15 / 1 um on
+  M, and its copy builds only gds and views).
+- Between grid points log(I) is linear in T and |V_DS|. Against a separate `.op` at `.temp`: the same number on
+  the grid, 0.05% to 0.10% off between grid points (tests/test_leakage.py holds 0.5%).
+- Why not the gm/ID tables: they are drawn at W = 10 um and three temperatures. At ff, 85 C, |V_DS| 0.6 V, L 10 um
+  the 0.15 um switch leaks 10.5 nA/um against 4.0 nA/um at W = 10 um (narrow width; tests/test_leakage.py holds
+  over 2x).
+
+Drain current at 85 C, |V_DS| 0.6 V (run PR-13L's `make leakage`):
+
+| switch (node) | size | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| MNA (A), MNB (B) | sg13_lv_nmos 0.15 / 10 um | 0.252 nA | 0.0369 nA | 1.574 nA | 0.0969 nA | 0.643 nA |
+| MNNB (NB), MNS (S) | sg13_lv_nmos 0.15 / 1 um | 0.568 nA | 0.0551 nA | 5.21 nA | 0.178 nA | 1.74 nA |
+| MPG (G) | sg13_lv_pmos 0.3 / 0.5 um | 0.0274 nA | 0.0064 nA | 0.146 nA | 0.0634 nA | 0.0131 nA |
+| MPM (M) | sg13_lv_pmos 0.15 / 1 um | 0.0062 nA | 0.0013 nA | 0.054 nA | 0.018 nA | 0.0027 nA |
+| MPX (X), MPD (D) | sg13_lv_pmos 0.15 / 10 um | 0.0010 nA | 0.0005 nA | 0.0061 nA | 0.0023 nA | 0.0006 nA |
+
+The sizing reads the table for the VREF and TC predictions ("Sizing of the Banba bandgap", PR-13L). It refuses a
+table that lacks the size of any switch of cwr_pd at any of its corners, or holds a size whose grid is not whole.
+
 ## Hand checks and second simulations
 
 | figure | checked against | tolerance | test |
@@ -131,3 +160,4 @@ ratios.
 | rppd R27 at res_typ | the sheet value, 13.52 kohm | 3% | tests/test_hbt.py, tests/test_rppd_unit.py |
 | rppd TC1 | (R85 - R-40)/(125 K·R27) | the TC2 term | tests/test_hbt.py |
 | gm with PDK=sky130A and an empty HOME (DR4) | the kit's gm from a probe run | 1% | tests/test_ngspice.py |
+| switch off current, on and between grid points | a separate `.op` at `.temp` | 1e-6; 0.5% | tests/test_leakage.py |

@@ -1,5 +1,81 @@
 # Sizing of the Banba bandgap
 
+## PR-13L: switch leakage in the VREF and TC predictions (issue 13, item 3; RR4)
+
+Runs, on the schematic of the commit that adds this section, CWR_JOBS=3:
+- PR-13L0: `make size` and `make predict` on its parent commit (f745d32): the predictions without the leakage.
+- PR-13L: `make leakage` (5 runs, build/leakage), `make size`, `make views`, `make predict`.
+- Sized parameters unchanged: build/sizing/bandgap.json and every file of build/views byte-identical before and
+  after; views/ untouched. Only the predictions changed.
+
+Model (the core's DC equations, predictions only):
+- I1 = I_Q1 + V_A / R1a + I_LA, I2 = I_Q2 + V_B / R1b + I_LB. I_LA, I_LB: the drain current of MNA and MNB
+  (sg13_lv_nmos 0.15 / 10 um, V_GS = 0) at |V_DS| = V_A, V_B, at each temperature of the TC sweep, from the
+  switches' table ("Characterisation: the sizing's own data", power-down switches).
+- The sizing of R1/R0, R3 and the spread, and the headroom, loop and start-up figures, take the core without it.
+- Equal leakage on A and B does not cancel in VREF: the loop keeps I_Q1 = I_Q2 (ΔV_BE unchanged), and the mirror
+  supplies I_L more to each branch, so VREF rises by about I_L·R3. Unequal leakage moves ΔV_BE too: in the tests'
+  stand-in core, I_L on A alone gives -0.57·I_L·R3, on B alone +1.57·I_L·R3.
+- A switch on VREF would count as VREF = (I3 - I_LV)·R3; the circuit has none (RR4).
+- Tests: tests/test_sizing.py (a stand-in core with V_BE = V_T ln(I/I_S) and a fixed leakage: equal, unequal in
+  both orders and on VREF, against the hand calculation within 1% and the reduced equation within 0.01%; the
+  printed ff_bcs figures against the table and I_L·R3; a missing, garbled or short table refused by
+  `culwakeref size`), tests/test_leakage.py (the table against a separate `.op`; garbled runs and tables).
+- `make test` on this tree (CWR_JOBS=3, three cores): pytest 717 passed; predict 5 of 15 past tolerance, as
+  below; SIGNOFF OPEN, faults 6 of 6 (the lock not compared: the tree had no ../shared).
+
+Leakage per switch at the worst point, ff_bcs (1.32 V, 85 C) (PR-13L):
+
+| switch (node) | size | off current | against |
+|---|---|---|---|
+| MNA (A) | NMOS 0.15 / 10 um | 1.550 nA at V_A 0.4739 V | in the core's equations |
+| MNB (B) | NMOS 0.15 / 10 um | 1.550 nA at V_B 0.4739 V | in the core's equations |
+| MNNB (NB) | NMOS 0.15 / 1 um | at most 5.99 nA | R_B's bias 973.5 nA (0.62%) |
+| MNS (S) | NMOS 0.15 / 1 um | at most 5.99 nA | the start-up stack 28.3 nA (21%) |
+| MPG (G) | PMOS 0.3 / 0.5 um | at most 0.152 nA | MF's sink 2596 nA (0.0058%) |
+| MPM (M) | PMOS 0.15 / 1 um | at most 0.0559 nA | MF2's sink 2596 nA (0.0022%) |
+| MPX (X), MPD (D) | PMOS 0.15 / 10 um | at most 0.0076 nA | the pair's side 324.5 nA (0.0023%) |
+
+- The switches on X, D, G, M, NB and S are not in the core's equations; "at most": at |V_DS| = V_DD, the most a
+  switch holds while active.
+- The block's own operating point agrees (predict's op deck at ff_bcs with the drain currents printed; a scratch
+  run, not in CI): MNA 1.550 nA at V_A 0.4742 V, MNB 1.550 nA; MNS 1.03 nA at V_S 8.7 mV, MNNB 4.42 nA at
+  V_NB 0.135 V, MPG 0.144 nA.
+- MNS while active pulls S the same way as the replicas. At start-up it works against the stack's pull-up, 28.3 nA
+  at ff, 85 C; the start-up rows hold that, not the core's equations.
+
+Predicted VREF and TC, without (PR-13L0) and with (PR-13L) the leakage:
+
+| corner | VREF | shift | TC at 1.08 and 1.32 V |
+|---|---|---|---|
+| tt (1.2 V, 27 C) | 0.58244 -> 0.58244 V | +0.006 mV | 14.47 -> 13.62 ppm/C |
+| ss_wcs (1.08 V, -40 C) | 0.58484 -> 0.58484 V | +0.000 mV | 9.36 -> 9.37 ppm/C |
+| ff_bcs (1.32 V, 85 C) | 0.57927 -> 0.57962 V | +0.355 mV | 24.08 -> 19.24 ppm/C |
+
+- The predicted curves fall towards 85 C (least VREF at 85 C at tt and ff_bcs); the leakage lifts the hot end
+  (+0.063 mV at tt, +0.355 mV at ff_bcs, at 85 C) and the box narrows. The model has no supply term: TC is the
+  same at 1.08 and 1.32 V.
+
+`make predict`, VREF and TC rows (ngspice the same in both runs: the views did not change; tolerances of
+specs/bandgap.toml, written before the runs):
+
+| figure | PR-13L0 | PR-13L | ngspice | error (PR-13L) | tolerance | verdict PR-13L0 / PR-13L |
+|---|---|---|---|---|---|---|
+| VREF tt | 0.58244 V | 0.58244 V | 0.58409 V | +0.00164 V | 2% | ok / ok |
+| VREF ss_wcs | 0.58484 V | 0.58484 V | 0.58487 V | +0.00003 V | 2% | ok / ok |
+| VREF ff_bcs | 0.57927 V | 0.57962 V | 0.58446 V | +0.00484 V | 2% | ok / ok |
+| TC tt, 1.08 V | 14.47 | 13.62 | 10.63 | -2.99 | 10 ppm/C | ok / ok |
+| TC tt, 1.32 V | 14.47 | 13.62 | 7.27 | -6.35 | 10 ppm/C | ok / ok |
+| TC ss_wcs, 1.08 V | 9.36 | 9.37 | 2.95 | -6.42 | 10 ppm/C | ok / ok |
+| TC ss_wcs, 1.32 V | 9.36 | 9.37 | 17.68 | +8.31 | 10 ppm/C | ok / ok |
+| TC ff_bcs, 1.08 V | 24.08 | 19.24 | 12.31 | -6.94 | 10 ppm/C | miss / ok |
+| TC ff_bcs, 1.32 V | 24.08 | 19.24 | 7.07 | -12.18 | 10 ppm/C | miss / miss |
+
+- PR-13L: 5 of 15 past tolerance (PM at three corners, IQ at ff_bcs, TC at ff_bcs 1.32 V); PR-13L0: 6 of 15.
+- What is left at ff_bcs: ngspice's TC differs by 5.2 ppm/C between 1.08 and 1.32 V, and its VREF is 4.8 mV
+  above the prediction at 85 C; the model has no supply term and no amplifier offset (V_B - V_A is 0.9 mV in the
+  op above).
+
 ## Issue 8: the amplifier, start-up and power-down reworked (SZ-8, PR-8, SO-8)
 
 Runs, all on the schematic of the commit that changes this section:
