@@ -16,7 +16,8 @@ Other targets:
 - `make budget`: the link budget of Table 6 of "Design of a SUN RF Transceiver for IEEE 802.15.4g"
   recomputed, the OFDM symbol period and the bandgap's wake budget (printed, compared, not gated).
 - `make gmid`: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos in build/gmid (30 ngspice runs).
-- `make hbt`: npn13G2 V_BE(T, I), ΔV_BE, V_G0, η and first-order R1/R0; rppd R(T), TC1, TC2 (build/hbt).
+- `make hbt`: npn13G2 V_BE(T, I), ΔV_BE, V_G0, η, first-order R1/R0 and a unit's capacitance; rppd R(T), TC1,
+  TC2 (build/hbt).
 - `make data`: the three above.
 - `make leakage`: the off current of every power-down switch of cwr_pd at its own size, V_GS = 0, over |V_DS|
   and temperature at the five MOS corners (build/leakage, 5 ngspice runs); the VREF and TC predictions count the
@@ -57,8 +58,9 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
 - `gmid.py`, `hbt.py`, `leakage.py`: the sizing's own tables, from ngspice (docs/characterisation.md).
 - `src/culwakeref/bandgap/params.py`: typed parameters of each cell; a value out of range is refused.
 - `circuit.py`: parameters -> one device list (instances, nets, sizes, placement).
-- `netlist.py` (SPICE, through templates/), `layout.py` (GDS, under `klayout -zz` with SG13_dev PCells),
-  `lef.py` (LEF abstract): every view from that one list.
+- `netlist.py` (SPICE, through templates/), `layout/` (GDS, under `klayout -zz` with SG13_dev PCells: `draw.py`
+  is the script, `common.py` the shared pieces, one module a cell style), `lef.py` (LEF abstract): every view from
+  that one list.
 - benches/: plain ngspice decks (op, tempco, startup, ramp, pd, psrr, line, noise); `loopgain.py` is the loop
   bench (Tian's probe on net G); `runcount.py` counts a signoff run's bench runs (docs/benches.md).
 - `layoutcheck.py`: the project's own structure check of cwr_npn_cc's GDS (guard ring closed, dummy ring
@@ -68,7 +70,8 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
   signoff/bandgap.limits.toml, copied with `rsync -rl --exclude pending ../shared/lock/ .`.
 - signoff/pending: the one list of what is not met or not built yet.
 
-Built so far: the two central cells, cwr_npn_cc and cwr_rppd_array (docs/cells.md); the budget, the ngspice
+Built so far: the two central cells, cwr_npn_cc and cwr_rppd_array, and the mirror, power-down and start-up
+cells, cwr_mirror, cwr_pd and cwr_startup (docs/cells.md); the budget, the ngspice
 runner, the gm/ID tables and the npn13G2 and rppd characterisation (docs/characterisation.md). Review findings and
 the tests that keep them: docs/review.md.
 

@@ -1,5 +1,109 @@
 # Sizing of the Banba bandgap
 
+## Issue 8: the amplifier, start-up and power-down reworked (SZ-8, PR-8, SO-8)
+
+Runs, all on the schematic of the commit that changes this section:
+- SZ-8: `make size`. PR-8: `make predict` after it. SO-8: `signoff run signoff/bandgap.toml` (docs/benches.md).
+- The sections after this one record issue 7's circuit (SZ-1, PR-1, SO-1); the drawn block is this section's.
+- Why each change was made: docs/benches.md, "The amplifier and start-up study of issue 8".
+
+Topology now:
+- Mirror: M1, M2, M3 only; M4 is gone. The amplifier's bias no longer comes from G.
+- cwr_amp: MNB (3 units of 4 / 5 um) fed from VDD through R_B (rppd units) and MPB, a PMOS that PD opens; tail 2
+  units; the follower sinks 8 units each; followers 15 / 1 um. C_X (cmim, 54 um a side, 4.37 pF) in series with R_X
+  (10 units, 133 kohm) from X to VDD; C_D (24 um a side, 0.86 pF) in series with R_Z (4 units) from D to VDD.
+- cwr_startup: the replicas and the stack as before; MSU now sources current into A from VDD (1 / 0.5 um, gate S).
+- cwr_pd: G, M, X and D to VDD, A, B, NB and S to VSS; the switches on A, B, X and D are 0.15 / 10 um.
+
+| part | value (SZ-8) |
+|---|---|
+| branch current I | (0.8 x IQ aim 16 uA - amplifier 0.75 uA x 7 = 5.25 uA) / 3 = 2.517 uA |
+| amplifier bias | R_B = (1.2 V - V_GS,NB 0.178 V) / 0.75 uA = 1.362 Mohm = 102 units (a choice of the study: 0.75 uA) |
+| mirror | 4 x 5.75 / 20 um each of M1..M3 |
+| pair, load | 19.5 / 40 um; 4.5 / 40 um (the mirror's density at the tail's current) |
+| spread | 0.5876% predicted; signoff's 40 seeds 0.607% (SO-8), against the 0.5% aim and the 0.667% limit |
+| headroom | worst fs_mixed, 1.08 V, 85 C: slack 134.5 mV (margin 50 mV) |
+| DC loop gain | 27.4 to 35.8 dB predicted; 60 dB aim NOT MET (DR8) |
+| start-up | replicas sink 7.0 x the stack's 31.75 nA at ff_bcs, 1.32 V, -40 C |
+| power-down | 445 nA predicted at ff, 85 C from the tables; 382 nA in the pd bench at 1.32 V (SO-8) |
+
+- The IQ aim in specs/bandgap.toml rose from 14 to 16 uA: the amplifier's resistor bias and its sinks take 5.25 uA,
+  more than the architecture's 2 to 4 uA. The core keeps its 2.5 uA a branch. The limit stays 20 uA; the worst
+  measured IQ is 16.04 uA (SO-8).
+- The bias current, the compensation and the follower's width are choices of the study, not outputs of an
+  equation; the loop bench and the start-up bench check them at every point.
+- PR-8: 9 of 15 within tolerance. PM predicted 104 to 114 deg against 70 to 72 deg (the model lacks the core's poles
+  and the D loop); TC at ff_bcs 11.8 and 17.0 ppm/C off; IQ at ff_bcs +11.5%. Each is a pending row.
+
+## PR-13: the phase-margin model with the core's poles (issue 13, item 3)
+
+Runs, on branch pm-model with CWR_JOBS=3, after CH-13 (the tables' new columns, docs/characterisation.md):
+- SZ-13: `make size`. build/sizing/bandgap.json is byte for byte the one before the change: only the
+  predictions changed.
+- `make views`: every view as committed. PR-13: `make predict`.
+- ST-13: study scripts outside the project (not committed): the loop bench through `loopgain.measure` with its
+  node voltages written, the block's PSP operating point (`op`), and the model with parts removed or added; tt,
+  ss_wcs and ff_bcs, the loop bench also at sf_mixed and fs_mixed.
+- SO-13: `signoff run signoff/bandgap.toml -j 3` on commit 8211e16 (this change before its last print line):
+  SIGNOFF OPEN as SO-8; rebuilt 10 of 10, faults 6 of 6, spec 8 of 17 (the rows open on signoff/pending), lock
+  not applicable (a worktree has no ../shared/lock); 1298 s.
+
+Model (culwakeref.bandgap.loop_model; `make size` prints every equation, element, pole and zero):
+- T(s) = K(s)·A(s)·a_G(s), broken at the mirror gates as the loop bench breaks it.
+- K(s), nodes A, B and QB: M1 and M2 drive (gm_M - s·C_dg,M)·v_G, C_dg,M the drain current's capacitive part (a
+  right-half-plane zero at 2.32 MHz at tt). C_A: Q1's array, M1's drain, the pair's gate less its share to T.
+  C_B: M2's drain, the pair's gate less its share. Q2's array behind R0. C_AB = α_T·C_gs,I/2: the tail follows
+  the common mode of A and B (α_T = 0.867 at tt).
+- A(s), nodes X, D and M: the pair's (gm_I - s·C_dg,I)/2; the D -> M mirror through MF2 with the loads' gates on
+  M (C_M 3.04 pF) and C_D with R_Z on D; C_X with R_X on X.
+- a_G(s): MF with C_G, the mirror's gates, on G.
+- Elements: the gm/ID tables at each device's current and |V_DS| of the sized operating point, pulled into the
+  tables' 0.1 to 0.6 V where it lies outside (M1 0.85 V and the sinks 0.81 V at ff_bcs); MNB's copies at
+  their own V_DS (gds/I_D of the unit); Q1 and Q2 from the npn13G2 tables (dI/dV_BE, C); the cmim from the
+  corner's cornerCAP.lib section. The assumed follower gain 0.8 of PR-8 is gone: a_G = gm/(gm + gmb + gds).
+
+| corner | predicted PM (PR-13) | loop bench PM (PR-13) | error | crossing, predicted / bench |
+|---|---|---|---|---|
+| tt | 72.3 deg | 71.6 deg | -0.8 deg | 170 / 172 kHz |
+| ss_wcs | 71.0 deg | 71.0 deg | +0.04 deg | 204 / 199 kHz |
+| ff_bcs | 70.4 deg | 69.7 deg | -0.7 deg | 157 / 163 kHz |
+
+- Tolerance 10 deg: all three within. PR-8 predicted 104 to 114 deg against the same bench figures.
+- DC loop gain predicted 34.1, 35.9, 31.9 dB; the bench's gain_db 34.7, 36.4, 31.2 dB.
+- sf_mixed and fs_mixed (ST-13, not in predict): predicted 75.5 and
+  55.0 deg, bench 74.7 and 54.2 deg.
+- Stage by stage at the bench's crossing (ST-13, tt, 168 kHz): K 0.820 at -16.5 deg, model
+  0.814 at -17.3 deg; A 1.43 at -82.5 deg, model 1.46 at -81.6 deg; a_G 0.871 at -8.8 deg, model 0.849 at -8.5 deg.
+  ss_wcs and ff_bcs agree as closely (within 1.3 deg a stage).
+
+What each part takes from the margin at tt (the model with one part removed, ST-13):
+
+| removed | PM |
+|---|---|
+| nothing | 72.3 deg |
+| C_dg of M1 to M3 / of the pair / of the loads | 76.6 / 82.4 / 75.4 deg |
+| the D -> M mirror's capacitances (an ideal mirror) | 86.2 deg |
+| C_G | 80.7 deg |
+| all but PR-8's terms (X's pole and zero, the pole at G) | 115.4 deg |
+
+The long devices run near their fT (pair 40 um, loads 40 um, mirror 20 um): their drain currents' capacitive
+parts are right-half-plane zeros at 0.6 to 2.3 MHz, and they take 16.5 deg at tt together.
+
+Checks:
+- C_G: 11.30 pF from the tables at tt (3 × 3.758 pF of mirror gates, 29 fF of the sink's drain); 11.25 pF of
+  mirror gates in the block's PSP operating point (ST-13); 11.2 to 11.5 pF from the loop bench's own follower response
+  (a_G = T / (v_X / -v_G), one pole fitted at 30 to 300 kHz, with the operating point's gm_F + g_F of 77.8 uS).
+  ss_wcs: 11.23 pF, bench 11.2 to 11.4 pF; ff_bcs: 11.50 pF, bench 11.4 to 11.7 pF.
+- The model's pole at G is 1126 kHz at tt, the bench's fit 1083 kHz: the tables hold source and bulk at 0 V, so
+  the followers' gmb/gm is 0.12 in the model and 0.09 in the block (a_G(0) 0.858 against 0.881).
+- Left out, each added to the model at tt, ss_wcs and ff_bcs (ST-13): the start-up's devices on A (8
+  replica bases at most 31 fF, MSC's gate 12 fF, MSU's source 1 fF) +0.05 deg; R1a's and R1b's own capacitance
+  (2.58 fF a unit, 34 units, a third at the node) -0.2 deg; the pair's C_gd to X (11.5 fF, 2.5 times by Miller at
+  the crossing) +0.04 deg; the power-down switches' drains (0.15 fF each) under 0.01 deg.
+- Finding for culwakeref:prediction:iq (not changed here): the IQ prediction counts MNB's copies at
+  I_b·m/m_diode; at their own V_DS they carry more: at tt the block's tail carries 0.544 uA against 0.501 uA, each
+  sink 2.456 uA against 2.003 uA.
+
 ## PR-13L: switch leakage in the VREF and TC predictions (issue 13, item 3; RR4)
 
 Runs, on the schematic of the commit that adds this section, CWR_JOBS=3:
@@ -75,41 +179,6 @@ specs/bandgap.toml, written before the runs):
 - What is left at ff_bcs: ngspice's TC differs by 5.2 ppm/C between 1.08 and 1.32 V, and its VREF is 4.8 mV
   above the prediction at 85 C; the model has no supply term and no amplifier offset (V_B - V_A is 0.9 mV in the
   op above).
-
-## Issue 8: the amplifier, start-up and power-down reworked (SZ-8, PR-8, SO-8)
-
-Runs, all on the schematic of the commit that changes this section:
-- SZ-8: `make size`. PR-8: `make predict` after it. SO-8: `signoff run signoff/bandgap.toml` (docs/benches.md).
-- The sections after this one record issue 7's circuit (SZ-1, PR-1, SO-1); the drawn block is this section's.
-- Why each change was made: docs/benches.md, "The amplifier and start-up study of issue 8".
-
-Topology now:
-- Mirror: M1, M2, M3 only; M4 is gone. The amplifier's bias no longer comes from G.
-- cwr_amp: MNB (3 units of 4 / 5 um) fed from VDD through R_B (rppd units) and MPB, a PMOS that PD opens; tail 2
-  units; the follower sinks 8 units each; followers 15 / 1 um. C_X (cmim, 54 um a side, 4.37 pF) in series with R_X
-  (10 units, 133 kohm) from X to VDD; C_D (24 um a side, 0.86 pF) in series with R_Z (4 units) from D to VDD.
-- cwr_startup: the replicas and the stack as before; MSU now sources current into A from VDD (1 / 0.5 um, gate S).
-- cwr_pd: G, M, X and D to VDD, A, B, NB and S to VSS; the switches on A, B, X and D are 0.15 / 10 um.
-
-| part | value (SZ-8) |
-|---|---|
-| branch current I | (0.8 x IQ aim 16 uA - amplifier 0.75 uA x 7 = 5.25 uA) / 3 = 2.517 uA |
-| amplifier bias | R_B = (1.2 V - V_GS,NB 0.178 V) / 0.75 uA = 1.362 Mohm = 102 units (a choice of the study: 0.75 uA) |
-| mirror | 4 x 5.75 / 20 um each of M1..M3 |
-| pair, load | 19.5 / 40 um; 4.5 / 40 um (the mirror's density at the tail's current) |
-| spread | 0.5876% predicted; signoff's 40 seeds 0.607% (SO-8), against the 0.5% aim and the 0.667% limit |
-| headroom | worst fs_mixed, 1.08 V, 85 C: slack 134.5 mV (margin 50 mV) |
-| DC loop gain | 27.4 to 35.8 dB predicted; 60 dB aim NOT MET (DR8) |
-| start-up | replicas sink 7.0 x the stack's 31.75 nA at ff_bcs, 1.32 V, -40 C |
-| power-down | 445 nA predicted at ff, 85 C from the tables; 382 nA in the pd bench at 1.32 V (SO-8) |
-
-- The IQ aim in specs/bandgap.toml rose from 14 to 16 uA: the amplifier's resistor bias and its sinks take 5.25 uA,
-  more than the architecture's 2 to 4 uA. The core keeps its 2.5 uA a branch. The limit stays 20 uA; the worst
-  measured IQ is 16.04 uA (SO-8).
-- The bias current, the compensation and the follower's width are choices of the study, not outputs of an
-  equation; the loop bench and the start-up bench check them at every point.
-- PR-8: 9 of 15 within tolerance. PM predicted 104 to 114 deg against 70 to 72 deg (the model lacks the core's poles
-  and the D loop); TC at ff_bcs 11.8 and 17.0 ppm/C off; IQ at ff_bcs +11.5%. Each is a pending row.
 
 # Issue 7's circuit (history)
 
