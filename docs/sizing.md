@@ -180,6 +180,16 @@ specs/bandgap.toml, written before the runs):
   above the prediction at 85 C; the model has no supply term and no amplifier offset (V_B - V_A is 0.9 mV in the
   op above).
 
+## PR-13M: the predictions on main with both changes (issue 13, item 3)
+
+`make leakage`, `make size`, `make views`, `make predict` (CWR_JOBS=3) on main after the phase-margin model (PR-13)
+and the switch leakage (PR-13L) were merged (commit 415fef1's tree). 2 of 15 past tolerance:
+- PM: tt 72.35 against 71.59, ss_wcs 71.00 against 71.03, ff_bcs 70.41 against 69.66 deg (as PR-13).
+- VREF and TC: as PR-13L; TC at ff_bcs, 1.32 V 19.24 against 7.07 ppm/C (-12.18, miss); at 1.08 V 19.24 against
+  12.31 (-6.94, within).
+- IQ at ff_bcs: 14.39 against 16.04 uA (+11.5%, miss); tt and ss_wcs within.
+- Pending: culwakeref:prediction:pm and culwakeref:prediction:switch_leakage dropped; tc and iq stay, narrowed.
+
 # Issue 7's circuit (history)
 
 Runs named here, all on the schematic, at the commit that added this file (issue 7):
