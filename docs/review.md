@@ -38,7 +38,7 @@ section 11) that builds that test.
 | RR1 | On the schematic, a circuit fault simulated the unpatched netlist (views/, not build/views/). | Each circuit fault caught by its row on the schematic; signoff's `schematic = "build/views/{cell}.spice"`, `[[rebuilt]]` holding views/ equal to build/views/. | Built (issue 8): three circuit faults with `build = "make gds views"`; results in docs/benches.md. |
 | RR2 | The HBT was characterised at the wrong current density; a 2% hand check rejected the kit's own ΔV_BE. | src/culwakeref/hbt.py sweeps npn13G2 from 1 nA a unit and gives R1/R0 at Q1's and Q2's own unit currents (`r1_over_r0(corner, i, k)`); tests/test_hbt.py holds ΔV_BE at 27 C within 3% of V_T ln 8 and R1/R0 at 40 nA above R1/R0 at 1 uA. Figures: docs/characterisation.md. | Built: the characterisation (issue 6); the sizing reads V_BE(T, I) at Q1's own 32 nA a unit and solves the core with the PTAT current, the rppd TC and the mirror's lambda (issue 7, SZ-1: least-TC R1/R0 8.57 against 8.86 first order). |
 | RR3 | The headroom inequality was held at ss_wcs, not at the worst corner (fs, 1.08 V, -40 C, about 22 mV tighter). | A sizing test 1 mV past the inequality at fs, 1.08 V, -40 C is refused, naming the inequality and the corner. | Built (issue 7): the inequality is held at every corner, supply and temperature of the iq row; the worst for this topology is fs_mixed, 1.08 V, 85 C (SZ-1), not -40 C; tests/test_sizing.py: margin 1 mV past the slack refused, naming the inequality and the point; both orders of the points. |
-| RR4 | A power-down switch on VREF leaks while active (2.1 mV at ff, 85 C for 1 um) and costs TC. | The tc row at ff_bcs; the VREF prediction at 85 C counts the active leakage of every switch on a sized node. | No switch on VREF; the switches on A, B, X and D are 0.15 / 10 um (issue 8: at L 1 um they moved VREF by up to 10 mV at ff, 85 C). tc/schematic met, worst 42.3 ppm/C (SO-8). Their leakage is not counted in the predictions. Pending: culwakeref:prediction:switch_leakage. |
+| RR4 | A power-down switch on VREF leaks while active (2.1 mV at ff, 85 C for 1 um) and costs TC. | The tc row at ff_bcs; the VREF prediction at 85 C counts the active leakage of every switch on a sized node. | No switch on VREF; the switches on A, B, X and D are 0.15 / 10 um (issue 8: at L 1 um they moved VREF by up to 10 mV at ff, 85 C). tc/schematic met, worst 42.3 ppm/C (SO-8). Their leakage is counted in the VREF and TC predictions since issue 13 (PR-13L: 1.550 nA each on A and B at ff_bcs, 1.32 V, 85 C, VREF +0.355 mV; the switches on X, D, G, M, NB and S listed against their nodes' currents, docs/sizing.md). |
 | RR5 | The start-up bench costs 50 us of transient a run, not 20; the run counts summed to 290, not 260. | The 2-core CI time in docs with the run count row by row; one extracted start-up run timed and re-planned above 14 s. | Built in part (issue 8): run count and 2-core CI time in docs/benches.md; one schematic start-up run at ss_wcs, 1.08 V, -40 C took 15.3 s. The step is 50 ns over all 50 us (one maximum step a run). Extracted timing: step 4. |
 
 ## Fourth review (TR1 to TR5)
@@ -49,7 +49,7 @@ the test or run that covers it.
 | ID | finding | covering test or run | state |
 |---|---|---|---|
 | TR1 | The MIM capacitors use Metal4, Metal5 and TopMetal1; lef.py writes OBS on Metal1 to Metal3 only. | signoff's lef check on cwr_amp and cwr_bandgap. | Built for cwr_amp (issue 14): its cmim plates and their vias lie over the rppd array; lef.py writes OBS on every metal that a cell draws, Metal1 to TopMetal1 (tests/test_lef.py). signoff's lef check passes on cwr_amp in LAY-14c; with OBS on Metal1 to Metal3 only it failed on 10 pieces of Metal4, Metal5 and TopMetal1 (a probe on the same GDS; docs/cells.md). cwr_bandgap: not laid out (step 6). |
-| TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 10 were not landed, and no sizing or Monte Carlo run was made on them); the figures of the present circuit stand: predicted 0.5876%, MC-8a 0.5655% over 1000 samples, SO-8 0.607% over 40 seeds. |
-| TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. tests/test_layoutcheck_mos.py: the clean cwr_mirror prints neither "dummy missing" nor "centroids apart". | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). Issue 14 adds two layout faults of cwr_mirror: mirror_no_dummies (the row's end dummies not drawn; says "dummy missing") and mirror_units_swapped (the first M1 and M3 units exchanged; says "centroids apart", not "centroid offset", which a clean run prints). Both caught in LAY-14d, with no_guard_ring and no_dummy_row (docs/cells.md, Faults). |
+| TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 10 were not landed, and no sizing or Monte Carlo run was made on them). Issue 14 added dummies only, with the circuit unchanged (build/views/cwr_bandgap.spice the same): 2 PMOS in cwr_mirror, 4 npn13G2 in cwr_startup, 16 MOS in cwr_amp. Their mismatch samples deal the 40 seeds again: vref_spread 0.629% (`signoff sim signoff/bandgap.toml op --schematic` with the mirror's and the start-up's dummies), 0.6295% with the amplifier's too (LAY-14c's tree), against 0.607% in SO-8 and the 0.667% limit. `make mc RUNS=1000` was not run on the new list; MC-8a's 0.5655% is of the list before the dummies. |
+| TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. tests/test_layoutcheck_mos.py: the clean cwr_mirror prints neither "dummy missing" nor "centroids apart". | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). Issue 14 adds two layout faults of cwr_mirror: mirror_no_dummies (the row's end dummies not drawn; says "dummy missing") and mirror_units_swapped (the first M1 and M3 units exchanged; says "centroids apart", not "centroid offset", which a clean run prints). Both caught in LAY-14d, with no_guard_ring and no_dummy_row (docs/cells.md, Faults). In issue 14 the layout writer moved into src/culwakeref/bandgap/layout/ (commit ca793c3); no_guard_ring's and no_dummy_row's patches moved with the code in that commit, and each still made `make layoutcheck` print its text (checked by hand on the patched tree; LAY-14d). |
 | TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Not built: cwr_bandgap has no layout (step 6). |
 | TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Not built: the top cell is not placed (step 6). |
