@@ -125,7 +125,7 @@ cwr_pd 347): 89% of the 30,000 um^2 stretch row, before cwr_amp and cwr_startup.
 ### Not done for these two cells
 
 - cwr_pd has no matched array and no layoutcheck entry.
-- No picture of either cell; no simulation on their extracted netlists (the rows stay judged on the schematic).
+- No simulation on their extracted netlists (the rows stay judged on the schematic). Pictures: below.
 
 ## cwr_startup
 
@@ -168,7 +168,7 @@ Not done for this cell:
 - No simulation on the extracted netlist; the rows stay judged on the schematic. The four dummies each draw an
   npn13G2 area sample in a Monte Carlo run, so the block's seeds are dealt again (TR2); vref_spread and
   startup_mc were not re-run here.
-- layoutcheck does not read cwr_startup; no picture of the cell.
+- layoutcheck does not read cwr_startup (its replicas are matched to Q1 only in kind, not in a centroid). Picture: below.
 
 ## cwr_amp
 
@@ -253,11 +253,11 @@ units; below them a Metal2 channel.
 The five laid-out cells take 40,337 um^2 in LAY-14c (cwr_npn_cc 18,465, cwr_amp 13,733, cwr_rppd_array 5,226,
 cwr_mirror 2,565, cwr_pd 347): 134% of the 30,000 um^2 stretch row, before cwr_startup and the top cell's wiring.
 
-### Not done for cwr_amp
+### Checks and gaps of cwr_amp
 
-- layoutcheck does not read cwr_amp: the centroids above come from the device list (tests/test_circuit.py), not from
-  the GDS.
-- No picture; no simulation on the extracted netlist (the rows stay judged on the schematic).
+- layoutcheck reads cwr_amp's pair and loads since the merge into main (MOS_ARRAYS; `make layoutcheck`: both rows
+  dummy, ABBA, dummy; centroid offset 0.0 nm each).
+- No simulation on the extracted netlist (the rows stay judged on the schematic). Picture: below.
 
 ## Faults
 
