@@ -127,6 +127,10 @@ Model (the core's DC equations, predictions only):
   `culwakeref size`), tests/test_leakage.py (the table against a separate `.op`; garbled runs and tables).
 - `make test` on this tree (CWR_JOBS=3, three cores): pytest 717 passed; predict 5 of 15 past tolerance, as
   below; SIGNOFF OPEN, faults 6 of 6 (the lock not compared: the tree had no ../shared).
+- `make test` again on the merge with main at 60c9612 (PR-13's phase-margin model, the mirror, start-up and
+  power-down layouts): pytest 853 passed; predict 2 of 15 past tolerance (IQ and TC at ff_bcs, 1.32 V; PM now
+  within); the VREF and TC rows as in the table below, ngspice within 0.0002 ppm/C; SIGNOFF OPEN, faults 6 of 6;
+  views as committed; 1845 s on three cores.
 
 Leakage per switch at the worst point, ff_bcs (1.32 V, 85 C) (PR-13L):
 
