@@ -38,7 +38,7 @@ section 11) that builds that test.
 | RR1 | On the schematic, a circuit fault simulated the unpatched netlist (views/, not build/views/). | Each circuit fault caught by its row on the schematic; signoff's `schematic = "build/views/{cell}.spice"`, `[[rebuilt]]` holding views/ equal to build/views/. | Built (issue 8): three circuit faults with `build = "make gds views"`; results in docs/benches.md. |
 | RR2 | The HBT was characterised at the wrong current density; a 2% hand check rejected the kit's own ΔV_BE. | src/culwakeref/hbt.py sweeps npn13G2 from 1 nA a unit and gives R1/R0 at Q1's and Q2's own unit currents (`r1_over_r0(corner, i, k)`); tests/test_hbt.py holds ΔV_BE at 27 C within 3% of V_T ln 8 and R1/R0 at 40 nA above R1/R0 at 1 uA. Figures: docs/characterisation.md. | Built: the characterisation (issue 6); the sizing reads V_BE(T, I) at Q1's own 32 nA a unit and solves the core with the PTAT current, the rppd TC and the mirror's lambda (issue 7, SZ-1: least-TC R1/R0 8.57 against 8.86 first order). |
 | RR3 | The headroom inequality was held at ss_wcs, not at the worst corner (fs, 1.08 V, -40 C, about 22 mV tighter). | A sizing test 1 mV past the inequality at fs, 1.08 V, -40 C is refused, naming the inequality and the corner. | Built (issue 7): the inequality is held at every corner, supply and temperature of the iq row; the worst for this topology is fs_mixed, 1.08 V, 85 C (SZ-1), not -40 C; tests/test_sizing.py: margin 1 mV past the slack refused, naming the inequality and the point; both orders of the points. |
-| RR4 | A power-down switch on VREF leaks while active (2.1 mV at ff, 85 C for 1 um) and costs TC. | The tc row at ff_bcs; the VREF prediction at 85 C counts the active leakage of every switch on a sized node. | No switch on VREF; the switches on A, B, X and D are 0.15 / 10 um (issue 8: at L 1 um they moved VREF by up to 10 mV at ff, 85 C). tc/schematic met, worst 42.3 ppm/C (SO-8). Their leakage is counted in the VREF and TC predictions since issue 13 (PR-13L: 1.550 nA each on A and B at ff_bcs, 1.32 V, 85 C, VREF +0.355 mV; the switches on X, D, G, M, NB and S listed against their nodes' currents, docs/sizing.md). |
+| RR4 | A power-down switch on VREF leaks while active (2.1 mV at ff, 85 C for 1 um) and costs TC. | The tc row at ff_bcs; the VREF prediction at 85 C counts the active leakage of every switch on a sized node. | No switch on VREF; the switches on A, B, X and D are 0.15 / 10 um (issue 8: at L 1 um they moved VREF by up to 10 mV at ff, 85 C). tc/schematic met, worst 42.3 ppm/C (SO-8). Their leakage is counted in the VREF and TC predictions since issue 13 (PR-13L: 1.550 nA each on A and B at ff_bcs, 1.32 V, 85 C, VREF +0.355 mV; the switches on X, D, G, M, NB and S listed against their nodes' currents, docs/sizing.md). Equal leakage on A and B does not cancel in VREF, as the architecture's power-down paragraph has it: the loop holds ΔV_BE and the mirror supplies the leaked current, so VREF rises by about I_L·R3 (tests/test_sizing.py, the stand-in core). tests/test_leakage.py holds the switches' table against a separate `.op`. |
 | RR5 | The start-up bench costs 50 us of transient a run, not 20; the run counts summed to 290, not 260. | The 2-core CI time in docs with the run count row by row; one extracted start-up run timed and re-planned above 14 s. | Built in part (issue 8): run count and 2-core CI time in docs/benches.md; one schematic start-up run at ss_wcs, 1.08 V, -40 C took 15.3 s. The step is 50 ns over all 50 us (one maximum step a run). Extracted timing: step 4. |
 
 ## Fourth review (TR1 to TR5)
