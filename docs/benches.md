@@ -363,6 +363,11 @@ Later whole runs (.ci/run on a clean clone, empty HOME; all 8 cores unless said)
   ppm/C (the same), iq 10.60 to 16.04 uA (the same), startup 5.09 to 9.58 us (9.57), startup_mc up to 9.77 us
   (9.76), ipd up to 0.382 uA, psrr 22.62 to 32.69 dB (22.6 to 32.7), pm 49.49 to 78.42 deg, startup_ramp up to
   9.958 us (9.95): cshunt moved the start-up figures by about 10 ns.
+- CI-19 (15ccf92: issue 13's prediction work and issue 14's four cell layouts): green, SIGNOFF OPEN, lock PASS,
+  faults 8 of 8 (mirror_no_dummies and mirror_units_swapped added), pytest 912 passed, 1146 s (8 cores). Rows on the
+  schematic: vref_spread 0.6295% (0.607% in CI-15: the new cells' dummies draw mismatch samples and deal the 40
+  seeds again, TR2), tc up to 42.32 ppm/C, iq up to 16.04 uA, startup 9.58 us, startup_mc 9.70 us, ipd 0.382 uA,
+  psrr 22.62 dB worst, pm 49.49 deg least, startup_ramp 9.958 us: the circuit is unchanged.
 
 ## Monte Carlo beyond CI (`make mc`)
 

@@ -259,6 +259,26 @@ cwr_mirror 2,565, cwr_pd 347): 134% of the 30,000 um^2 stretch row, before cwr_s
   dummy, ABBA, dummy; centroid offset 0.0 nm each).
 - No simulation on the extracted netlist (the rows stay judged on the schematic). Picture: below.
 
+## Area of the six cells (CI-19)
+
+CI-19: `.ci/run` on a clean clone of 15ccf92 with shared/ beside it, an empty HOME, 8 cores, 2026-12-20: green,
+SIGNOFF OPEN; drc, lvs, pex and lef pass on all six cells; layoutcheck clean; faults 8 of 8; 1146 s.
+
+| cell | area (um^2) | wiring (fF) |
+|---|---|---|
+| cwr_npn_cc | 18,465.5 | 518.8 |
+| cwr_amp | 13,732.8 | 1,098.7 |
+| cwr_rppd_array | 5,226.5 | 416.0 |
+| cwr_mirror | 2,565.0 | 216.0 |
+| cwr_startup | 1,351.7 | 61.9 |
+| cwr_pd | 347.2 | 33.3 |
+| sum | 41,688.7 | |
+
+- Against the 30,000 um^2 stretch row: 139% before the top cell's placement and wiring. The row is judged on
+  cwr_bandgap's layout (issue 15); it stands as "not measured" until then.
+- The two largest: the HBT array (44%) and the amplifier (33%); in the amplifier the resistor array (R_B 102, R_X
+  10, R_Z 4 units) takes 5,220 um^2 and the two cmim sit over it (LAY-14c).
+
 ## Faults
 
 Run named below as **LAY-14d**: `make gds`, then `signoff run signoff/bandgap.toml --only faults -j 2 -v` under
