@@ -1,5 +1,6 @@
 """The ngspice runner: run folders, the kit's environment (DR4), figures, and every way a run can fail."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -136,3 +137,37 @@ def test_missing_kit_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(InputError, match="ihp-sg13g2"):
         run_batch([deck("div", DIVIDER, figures=("vb",))], tmp_path / "runs")
+
+
+# --- read_temp_sweep: the wrdata reader of hbt's and leakage's `dc temp` runs ---
+
+SWEEP_NAMES = ["temp-sweep", "v(c0)", "v(c1)"]
+
+
+def _sweep(tmp_path, text: str):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    return ngspice.read_temp_sweep(path, tmp_path, SWEEP_NAMES, (-40.0, 85.0))
+
+
+def test_temp_sweep_rows_without_the_sweep_column(tmp_path):
+    rows = _sweep(tmp_path, "temp-sweep v(c0) v(c1)\n-40 0.75 0.70\n85 0.55 0.50\n")
+    assert rows == [[0.75, 0.70], [0.55, 0.50]]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("temp-sweep v(c1) v(c0)\n-40 1 2\n85 1 2\n", "the header is not temp-sweep"),
+    ("temp-sweep v(c0) v(c1)\n-40 1 2\n", "1 rows; expected 2"),
+    ("temp-sweep v(c0) v(c1)\n-40 1 x\n85 1 2\n", "line 2 is not 3 finite numbers"),
+    ("temp-sweep v(c0) v(c1)\n-40 1 nan\n85 1 2\n", "line 2 is not 3 finite numbers"),
+    ("temp-sweep v(c0) v(c1)\n-40 1 2\n85.00001 1 2\n", "line 3 is at 85.00001 C; expected 85 C"),
+    ("", "the header is not"),
+])
+def test_temp_sweep_refuses(tmp_path, text, says):
+    with pytest.raises(ngspice.SimulationError, match=re.escape(says)):
+        _sweep(tmp_path, text)
+
+
+def test_temp_sweep_temperature_just_inside_the_tolerance(tmp_path):
+    rows = _sweep(tmp_path, "temp-sweep v(c0) v(c1)\n-40 1 2\n85.0000009 3 4\n")
+    assert rows[1] == [3.0, 4.0]

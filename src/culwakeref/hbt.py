@@ -123,28 +123,8 @@ def rppd_deck(corner: str) -> ngspice.Deck:
 
 def read_wrdata(path: Path, folder: Path) -> np.ndarray:
     """vbe.txt -> V_BE [temperature, current]; a header, row or temperature other than the deck's is an error."""
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
     names = ["temp-sweep"] + [f"v(c{n})" for n in range(len(I_UNIT_A))]
-    if not lines or lines[0].split() != names:
-        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: header is not temp-sweep v(c0) ... "
-                                      f"v(c{len(I_UNIT_A) - 1})")
-    if len(lines) - 1 != len(TEMPS_C):
-        raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: {len(lines) - 1} rows; "
-                                      f"expected {len(TEMPS_C)}")
-    rows = []
-    for n, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(cell) for cell in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(names) or not all(math.isfinite(x) for x in row):
-            raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: line {n} is not {len(names)} "
-                                          "finite numbers")
-        if abs(row[0] - TEMPS_C[n - 2]) > 1e-6:
-            raise ngspice.SimulationError(f"ngspice run {folder}: {path.name}: line {n} is at {row[0]} C; "
-                                          f"expected {TEMPS_C[n - 2]:g} C")
-        rows.append(row[1:])
-    return np.array(rows)
+    return np.array(ngspice.read_temp_sweep(path, folder, names, TEMPS_C))
 
 
 def read_cap(path: Path, folder: Path) -> np.ndarray:

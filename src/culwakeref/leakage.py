@@ -128,22 +128,7 @@ def read_run(result: ngspice.Result, kinds: tuple[Size, ...]) -> np.ndarray:
     if result.figures["points"] != len(TEMPS_C):
         fail(f"points = {result.figures['points']:g}; expected {len(TEMPS_C)}")
     names = ["temp-sweep"] + [f"i({source_name(i, n)})" for i in range(len(kinds)) for n in range(len(VDS_V))]
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != names:
-        fail(f"{path.name}: the header is not temp-sweep and the {len(names) - 1} source currents of the deck")
-    if len(lines) - 1 != len(TEMPS_C):
-        fail(f"{path.name}: {len(lines) - 1} rows; expected {len(TEMPS_C)}")
-    rows = []
-    for n, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(cell) for cell in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(names) or not all(math.isfinite(x) for x in row):
-            fail(f"{path.name}: line {n} is not {len(names)} finite numbers")
-        if abs(row[0] - TEMPS_C[n - 2]) > GRID_TOLERANCE:
-            fail(f"{path.name}: line {n} is at {row[0]:g} C; expected {TEMPS_C[n - 2]:g} C")
-        rows.append(row[1:])
+    rows = ngspice.read_temp_sweep(path, folder, names, TEMPS_C, GRID_TOLERANCE)
     # The source's current flows into its + end; an off switch draws current out of it: i < 0.
     current = -np.array(rows).T.reshape(len(kinds), len(VDS_V), len(TEMPS_C)).transpose(0, 2, 1)
     if np.any(current <= 0):

@@ -114,6 +114,35 @@ def parse_figures(text: str, names: tuple[str, ...], folder: Path) -> dict[str, 
     return figures
 
 
+def read_temp_sweep(path: Path, folder: Path, names: list[str], temps_c: tuple[float, ...],
+                    tolerance_c: float = 1e-6) -> list[list[float]]:
+    """A `wrdata` file of a `dc temp` sweep -> its rows without the sweep column, one a temperature of temps_c.
+
+    The header must be `names` (the sweep first), one row a temperature in order, every cell a finite number;
+    anything else is a SimulationError naming the run folder.
+    """
+    def fail(why: str):
+        raise SimulationError(f"ngspice run {folder}: {path.name}: {why}")
+
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != names:
+        fail(f"the header is not {names[0]} and the {len(names) - 1} vectors of the deck ({' '.join(names[1:3])} ...)")
+    if len(lines) - 1 != len(temps_c):
+        fail(f"{len(lines) - 1} rows; expected {len(temps_c)}")
+    rows = []
+    for n, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(cell) for cell in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(names) or not all(math.isfinite(x) for x in row):
+            fail(f"line {n} is not {len(names)} finite numbers")
+        if abs(row[0] - temps_c[n - 2]) > tolerance_c:
+            fail(f"line {n} is at {row[0]:.9g} C; expected {temps_c[n - 2]:g} C")
+        rows.append(row[1:])
+    return rows
+
+
 def first_error(text: str) -> str | None:
     for line in text.splitlines():
         if ERROR_LINE.search(line):
