@@ -6,8 +6,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
 # ngspice with the kit's .spiceinit needs PDK=ihp-sg13g2, whatever the caller's environment says.
 export PDK := ihp-sg13g2
-CELLS := cwr_npn_cc cwr_rppd_array cwr_mirror cwr_amp cwr_pd cwr_startup
-SCHEMATIC_CELLS := cwr_bandgap
+CELLS := cwr_npn_cc cwr_rppd_array cwr_mirror cwr_amp cwr_pd cwr_startup cwr_bandgap
 
 .PHONY: all test venv budget gmid hbt leakage data size predict mc psrr-paths table6 gds views update-views layoutcheck signoff pending clean
 all: data views signoff
@@ -73,7 +72,7 @@ views: venv size
 
 # Copies the views just built over the committed ones; signoff's [[rebuilt]] holds them equal.
 update-views: views
-	cp $(foreach c,$(CELLS),build/views/$(c).spice build/views/$(c).lef) $(foreach c,$(SCHEMATIC_CELLS),build/views/$(c).spice) build/views/cwr_bandgap_sized.spice views/
+	cp $(foreach c,$(CELLS),build/views/$(c).spice build/views/$(c).lef) build/views/cwr_bandgap_sized.spice views/
 
 # Every cell that layoutcheck has a check for (layoutcheck.CHECKED_CELLS), from build/gds; fails if any fails.
 layoutcheck: venv

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ("cwr_mirror", "cwr_amp", "cwr_startup", "cwr_pd")
+CELLS = ("cwr_mirror", "cwr_amp", "cwr_startup", "cwr_pd", "cwr_bandgap")
 WIDTH_PX = 800
 # (layer, datatype): fill colour, frame colour, dither pattern index (0 solid, 1 hollow, others hatched)
 STYLE = {

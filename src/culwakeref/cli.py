@@ -38,8 +38,8 @@ from culwakeref.ngspice import SimulationError
 CELLS = {circuit.NPN_CC: (NpnCcParams, "npn"), circuit.RPPD_ARRAY: (RppdArrayParams, "rppd"),
          circuit.MIRROR: (MirrorParams, "mirror"), circuit.AMP: (AmpParams, "amp"), circuit.PD: (PdParams, "pd"),
          circuit.STARTUP: (StartupParams, "startup")}
-SCHEMATIC_CELLS = (circuit.TOP,)
-ALL_CELLS = tuple(CELLS) + SCHEMATIC_CELLS
+# The top cell: its layout places and routes the others (bandgap/layout/top.py); no parameters of its own.
+LAID_OUT = tuple(CELLS) + (circuit.TOP,)
 SIZED = "cwr_bandgap_sized.spice"   # the sized VREF, beside the netlists, for the benches
 LAYOUT_SCRIPT = Path(__file__).resolve().parent / "bandgap" / "layout" / "draw.py"
 
@@ -114,17 +114,6 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
     for cell, devices in lists.items():
         source = build_dir / "devices" / f"{cell}.json"
         source.write_text(json.dumps(devices, indent=1) + "\n")
-        if cell not in CELLS:
-            # No layout yet: the schematic only (signoff holds the block's rows on it, ROW/schematic).
-            if step == "views":
-                spice = build_dir / "views" / f"{cell}.spice"
-                spice.write_text(netlist.subckt(devices, source=f"culwakeref {step} --cell {cell}"))
-                print(f"{cell}: {len(devices['devices'])} devices -> {spice}")
-                if cell == circuit.TOP:
-                    sized = build_dir / "views" / SIZED
-                    sized.write_text(netlist.sized_params(devices))
-                    print(f"{cell}: sized VREF {devices['vref_v']:.4f} V -> {sized}")
-            continue
         gds = write_gds(devices, build_dir)
         print(f"{cell}: {len(devices['devices'])} devices -> {gds}")
         if step == "views":
@@ -133,6 +122,10 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
             lef_path = build_dir / "views" / f"{cell}.lef"
             lef_path.write_text(lef.abstract(gds, cell, devices["ports"]))
             print(f"{cell}: {spice}, {lef_path}")
+            if cell == circuit.TOP:
+                sized = build_dir / "views" / SIZED
+                sized.write_text(netlist.sized_params(devices))
+                print(f"{cell}: sized VREF {devices['vref_v']:.4f} V -> {sized}")
 
 
 # Steps that are one module each (the sizing's data, the sizing, the predictions): add_arguments and command.
@@ -156,7 +149,7 @@ def main(argv=None) -> int:
         p.add_argument("--build", default="build", type=Path)
     for step in ("gds", "views"):
         p = sub.add_parser(step)
-        p.add_argument("--cell", action="append", choices=list(CELLS) if step == "gds" else list(ALL_CELLS),
+        p.add_argument("--cell", action="append", choices=list(LAID_OUT),
                        help="default: every cell")
         p.add_argument("--set", action="append", default=[], metavar="CELL.NAME=VALUE")
         p.add_argument("--kit", default=None)
@@ -166,7 +159,7 @@ def main(argv=None) -> int:
     try:
         if args.step in DATA_STEPS:
             return _data_step(args.step).command(args)
-        cells = args.cell or list(CELLS if args.step == "gds" else ALL_CELLS)
+        cells = args.cell or list(LAID_OUT)
         build(args.step, cells, args.set, args.kit, args.build, args.params or args.build / "sizing" / "bandgap.json")
     except (InputError, SimulationError) as exc:
         print(f"culwakeref: error: {exc}", file=sys.stderr)

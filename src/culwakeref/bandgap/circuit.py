@@ -385,7 +385,22 @@ def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
            _instance("PD", cells[PD], {})]
     cells[TOP] = _cell(TOP, p.npn.kit, ["VDD", "VSS", "PD", "VREF"], top)
     cells[TOP]["vref_v"] = p.vref_v
+    cells[TOP]["layout"] = {"style": "top", **TOP_PLACEMENT,
+                            "cells": {c: cells[c] for c in (NPN_CC, RPPD_ARRAY, MIRROR, AMP, STARTUP, PD)}}
     return cells
+
+
+# cwr_bandgap's placement round one routing channel (bandgap/layout/top.py): instances left to right above and
+# below it; the channel's tracks from the top, where the vertical constraints leave a choice. The amplifier's
+# nets (X, D, M, NB, G) lie above VDD, A and B side by side below it, then VREF and QB; VSS, wide, between them and
+# the switching nets S and PD (architecture, section 2).
+TOP_PLACEMENT = {
+    "above": ["AMP", "R"],
+    "below": ["SU", "PD", "MIR", "Q"],
+    "order": ["X", "D", "M", "NB", "G", "VDD", "A", "B", "VREF", "QB", "VSS", "S", "PD"],
+    "pairs": [["A", "B"]],
+    "wide": ["VDD", "VSS"],
+}
 
 
 # Every device of cwr_bandgap with a terminal on VDD, in groups of VDD connections (culwakeref.psrr_paths splits

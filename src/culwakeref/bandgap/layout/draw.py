@@ -20,6 +20,7 @@ from npn_cc import draw_npn_cc  # noqa: E402
 from pd import draw_pd  # noqa: E402
 from rppd_array import draw_rppd_array  # noqa: E402
 from startup import draw_startup  # noqa: E402
+from top import draw_top  # noqa: E402
 
 STYLES = {"npn_cc": draw_npn_cc, "rppd_array": draw_rppd_array, "mirror": draw_mirror, "pd": draw_pd,
           "startup": draw_startup, "amp": draw_amp}
@@ -31,13 +32,33 @@ def main(devices_path: str, gds_path: str):
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    cell = ly.create_cell(devices["cell"])
-    drawer = Drawer(ly, cell)
-    STYLES[devices["layout"]["style"]](drawer, devices)
-    # Lower-left corner of the cell at the origin, for the LEF and the level above.
+    if devices["layout"]["style"] == "top":
+        # The cells first, each drawn as on its own, then the top that places and routes them.
+        drawn = {}
+
+        def draw_cell(name: str) -> db.Cell:
+            if name not in drawn:
+                drawn[name] = draw_cell_in(ly, devices["layout"]["cells"][name])
+            return drawn[name]
+        cell = ly.create_cell(devices["cell"])
+        draw_top(Drawer(ly, cell), devices, draw_cell)
+        normalise(cell)
+    else:
+        draw_cell_in(ly, devices)
+    ly.write(gds_path)
+
+
+def normalise(cell: db.Cell):
+    """Lower-left corner of the cell at the origin, for the LEF and the level above."""
     box = cell.bbox()
     cell.transform(db.Trans(-box.left, -box.bottom))
-    ly.write(gds_path)
+
+
+def draw_cell_in(ly: db.Layout, devices: dict) -> db.Cell:
+    cell = ly.create_cell(devices["cell"])
+    STYLES[devices["layout"]["style"]](Drawer(ly, cell), devices)
+    normalise(cell)
+    return cell
 
 
 if __name__ == "__main__" or "devices" in globals():

@@ -9,13 +9,16 @@ def draw_pd(drawer: Drawer, devices: dict):
     by_name = {d["name"]: d for d in devices["devices"]}
     specs = devices["layout"]["rows"]                  # bottom to top: the NMOS row, then the PMOS row
     rows_units = [[by_name[name] for name in spec["order"]] for spec in specs]
-    # Channels: nets that both rows carry on one side take the innermost tracks, in one order, so that
-    # each is one straight track through both rows.
+    # Channels: one list a side for both rows, so that every net has a track of its own x: nets of both rows
+    # first (each one straight track through both rows), then the lower row's, then the upper row's. A lower
+    # row's track then runs up past the upper row to the top edge, where every port leaves.
     channels = [row_channels(units) for units in rows_units]
     sides = []
     for side in (0, 1):
         shared = [n for n in channels[0][side] if n in channels[1][side]]
-        sides.append([shared + [n for n in ch[side] if n not in shared] for ch in channels])
+        lower_only = [n for n in channels[0][side] if n not in shared]
+        upper_only = [n for n in channels[1][side] if n not in shared]
+        sides.append([shared + lower_only + upper_only] * 2)
     right_edge = max(mos_shape(drawer, u["model"], u["params"]["w_um"], u["params"]["l_um"]).drain.center().x
                      for units in rows_units for u in units) + STRAP_HALF
     rows, rings = [], []
@@ -35,15 +38,15 @@ def draw_pd(drawer: Drawer, devices: dict):
             if net in upper.tracks[side]:
                 drawer.extend(track, upper.tracks[side][net].y1)
                 drawer.extend(upper.tracks[side][net], track.y2)
-    # Ports: a net of the upper row leaves at the top edge, any other at the bottom edge.
+    # Ports: every one at the top edge (the level above routes them in one channel), each the end of its net's
+    # track, the upper row's where it has one.
     y_top = rings[1].outer.top + PORT_CLEAR + PORT_LENGTH
-    y_bottom = rings[0].outer.bottom - PORT_CLEAR - PORT_LENGTH
     for net in devices["ports"]:
         on_upper = [t for side in upper.tracks.values() for n, t in side.items() if n == net]
         on_lower = [t for side in lower.tracks.values() for n, t in side.items() if n == net]
-        if on_lower:
-            drawer.track_port(on_lower[0], net, y_bottom)
-        elif on_upper:
+        if on_upper:
             drawer.track_port(on_upper[0], net, y_top)
+        elif on_lower:
+            drawer.track_port(on_lower[0], net, y_top)
         else:
             raise ValueError(f"port {net} is on no track")
