@@ -1,8 +1,11 @@
 """The loop bench (culwakeref.loopgain): Tian's probe on net G, against a hand calculation, and every way it fails.
 
 Stand-ins in tests/cases/loop/: subcircuits cwr_bandgap (VDD VSS PD VREF) whose loop is ideal transconductors and
-R || C nodes; their sg13_lv_nmos is a stand-in subcircuit (gate R || C, drain VCCS), not the kit's device, and
-header.spice loads no kit model. One run is on the real schematic (build/views, `make views`).
+R || C nodes; their sg13_lv_nmos and sg13_lv_pmos are stand-in subcircuits (gate R || C or none, drain VCCS), not the
+kit's devices, and header.spice loads no kit model. Each has the mirror's M3 (sg13_lv_pmos, drain VREF, source VDD),
+whose gate names net G to the bench. two_pole*.spice are hierarchical or flat without wiring; flat_wired*.spice are
+flat as Magic extracts cwr_bandgap (X0, X1, ..., wiring capacitors Cw0, Cw1, ...). One run is on the real schematic
+(build/views, `make views`).
 """
 import math
 import os
@@ -38,18 +41,64 @@ PM_DEG_HAND = 65.59
 # past the true 60 dB; a single current injection reads (GM + Y_drive)/Y_gates, the same 2001 here.
 SINGLE_INJECTION_DB = 66.03
 
+# Hand calculation of tests/cases/loop/flat_wired.spice (values from the file; each wiring capacitor counted on the
+# node it loads):
+#   stage 1: X0 (the mirror's M1) GM = 100 uS into A: R1 = 1 Mohm || C1 + Cw0 = 158.655 + 0.5 = 159.155 pF;
+#            gain 100, p1 = 1000.0 Hz
+#   stage 2: GM2 = 100 uS into G. Driving side: R2 = 200 kohm, C2 = 0.4 pF, Cw1 (to VSS) 0.5 pF, Cw2 (to VDD) 0.3 pF,
+#            Cw3 (to xpd_pdb, held at VDD by Rpdb = 100 ohm) 0.1 pF. Gate side: X0, X1, X3, each 600 kohm || 0.1 pF,
+#            so 200 kohm || 0.3 pF. One node: R = 100 kohm, C = 0.4 + 0.9 + 0.3 = 1.6 pF; gain 10,
+#            p2 = 1/(2 pi R C) = 994.7 kHz
+#   T(0) = 100 * 10 = 1000 (60.00 dB); |T(f)| = 1 at f = 785.0 kHz
+#   pm = 180 - atan(785.0 kHz / 1 kHz) - atan(785.0 kHz / 994.7 kHz) = 180 - 89.927 - 38.279 = 51.79 deg
+#   Neglected: Rpdb in series with Cw3 (omega Rpdb Cw3 = 5e-5 at 785 kHz); X4 (no current: v(s, g) = 0 at DC)
+#   turns the ripple on xpd_pdb into GM Rpdb Cw3 = 0.001 pF on G (0.06% of 1.6 pF). Cw4 (VREF to VSS) is off the loop.
+#   Without Cw1..Cw3, C = 0.7 pF: p2 = 2.274 MHz, pm = 67.90 deg, so the case tells the wiring's count by 16 deg.
+P2_WIRED_HZ = 994.7e3
+F0DB_WIRED_HZ_HAND = 785.0e3
+PM_WIRED_DEG_HAND = 51.79
+PM_UNWIRED_DEG = 67.90
+M3_KIND = "sg13_lv_pmos with drain on VREF and source on VDD"
 
-def measure_case(tmp_path: Path, name: str, header: str = HEADER) -> dict:
-    return loopgain.measure((CASES / name).read_text(), header, tmp_path)
+
+def measure_case(tmp_path: Path, name: str, header: str = HEADER, order: str = "as written") -> dict:
+    text = (CASES / name).read_text()
+    return loopgain.measure(text if order == "as written" else reversed_body(text), header, tmp_path)
 
 
-def test_hand_calculation_itself():
+def reversed_body(text: str) -> str:
+    """text with cwr_bandgap's lines in reverse order: what the bench finds must not hang on the netlist's order."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt cwr_bandgap "))
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    return "\n".join(lines[:start + 1] + lines[start + 1:end][::-1] + lines[end:]) + "\n"
+
+
+def crossing_hz(t0: float, p1_hz: float, p2_hz: float) -> float:
+    """|T| = 1 for T0 / ((1 + jf/p1)(1 + jf/p2)): (1 + (f/p1)^2)(1 + (f/p2)^2) = T0^2, a quadratic in f^2."""
+    a, b, c = 1 / (p1_hz * p2_hz)**2, 1 / p1_hz**2 + 1 / p2_hz**2, 1 - t0**2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
+def phase_margin_deg(f_hz: float, p1_hz: float, p2_hz: float) -> float:
+    return 180 - math.degrees(math.atan(f_hz / p1_hz)) - math.degrees(math.atan(f_hz / p2_hz))
+
+
+@pytest.mark.parametrize("p2_hz, f0db_hz, pm_deg", [(P2_HZ, F0DB_HZ_HAND, PM_DEG_HAND),
+                                                    (P2_WIRED_HZ, F0DB_WIRED_HZ_HAND, PM_WIRED_DEG_HAND)])
+def test_hand_calculation_itself(p2_hz, f0db_hz, pm_deg):
     """The written-out numbers above agree with their own formulas."""
-    x = (-(1 / P1_HZ**2 + 1 / P2_HZ**2) + math.sqrt((1 / P1_HZ**2 + 1 / P2_HZ**2)**2
-         - 4 / (P1_HZ * P2_HZ)**2 * (1 - T0_HAND**2))) / (2 / (P1_HZ * P2_HZ)**2)
-    assert math.sqrt(x) == pytest.approx(F0DB_HZ_HAND, rel=1e-4)
-    pm = 180 - math.degrees(math.atan(F0DB_HZ_HAND / P1_HZ)) - math.degrees(math.atan(F0DB_HZ_HAND / P2_HZ))
-    assert pm == pytest.approx(PM_DEG_HAND, abs=0.01)
+    assert crossing_hz(T0_HAND, P1_HZ, p2_hz) == pytest.approx(f0db_hz, rel=1e-4)
+    assert phase_margin_deg(f0db_hz, P1_HZ, p2_hz) == pytest.approx(pm_deg, abs=0.01)
+
+
+def test_wired_hand_calculation_values():
+    """p2 from the file's values, and the margin without the wiring capacitors, as written above."""
+    r_ohm = 1 / (1 / 200e3 + 1 / (600e3 / 3))
+    assert 1 / (2 * math.pi * r_ohm * (0.4e-12 + 0.9e-12 + 3 * 0.1e-12)) == pytest.approx(P2_WIRED_HZ, rel=1e-4)
+    p2_unwired_hz = 1 / (2 * math.pi * r_ohm * (0.4e-12 + 3 * 0.1e-12))
+    unwired_pm = phase_margin_deg(crossing_hz(T0_HAND, P1_HZ, p2_unwired_hz), P1_HZ, p2_unwired_hz)
+    assert unwired_pm == pytest.approx(PM_UNWIRED_DEG, abs=0.01)
 
 
 @pytest.mark.parametrize("case", ["two_pole.spice", "two_pole_flat.spice"])
@@ -60,9 +109,39 @@ def test_two_pole_against_hand_calculation(tmp_path, case):
     assert abs(figures["gain_db"] - GAIN_DB_HAND) <= 0.5, figures
     assert figures["f_0db_hz"] == pytest.approx(F0DB_HZ_HAND, rel=0.02)
     assert figures["crossings"] == 1
-    moved = "pin G of XS1 (cwr_stage1: 1 MOS gate)" if case == "two_pole.spice" else "gate of XM1"
-    assert figures["moved"] == [moved]
+    moved = (["pin G of XS1 (cwr_stage1: 1 MOS gate)", "pin G of XMIR (cwr_mirror: 1 MOS gate)"]
+             if case == "two_pole.spice" else ["gate of XM1", "gate of XM3"])
+    assert figures["moved"] == moved
     assert figures["driving"] == ["G2", "R2", "C2"]
+    assert (figures["net"], figures["taken"]) == ("G", "")
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+@pytest.mark.parametrize("case, net", [("flat_wired.spice", "G"), ("flat_wired_net17.spice", "net17")])
+def test_flat_wired_against_hand_calculation(tmp_path, case, net, order):
+    """Flat as extracted, wiring capacitors on G: pm within 2 deg of the hand 51.79 deg (67.90 deg without them).
+
+    The gates (X0, X1, X3) move; X4's drain and Cw1..Cw3 stay on G; Cw0 (on A) and Cw4 (on VREF) are not on G.
+    With G named net17 the M3 units' gates find it: the same figures, and a line saying which net was taken.
+    """
+    figures = measure_case(tmp_path, case, order=order)
+    assert abs(figures["pm_deg"] - PM_WIRED_DEG_HAND) <= 2.0, figures
+    assert abs(figures["gain_db"] - GAIN_DB_HAND) <= 0.5, figures
+    assert figures["f_0db_hz"] == pytest.approx(F0DB_WIRED_HZ_HAND, rel=0.02)
+    assert figures["crossings"] == 1
+    assert sorted(figures["moved"]) == ["gate of X0", "gate of X1", "gate of X3"]
+    assert sorted(figures["driving"]) == ["C2", "Cw1", "Cw2", "Cw3", "G2", "R2", "drain of X4"]
+    assert figures["net"] == net
+    taken = "" if net == "G" else f"net net17 taken as G: the gate net of the mirror's M3 units X1, X3 ({M3_KIND})"
+    assert figures["taken"] == taken
+
+
+def test_hierarchical_g_renamed_is_found(tmp_path):
+    """G named GX on the schematic: the M3 behind XMIR's pin names it; the same figures as two_pole.spice."""
+    figures = measure_case(tmp_path, "two_pole_gx.spice")
+    assert abs(figures["pm_deg"] - PM_DEG_HAND) <= 2.0, figures
+    assert figures["moved"] == ["pin G of XS1 (cwr_stage1: 1 MOS gate)", "pin G of XMIR (cwr_mirror: 1 MOS gate)"]
+    assert figures["taken"] == f"net GX taken as G: the gate net of the mirror's M3 units XMIR/XM3 ({M3_KIND})"
 
 
 def test_two_pole_single_injection_would_be_wrong(tmp_path):
@@ -191,17 +270,63 @@ def test_gain_just_above_0db_at_the_top_fails():
 
 # --- missing or garbled input: each fails with one line naming the cause -----------------------------------------
 
+@pytest.mark.parametrize("order", ["as written", "reversed"])
 @pytest.mark.parametrize("case, message", [
-    ("no_net_g.spice", "cwr_bandgap has no net G: nothing to break"),
-    ("mixed_pin.spice", r"pin G of XS1 \(cwr_stage1\) reaches MOS gates \(gate of XM1 in cwr_stage1, 1 in all\) "
-                        r"and also drain of XM2 in cwr_stage1"),
-    ("no_gate.spice", r"net G of cwr_bandgap reaches no MOS gate \(on it: pin G of XS1 \(cwr_stage1\), G2, R2, C2\)"),
+    ("mixed_pin.spice", "net G of cwr_bandgap: pin G of XS1 (cwr_stage1) reaches MOS gates (gate of XM1 in "
+                        "cwr_stage1, 1 in all) and also drain of XM2 in cwr_stage1: its gates can't move alone"),
+    ("flat_no_m3.spice", f"cwr_bandgap has no {M3_KIND} (the mirror's M3): net G can't be found by its devices"),
+    ("flat_two_gates.spice", f"the mirror's M3 units ({M3_KIND}) have their gates on 2 nets, not one "
+                             f"(G: X1; net17: X3)"),
+    ("flat_g_open.spice", f"net G of cwr_bandgap is not the mirror's gate: the mirror's M3 units X1, X3 ({M3_KIND}) "
+                          f"have their gates on net17"),
+    ("mirror_inner_gate.spice", f"the gate of XMIR/XM3, the mirror's M3 ({M3_KIND}), is on a net inside a "
+                                f"subcircuit, not a net of cwr_bandgap: it can't be broken"),
 ])
-def test_netlist_faults(tmp_path, case, message):
-    with pytest.raises(InputError, match=message) as caught:
-        measure_case(tmp_path, case)
-    assert "\n" not in str(caught.value)
-    assert not (tmp_path / "loop").exists()        # refused before any run
+def test_netlist_faults(tmp_path, case, message, order):
+    """Each fault, with cwr_bandgap's lines in either order: one line naming the cause, refused before any run."""
+    with pytest.raises(InputError) as caught:
+        measure_case(tmp_path, case, order=order)
+    assert str(caught.value) == message
+    assert not (tmp_path / "loop").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X3 VREF G VDD VDD sg13_lv_pmos", "X3 VREF G VDD sg13_lv_pmos", "X3 (sg13_lv_pmos) has 3 nodes, not d g s b"),
+    ("X2 VDD VDD VDD VDD sg13_lv_pmos", "X2 VDD VDD VDD sg13_lv_pmos", "X2 (sg13_lv_pmos) has 3 nodes, not d g s b"),
+    ("X2 VDD VDD VDD VDD sg13_lv_pmos ad=1.955p pd=12.18u as=0 ps=0 w=5.75u l=20u pre_layout=0", "X2",
+     "garbled instance line in the netlist: 'X2'"),
+])
+def test_garbled_device_line_fails(tmp_path, old, new, message):
+    """A device line short of nodes or of its model fails, on G (X3) or off it (the dummy X2)."""
+    text = (CASES / "flat_wired.spice").read_text()
+    assert old in text
+    with pytest.raises(InputError) as caught:
+        loopgain.measure(text.replace(old, new), HEADER, tmp_path)
+    assert str(caught.value) == message
+    assert not (tmp_path / "loop").exists()
+
+
+def test_garbled_device_line_in_a_subcircuit_fails(tmp_path):
+    text = (CASES / "two_pole.spice").read_text()
+    old = "XM3 VREF G VDD VDD sg13_lv_pmos"
+    assert old in text
+    with pytest.raises(InputError, match=r"^XM3 \(sg13_lv_pmos\) has 2 nodes, not d g s b$"):
+        loopgain.measure(text.replace(old, "XM3 VREF G sg13_lv_pmos"), HEADER, tmp_path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt cwr_bandgap VDD VSS PD VREF", ".subckt cwr_bandgap VDD VSS PD VOUT",
+     f"cwr_bandgap has no port VREF: the mirror's M3 ({M3_KIND}) can't be found"),
+    ("VREF G VDD VDD sg13_lv_pmos", "VREF PD VDD VDD sg13_lv_pmos",
+     f"the mirror's M3 units X1, X3 ({M3_KIND}) have their gates on PD, a port of cwr_bandgap: the loop bench breaks "
+     f"an inner net"),
+])
+def test_ports_fault(tmp_path, old, new, message):
+    text = (CASES / "flat_wired.spice").read_text()
+    assert old in text
+    with pytest.raises(InputError) as caught:
+        loopgain.measure(text.replace(old, new), HEADER, tmp_path)
+    assert str(caught.value) == message
 
 
 def test_no_cwr_bandgap(tmp_path):
@@ -265,6 +390,15 @@ def test_command_prints_both_figures(tmp_path):
     lines = figure_lines(run.stdout)
     assert [l.split(" = ")[0] for l in lines] == ["pm_deg", "gain_db"]
     assert abs(float(lines[0].split(" = ")[1]) - PM_DEG_HAND) <= 2.0
+    assert "taken as G" not in run.stdout
+
+
+def test_command_says_which_net_was_taken_as_g(tmp_path):
+    run = run_module(tmp_path, CASES / "flat_wired_net17.spice", CASES / "header.spice")
+    assert run.returncode == 0, run.stderr
+    assert [l for l in run.stdout.splitlines() if "taken as G" in l] == [
+        f"loop: net net17 taken as G: the gate net of the mirror's M3 units X1, X3 ({M3_KIND})"]
+    assert abs(float(figure_lines(run.stdout)[0].split(" = ")[1]) - PM_WIRED_DEG_HAND) <= 2.0
 
 
 def test_command_failure_prints_no_figure_and_one_line(tmp_path):
@@ -317,5 +451,6 @@ def test_real_schematic_tt_1v2_27c(tmp_path):
     assert math.isfinite(figures["pm_deg"]) and math.isfinite(figures["gain_db"]), figures
     assert figures["moved"] == ["pin G of XMIR (cwr_mirror: 3 MOS gates)"]
     assert figures["driving"] == ["pin G of XAMP (cwr_amp)", "pin G of XPD (cwr_pd)"]
+    assert (figures["net"], figures["taken"]) == ("G", "")      # XMIR/XM3's gate, through the pin
     print(f"real schematic, tt 1.2 V 27 C: pm_deg = {figures['pm_deg']:.3f}, gain_db = {figures['gain_db']:.3f}, "
           f"0 dB at {figures['f_0db_hz']:.4g} Hz")

@@ -7,10 +7,20 @@ signoff runs it as a command bench (cell = "cwr_bandgap") from the project's roo
 - Input: $SIGNOFF_NETLIST (the cells: hierarchical subcircuits on the schematic, a flat cwr_bandgap after
   extraction), $SIGNOFF_HEADER (models, .temp, .params, seed); run folder under $SIGNOFF_DIR. --netlist, --header
   and --dir stand in for them by hand.
+- Net G, found by its devices, not by its name alone: the one gate net of the mirror's M3 units, the sg13_lv_pmos
+  with drain on VREF and source on VDD (both ports of cwr_bandgap, so extraction keeps their names). The units are
+  in cwr_bandgap's body (flat, as extracted: `X3 VREF G VDD VDD sg13_lv_pmos ...`) or below its subcircuit
+  instances, pins followed recursively (hierarchical, as on the schematic: XMIR/XM3 behind XMIR's pin G). A net
+  named G must be that net; with no net named G, that net is taken as G and the command prints a line saying so
+  (extraction may name it net17). An InputError, one line naming the cause: no M3 unit; their gates on two or more
+  nets; a gate on a net inside a subcircuit; a gate net that is a port; a net G that is not their gate net. Every X
+  line below cwr_bandgap is read on the way, so a garbled device line fails. An M3 with its source off VDD (a
+  degeneration resistor) or its drain and source swapped is not counted; with none counted, the bench fails.
 - Break: in cwr_bandgap's body, a MOS device (sg13_lv_nmos/pmos, d g s b) whose gate is on G moves its gate to
   the new node G_GATES; a subcircuit instance whose pin on G reaches, inside (recursively), MOS gates only moves that
-  pin. Everything else stays on G, the driving side. A pin that reaches gates and anything else, or no gate on G
-  at all, is an InputError naming the cause.
+  pin. Everything else stays on G, the driving side: drains, resistors, sources, and in an extracted cell the wiring
+  capacitors (`Cw12 G VSS 1.9e-16`), which load G in the closed loop and in T alike. A pin that reaches gates and
+  anything else is an InputError naming the cause.
 - Probe: Tian's double injection (Tian, Wang, Frank, Kanamaru, Jin, IEEE Circuits & Devices, 2001; the paper was
   not read here: the formula below is held numerically, on a two-pole case with a hand-calculated margin and on a
   unilateral loop, in tests/test_loopgain.py). Vtian from G (driving side) to G_GATES, 0 V DC, and Itian into G,
@@ -40,10 +50,16 @@ from culwakeref.errors import InputError
 from culwakeref.ngspice import SimulationError
 
 CELL = "cwr_bandgap"
-NET = "G"
+NET = "G"                          # the net broken, as the schematic names it
 GATES_NET = "G_GATES"              # the moved gates' node, a new port of the broken cell
-LOOP_CELL = "cwr_bandgap_loop"     # cwr_bandgap with net G broken: ports VDD VSS PD VREF G G_GATES
+LOOP_CELL = "cwr_bandgap_loop"     # cwr_bandgap with net G broken: ports VDD VSS PD VREF G G_GATES (G by its own name)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PMOS_MODEL = "sg13_lv_pmos"
+# The mirror's M3 units run from SUPPLY (source) to OUTPUT (drain) with their gates on G. Both are ports of
+# cwr_bandgap, so extraction keeps their names; G is found by these devices, not by its name alone.
+SUPPLY = "VDD"
+OUTPUT = "VREF"
+M3_KIND = f"{PMOS_MODEL} with drain on {OUTPUT} and source on {SUPPLY}"
 MOS_TERMINALS = ("drain", "gate", "source", "bulk")
 F_START_HZ = 1.0
 F_STOP_HZ = 100e6
@@ -178,11 +194,87 @@ def instance_nodes(line: str) -> list[str]:
     return tokens(line)[1:]
 
 
+def natural(name: str) -> list:
+    """A sort key with 'X9' before 'X10', so that a message lists names the same whichever order the netlist has."""
+    return [int(part) if part.isdigit() else part.lower() for part in re.split(r"(\d+)", name)]
+
+
+@dataclass(frozen=True)
+class Unit:
+    name: str                # its instance path from cwr_bandgap: 'X1', 'XMIR/XM3'
+    gate: str                # its gate's net in cwr_bandgap; '' for a net inside a subcircuit
+
+
+def m3_units(cells: dict[str, Subckt], cell: Subckt, outer, path: str = "", depth: int = 0) -> list[Unit]:
+    """Every sg13_lv_pmos in cell or below it (recursively) with drain on VREF and source on VDD of cwr_bandgap.
+
+    outer(node) is a node of cell as a net of cwr_bandgap ('' for a net inside a subcircuit). Every X line on the way
+    is read, so a garbled device line fails here whether or not it is on G.
+    """
+    if depth > MAX_DEPTH:
+        raise InputError(f"subcircuits nested past {MAX_DEPTH} levels below {CELL} (a loop of definitions?)")
+    units: list[Unit] = []
+    for line in cell.body:
+        if line.strip()[0] not in "xX":
+            continue
+        name, nodes, model = instance(line)
+        if model.lower() in MOS_MODELS:
+            drain, gate, source, _ = mos_nodes(line)
+            if (model.lower() == PMOS_MODEL and outer(drain).upper() == OUTPUT
+                    and outer(source).upper() == SUPPLY):
+                units.append(Unit(f"{path}{name}", outer(gate)))
+            continue
+        sub = cells.get(model.lower())
+        if sub is None:
+            continue                                  # a kit device other than MOS: no M3 unit
+        if len(nodes) != len(sub.ports):
+            raise InputError(f"{name} in {cell.name} has {len(nodes)} nodes; {sub.name} has {len(sub.ports)} ports")
+        pins = {port.upper(): outer(node) for port, node in zip(sub.ports, nodes)}
+        units += m3_units(cells, sub, lambda node, pins=pins: pins.get(node.upper(), ""), f"{path}{name}/", depth + 1)
+    return units
+
+
+def loop_net(cells: dict[str, Subckt], top: Subckt) -> tuple[str, str]:
+    """Net G found by its devices: the one gate net of the M3 units; and a line saying so when it is not named G."""
+    ports = [p.upper() for p in top.ports]
+    for port in (SUPPLY, OUTPUT):
+        if port not in ports:
+            raise InputError(f"{CELL} has no port {port}: the mirror's M3 ({M3_KIND}) can't be found")
+    units = m3_units(cells, top, lambda node: node)
+    if not units:
+        raise InputError(f"{CELL} has no {M3_KIND} (the mirror's M3): net {NET} can't be found by its devices")
+    inner = sorted((u.name for u in units if not u.gate), key=natural)
+    if inner:
+        raise InputError(f"the gate of {inner[0]}, the mirror's M3 ({M3_KIND}), is on a net inside a subcircuit, "
+                         f"not a net of {CELL}: it can't be broken")
+    by_net: dict[str, list[str]] = {}                  # SPICE nets are case-blind: one key a net, its first spelling
+    for unit in units:
+        key = next((net for net in by_net if net.upper() == unit.gate.upper()), unit.gate)
+        by_net.setdefault(key, []).append(unit.name)
+    listed = {net: ", ".join(sorted(names, key=natural)) for net, names in by_net.items()}
+    if len(by_net) > 1:
+        nets = "; ".join(f"{net}: {listed[net]}" for net in sorted(by_net, key=natural))
+        raise InputError(f"the mirror's M3 units ({M3_KIND}) have their gates on {len(by_net)} nets, not one "
+                         f"({nets})")
+    [(gate, names)] = listed.items()
+    if gate.upper() in ports:
+        raise InputError(f"the mirror's M3 units {names} ({M3_KIND}) have their gates on {gate}, a port of {CELL}: "
+                         f"the loop bench breaks an inner net")
+    if gate.upper() == NET:
+        return gate, ""
+    if NET in ports or any(NET == node.upper() for line in top.body for node in instance_nodes(line)):
+        raise InputError(f"net {NET} of {CELL} is not the mirror's gate: the mirror's M3 units {names} ({M3_KIND}) "
+                         f"have their gates on {gate}")
+    return gate, f"net {gate} taken as {NET}: the gate net of the mirror's M3 units {names} ({M3_KIND})"
+
+
 @dataclass(frozen=True)
 class BrokenLoop:
     text: str                # the netlist with cwr_bandgap replaced by cwr_bandgap_loop
     moved: list[str]         # what moved to G_GATES
     driving: list[str]       # what stays on G
+    net: str                 # net G as the netlist names it
+    taken: str               # a line saying which net was taken as G when none is named G; '' otherwise
 
 
 def break_loop(netlist_text: str) -> BrokenLoop:
@@ -192,26 +284,25 @@ def break_loop(netlist_text: str) -> BrokenLoop:
     top = cells.get(CELL)
     if top is None:
         raise InputError(f"the netlist defines no subcircuit {CELL}")
-    if any(p.upper() in (NET, GATES_NET) for p in top.ports):
-        raise InputError(f"{CELL} has a port named {NET} or {GATES_NET}: the loop bench adds both")
+    if any(p.upper() == GATES_NET for p in top.ports):
+        raise InputError(f"{CELL} has a port named {GATES_NET}: the loop bench adds it")
+    net, taken = loop_net(cells, top)
     moved: list[str] = []
     driving: list[str] = []
     new_body: dict[int, str] = {}
-    touched = False
     for index, line in enumerate(top.body):
         toks = tokens(line)
         if any(t.upper() == GATES_NET for t in toks[1:]):
             raise InputError(f"{CELL} already has a net {GATES_NET}: the loop bench needs that name")
-        if not any(t.upper() == NET for t in toks[1:]):
+        if not any(t.upper() == net.upper() for t in toks[1:]):
             continue
         name = toks[0]
         if is_mos(line):
             nodes = mos_nodes(line)
             for terminal, node in zip(MOS_TERMINALS, nodes):
-                if node.upper() == NET:
-                    touched = True
+                if node.upper() == net.upper():
                     (moved if terminal == "gate" else driving).append(f"{terminal} of {name}")
-            if nodes[1].upper() == NET:
+            if nodes[1].upper() == net.upper():
                 toks[2] = GATES_NET
                 new_body[index] = " ".join(toks)
             continue
@@ -222,12 +313,11 @@ def break_loop(netlist_text: str) -> BrokenLoop:
                 if len(nodes) != len(sub.ports):
                     raise InputError(f"{name} in {CELL} has {len(nodes)} nodes; {sub.name} has {len(sub.ports)} ports")
                 for position, (node, port) in enumerate(zip(nodes, sub.ports)):
-                    if node.upper() != NET:
+                    if node.upper() != net.upper():
                         continue
-                    touched = True
                     gates, others = reach(cells, sub, port)
                     if gates and others:
-                        raise InputError(f"net {NET} of {CELL}: pin {port} of {name} ({sub.name}) reaches MOS gates "
+                        raise InputError(f"net {net} of {CELL}: pin {port} of {name} ({sub.name}) reaches MOS gates "
                                          f"({gates[0]}, {len(gates)} in all) and also {others[0]}: its gates can't "
                                          f"move alone")
                     if gates:
@@ -239,13 +329,9 @@ def break_loop(netlist_text: str) -> BrokenLoop:
                 if toks != tokens(line):
                     new_body[index] = " ".join(toks)
                 continue
-        if any(t.upper() == NET for t in instance_nodes(line)):
-            touched = True
+        if any(t.upper() == net.upper() for t in instance_nodes(line)):
             driving.append(name)
-    if not touched:
-        raise InputError(f"{CELL} has no net {NET}: nothing to break")
-    if not moved:
-        raise InputError(f"net {NET} of {CELL} reaches no MOS gate (on it: {', '.join(driving)})")
+    # moved is never empty here: loop_net found the net by the M3 units' gates, which move (or fail as a mixed pin).
 
     out: list[str] = []
     inside = False
@@ -256,7 +342,7 @@ def break_loop(netlist_text: str) -> BrokenLoop:
         if head == ".subckt" and toks[1].lower() == CELL:
             inside = True
             rest = toks[2 + len(top.ports):]
-            out.append(" ".join([".subckt", LOOP_CELL, *top.ports, NET, GATES_NET, *rest]))
+            out.append(" ".join([".subckt", LOOP_CELL, *top.ports, net, GATES_NET, *rest]))
         elif inside and head == ".ends":
             inside = False
             out.append(f".ends {LOOP_CELL}")
@@ -265,7 +351,7 @@ def break_loop(netlist_text: str) -> BrokenLoop:
             body_index += 1
         else:
             out.append(line)
-    return BrokenLoop("\n".join(out) + "\n", moved, driving)
+    return BrokenLoop("\n".join(out) + "\n", moved, driving, net, taken)
 
 
 # --- the header and the deck -----------------------------------------------------------------------------------
@@ -386,14 +472,15 @@ def margin(freq_hz: np.ndarray, t: np.ndarray) -> dict:
 def measure(netlist_text: str, header_text: str, workdir: Path) -> dict:
     """Breaks net G, runs the probe's two .ac runs in workdir/loop through the runner, returns margin()'s figures.
 
-    Also 'moved' and 'driving': what went to the probe's gate side and what stayed on G.
+    Also 'moved' and 'driving': what went to the probe's gate side and what stayed on G; 'net', net G as the
+    netlist names it, and 'taken', the line saying which net was taken as G ('' when one is named G).
     """
     broken = break_loop(netlist_text)
     header, seed = split_seed(header_text)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     cells_path = workdir / f"{LOOP_CELL}.spice"
-    cells_path.write_text(f"* {LOOP_CELL}: {CELL} with net {NET} broken; written by culwakeref.loopgain\n"
+    cells_path.write_text(f"* {LOOP_CELL}: {CELL} with net {broken.net} broken; written by culwakeref.loopgain\n"
                           + broken.text)
     deck = ngspice.Deck(RUN_NAME, deck_text(header, cells_path), outputs=(V_DATA, I_DATA), seed=seed)
     try:
@@ -412,7 +499,7 @@ def measure(netlist_text: str, header_text: str, workdir: Path) -> dict:
         raise SimulationError(f"{result.folder}: sweep from {f_v[0]:g} to {f_v[-1]:g} Hz, not {F_START_HZ:g} to "
                               f"{F_STOP_HZ:g}")
     figures = margin(f_v, tian(a, b, c, d))
-    return {**figures, "moved": broken.moved, "driving": broken.driving}
+    return {**figures, "moved": broken.moved, "driving": broken.driving, "net": broken.net, "taken": broken.taken}
 
 
 # --- the command -----------------------------------------------------------------------------------------------
@@ -443,6 +530,8 @@ def command(args) -> int:
     header = _read(_given(args.header, "SIGNOFF_HEADER", "header"), "header")
     workdir = _given(args.dir, "SIGNOFF_DIR", "dir")
     figures = measure(netlist, header, workdir)
+    if figures["taken"]:
+        print(f"loop: {figures['taken']}")
     print(f"loop: gates moved to the probe: {'; '.join(figures['moved'])}; on G: {'; '.join(figures['driving'])}")
     print(f"loop: 0 dB at {figures['f_0db_hz']:.4g} Hz ({figures['crossings']} crossing(s))")
     print(f"pm_deg = {figures['pm_deg']:.3f}")

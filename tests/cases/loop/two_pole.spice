@@ -8,6 +8,16 @@ CG g s 0.3958p
 GM1 d s g s 100u
 .ends sg13_lv_nmos
 
+* sg13_lv_pmos is a stand-in too, the mirror's M3 in cwr_mirror (drain VREF, source VDD), which names net G to the
+* loop bench: no gate load, its drain takes GM3 * v(s, g) from VDD into VREF, which is off the loop.
+.subckt sg13_lv_pmos d g s b
+GM3 s d s g 1u
+.ends sg13_lv_pmos
+
+.subckt cwr_mirror VDD G VREF
+XM3 VREF G VDD VDD sg13_lv_pmos w=1u l=1u m=1
+.ends cwr_mirror
+
 .subckt cwr_stage1 G N1 VSS
 XM1 N1 G VSS VSS sg13_lv_nmos w=1u l=1u m=1
 .ends cwr_stage1
@@ -20,6 +30,7 @@ C1 N1 VSS 159.155p
 G2 VSS G N1 VSS 100u
 R2 G VSS 200k
 C2 G VSS 0.4p
-* Keeps VREF (2 pF load at the bench) at 0 V DC.
+XMIR VDD G VREF cwr_mirror
+* Keeps VREF (2 pF load at the bench) at 1.2 V DC: GM3 v(VDD, G) = 1.2 uA.
 RVREF VREF VSS 1meg
 .ends cwr_bandgap

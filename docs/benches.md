@@ -17,7 +17,7 @@ since issue 13, MC-13c and MC-13d).
 | psrr | `.ac` with 1 V on VDD, PD low | psrr_10k_db = -20 log10 \|v(vref)\| at 10 kHz | nothing, if the operating point is outside +-10% |
 | line | `dc Vdd 1.08 1.32 0.01`, box method | line_ppm_per_v = (max - min) / (mean x 0.24 V) | nothing, outside +-10% |
 | noise | `.noise` at VREF, 1 Hz to 100 kHz, 20 points a decade | vn_uvrms, ngspice's onoise_total | nothing, outside +-10% |
-| loop | command: src/culwakeref/loopgain.py breaks net G (the mirror's gates move to a new node), inserts Tian's probe, two `.ac` runs, 1 Hz to 100 MHz (DR7) | pm_deg (least over the 0 dB crossings), gain_db at 1 Hz | exit 2, one line naming the cause |
+| loop | command: src/culwakeref/loopgain.py breaks net G, the gate net of the mirror's M3 (sg13_lv_pmos, drain VREF, source VDD), found by those devices on the schematic and the flat extracted cell (the mirror's gates move to a new node), inserts Tian's probe, two `.ac` runs, 1 Hz to 100 MHz (DR7) | pm_deg (least over the 0 dB crossings), gain_db at 1 Hz | exit 2, one line naming the cause |
 
 Start-up (DR1, SR1, SR2, RR5):
 - Final VREF: the active operating point at the same corner, supply, temperature and seed. It counts only within
@@ -49,6 +49,7 @@ Start-up (DR1, SR1, SR2, RR5):
 | pd: the supply current against the sum of the devices' own terminal currents on VDD, tt, 1.32 V, 85 C | tests/test_bench_checks.py | 0.15895 uA both; largest MPG, MPM |
 | psrr: the `.ac` figure at 10 kHz against a 10 mV, 10 kHz sine on VDD (one-bin DFT), tt, 1.2 V, 27 C, within 1 dB | same | passes (it failed as expected with the issue-7 amplifier, which oscillated) |
 | loop: a two-pole case (T0 1000, 1 kHz, 2 MHz): hand PM 65.59 deg, script 65.589 deg, 60.000 dB | tests/test_loopgain.py | within 2 deg |
+| loop: a flat stand-in as extracted, 0.9 pF of wiring capacitors on G (T0 1000, 1 kHz, 994.7 kHz): hand PM 51.79 deg (67.90 without the wiring), script 51.782 deg, 60.000 dB; G named net17: the same | tests/test_loopgain.py | within 2 deg |
 | noise: one 253.5 kohm resistor (R3) with 2 pF: hand 20.169 uVrms over 1 Hz to 100 kHz, bench 20.168 | tests/test_bench_checks.py | within 2% |
 | line: VREF = a + b VDD stand-ins, hand 3333.3 ppm/V | same | 3333.33 |
 
