@@ -1,13 +1,15 @@
 * line: VREF of cwr_bandgap over VDD 1.08 to 1.32 V in 10 mV steps, PD low; line_ppm_per_v by the box method,
 * (max - min) / (mean * 0.24 V). A sweep that leaves +-10% of the sized VREF prints nothing: a failed run.
-* The corner's {vdd} is the sweep's source; the sweep sets its value.
+* The corner's {vdd} is the sweep's source; the sweep sets its value. It runs down from 1.32 V: on the extracted
+* block (npn13g2 with the kit's selft=1) the first point at sf_mixed, 85 C, 1.08 V did not converge in 150 s, and
+* from 1.32 V the same sweep gave 36138 ppm/V, against 36111 ppm/V with selft=0 (scratch runs, issue 15).
 Xdut VDD 0 PD VREF cwr_bandgap
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
 Cload VREF 0 {cload}
 Vsized sized 0 {vref_sized_v}
 .control
-dc Vdd 1.08 1.32 0.01
+dc Vdd 1.32 1.08 -0.01
 let vr = v(vref)
 let vref_sized = v(sized)[0]
 let vmax = vecmax(vr)

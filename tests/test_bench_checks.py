@@ -18,7 +18,7 @@ from test_benches import BENCHES, CASES, ROOT, VREF_SIZED_V, assert_not_printed,
 
 BOLTZMANN_J_PER_K = 1.380649e-23
 KELVIN_AT_0C = 273.15
-LINE_SWEEP_V = tuple(round(1.08 + 0.01 * k, 2) for k in range(25))   # the line bench's `dc Vdd 1.08 1.32 0.01`
+LINE_SWEEP_V = tuple(round(1.32 - 0.01 * k, 2) for k in range(25))   # the line bench's `dc Vdd 1.32 1.08 -0.01`
 VIEWS = ROOT / "build" / "views"
 TT_SECTIONS = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
                ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"))
@@ -42,7 +42,7 @@ def test_line_box_method_on_a_straight_line(tmp_path, standin):
     1.2 V): line = 2e-3 x 0.24 / (0.6 x 0.24) x 1e6 = 3333.3 ppm/V, in both directions (a bench that took
     VREF(1.32) - VREF(1.08) would give -3333 on the falling line).
     """
-    assert len(LINE_SWEEP_V) == 25 and LINE_SWEEP_V[0] == 1.08 and LINE_SWEEP_V[-1] == 1.32
+    assert len(LINE_SWEEP_V) == 25 and LINE_SWEEP_V[0] == 1.32 and LINE_SWEEP_V[-1] == 1.08
     assert abs(standin_param(standin, "line_b_v_per_v")) == 0.002
     hand_ppm = 0.002 / 0.6 * 1e6
     assert line_hand_ppm_per_v(standin) == pytest.approx(hand_ppm, rel=1e-9)

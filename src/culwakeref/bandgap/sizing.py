@@ -50,9 +50,12 @@ FOLLOWER = Mos(15.0, 1.0, 1)    # 15 um: the load keeps its V_SD at sf, 1.32 V (
 AMP_BIAS_A = 0.75e-6
 VDD_TYP_V = 1.2
 # Compensation, choices of the same study: C_X 54 um a side (4.4 pF) with R_X 10 units (133 kohm) in series from
-# X to VDD, a zero near the loop's crossing; C_D 24 um a side (0.86 pF) with R_Z 4 units (53 kohm) from D to VDD.
+# X to VDD, a zero near the loop's crossing; C_D 20 um a side (0.60 pF) with R_Z 4 units (53 kohm) from D to VDD.
+# C_D was 24 um until the extracted block (issue 15, EX-15 runs in docs/benches.md): its wiring slowed the wake to
+# 10.33 us at ss_wcs, 1.08 V, 85 C; at 20 um the worst wake is 9.35 us and pm at least 48.4 deg; at 18 um a wake
+# at ff_bcs, 1.32 V, -40 C never settles (the D -> M loop rings).
 CX_SIDE_UM, N_RX = 54.0, 10
-CD_SIDE_UM, N_RZ = 24.0, 4
+CD_SIDE_UM, N_RZ = 20.0, 4
 AMP_OFFSET_SHARE = 0.2e-2        # sigma(VREF)/VREF given to the pair (first split, architecture section 1)
 RPPD_W_UM, RPPD_L_UM = 0.5, 26.0
 # Nodes of the power-down switches: with a term in the core's equations, or the amplifier's and start-up's (outside).

@@ -66,6 +66,8 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
 - `layoutcheck.py`: the project's own structure checks of the matched arrays' GDS: cwr_npn_cc (guard ring
   closed, dummy ring whole, Q1 and Q2 centroids within 5 nm) and the MOS arrays of its table MOS_ARRAYS, now
   cwr_mirror (a dummy at each end of every row, M1, M2 and M3 centroids within 5 nm).
+- `wiring.py`: a flat extracted netlist (signoff's pex) -> each named net's capacitance in fF and its three
+  largest partners: `python -m culwakeref.wiring build/signoff/bandgap/netlists/cwr_bandgap.spice qb VREF`.
 - views/: the committed netlists and LEFs; signoff's `[[rebuilt]]` holds them equal to the built ones.
 - signoff/bandgap.toml: cells, rebuilt views and planted faults; it includes the locked
   signoff/bandgap.limits.toml, copied with `rsync -rl --exclude pending ../shared/lock/ .`.
