@@ -298,6 +298,109 @@ What holds the row, from these runs:
 - Try 9 can be rebuilt: docs/studies/psrr_try9/generator.patch (the generator's change, applied with `git apply` to a
   scratch copy) and params.py (the parameters); the netlists they give equal those of the runs above.
 
+## Rows on the extracted block (issue 15)
+
+From issue 15 every row is judged on cwr_bandgap's extracted netlist (signoff's pex, Magic, capacitance only) at
+every corner, supply and temperature, the Monte Carlo rows included; signoff makes no ROW/schematic item any more.
+
+Runs named here (8-core machine, 2026-12-21):
+- **EX-15a**: `signoff run signoff/bandgap.toml --only spec -j 8` on 39d27dd (C_D 24 um), 932 s. The line run at
+  sf_mixed, 85 C hung in its first point and was stopped by hand after about 15 min (no value; a stretch row).
+- **EX-15b**: the same with `culwakeref views --set cwr_amp.cd_w_um=20 --set cwr_amp.cd_l_um=20` on 39d27dd (the
+  netlists of d3c84dd, where the sizing's C_D became 20 um), -j 4 beside another -j 4 run, 1200 s.
+- **SCH-15b**: `signoff sim signoff/bandgap.toml startup ramp loop psrr --schematic -j 8` on EX-15b's tree, 213 s.
+- **MC-15**: `signoff sim signoff/bandgap.toml op --corner tt --samples 1000` on EX-15b's tree (extracted).
+- **RR5-15**: EX-15b's start-up run folder at ss_wcs, 1.08 V, -40 C run by hand, one thread, machine otherwise idle.
+- **FR-15**: `signoff run signoff/bandgap.toml --only faults -j 8` on d3c84dd's tree (C_D 20 um), stopped by hand
+  after 6 min, once each circuit fault's copy had shown its catch (with --only, the clean copy runs every row on
+  one core, LAY-14d). On the extracted copies: rppd_ratio_20pct, tc gave no value at 10 of 10 points (VREF
+  leaves +-10%); npn_ratio_1to1, vref_spread no value in 40 of 40 samples; pd_load_gate_grounded, ipd 10.44 to
+  33.80 uA at 30 of 30 points; no_startup_device, 999 at each of the 7 start-up points finished. Every copy
+  re-extracted. The layout faults: caught by layoutcheck as before. The whole faults check: the CI runs below.
+
+### The rows: schematic and extracted
+
+Extracted: EX-15b (C_D 20 um, the design of d3c84dd). Schematic: the same circuit where C_D bears on the row
+(SCH-15b), else CI-21 (C_D 24 um; a capacitor changes no DC row). Margin: the extracted figure to the limit.
+
+| row | limit | schematic | extracted | worst at (extracted) | margin | state |
+|---|---|---|---|---|---|---|
+| vref_spread | sigma/mean <= 0.667% | 0.6295% (40 seeds, CI-21) | 0.6618% (40 seeds); 0.5887% over 1000 (MC-15) | tt, 1.2 V, 27 C | 0.005% | met |
+| tc | <= 50 ppm/C | 42.32 (CI-21) | 3.89 to 42.51 | sf_mixed, 1.32 V | 7.5 ppm/C | met |
+| iq | <= 20 uA | 16.04 (CI-21) | 10.60 to 16.04 | ff_bcs, 1.32 V, 85 C | 3.96 uA | met |
+| startup | <= 10 us | 999 at ff_bcs, 1.32 V, -40 C (SCH-15b); 9.58 with C_D 24 um (CI-21) | 5.82 to 9.30 | ss_wcs, 1.08 V, -40 C | 0.70 us | met |
+| startup_mc | <= 10 us, 10 seeds | 2 of 40 no value (SCH-15b); 9.70 with C_D 24 um | 6.82 to 9.35 | ss_wcs, 1.08 V, -40 C, seed 1 | 0.65 us | met |
+| ipd | <= 1 uA | 0.382 (CI-21) | 0.0003 to 0.379 | ff_bcs, 1.32 V, 85 C | 0.62 uA | met |
+| psrr | >= 40 dB | 22.60 (SCH-15b) | 21.95 to 31.50 | ss_wcs, 1.08 V, 85 C | -18.05 dB | MISSED (pending) |
+| pm | >= 45 deg | 46.35 (SCH-15b) | 48.38 to 79.74 | ff_bcs, 1.32 V, -40 C | 3.4 deg | met |
+| vref (stretch) | - | 0.5774 to 0.5929 V (SO-8) | 0.5767 to 0.5930 V | - | - | measured |
+| line (stretch) | - | 8461 to 29253 ppm/V (SO-8) | 9369 to 36111 ppm/V | sf_mixed, 85 C | - | measured |
+| startup_ramp (stretch) | <= 10 us | 999 at ff_bcs, 1.32 V, -40 C (SCH-15b) | 5.93 to 9.49 | fs_mixed, 1.08 V, -40 C | 0.51 us | met |
+| tc_stretch | <= 25 ppm/C | 42.32 | 42.51 | sf_mixed, 1.32 V | -17.5 ppm/C | missed |
+| noise (stretch) | <= 50 uVrms | 167 to 214 (SO-8) | 167.7 to 213.7 | sf_mixed | -163.7 uVrms | missed (DR9) |
+| area (stretch) | <= 30,000 um^2 | - | 60,182 um^2 | - | -30,182 um^2 | missed |
+
+- Met on the schematic before and still met after extraction: vref_spread, tc, iq, ipd, pm. startup and
+  startup_mc were met on the schematic at C_D 24 um and missed after extraction at C_D 24 um (EX-15a: 10.33 us,
+  10.52 us); C_D 20 um meets them on the extracted block and not on the schematic, whose D has no wiring.
+- EX-15a (C_D 24 um) for the rest: pm 50.1 to 77.1 deg, psrr 22.0 dB, startup_ramp 10.65 us, vref_spread 0.510%.
+- Listed miss: the D -> M loop's stability at -40 C, ff_bcs and fs_mixed, 1.32 V rests on D's wiring (91 fF). Its
+  own margin is not measured; C_D 21 um still rang on the schematic. A next step: C_D larger with a faster wake by
+  another lever (D and M preset below VDD in power-down), each judged on the extracted block.
+
+### What the extracted netlist carries that the schematic does not
+
+- Wiring capacitance: docs/cells.md (cwr_bandgap, wiring): A 256, B 174, G 238, X 73, VREF 53, D 91, M 169 fF.
+- Every npn13G2 as `npn13g2 nx=1`: signoff writes no le, we or selft. The kit's defaults then hold: le 0.96 um and we
+  0.12 um (drawn 0.9 and 0.07 um; the model's currents and capacitances scale with Nx only, so they do not change
+  it), and selft = 1 (self-heating on; the schematic has selft = 0). At these currents the heating is about 11 kK/W x
+  1 uW, 0.01 K. But the thermal node made ngspice's first Newton iteration give NaN at sf_mixed, 85 C, 1.08 V: the
+  op hung in gmin stepping (EX-15a's first try, stopped after 20 min). With selft = 0 written by hand into the same
+  netlist the op converged in seconds (VREF 0.587919 V); with selft = 1 and `noopiter` it converged too (0.587917 V).
+  signoff/bandgap.toml's options carry `noopiter` since 39d27dd. The line bench's dc sweep did not honour it at that
+  point: it sweeps down from 1.32 V since d3c84dd (36138 ppm/V; 36111 ppm/V with selft = 0, the same point).
+
+### C_D: the wake on the extracted block
+
+EX-15a missed startup: 10.33 us at ss_wcs, 1.08 V, 85 C (schematic 9.58 us, CI-21), and startup_mc 10.52 us with 10
+of 40 samples over 10 us. The wake overshoots VREF by 10 to 21% at about 6 us and then settles with the loop's
+closed-loop time constant, about 1.45 us (the halving of the error every microsecond in a by-hand run of that
+point: +4.30, +1.99, +1.05% at 8, 9, 10 us). D and M, held at VDD in power-down, fall only once B has risen, so the
+loads are off while X and G fall; the extraction's 91 fF on D and 169 fF on M add to that delay. One point each,
+ss_wcs, 1.08 V, 85 C, extracted (scratch worktrees of 39d27dd with `--set`):
+
+| change | t_start_us |
+|---|---|
+| none (C_D 24 um) | 10.33 |
+| C_D 20 um | 8.96 |
+| C_D 18 um | 7.94 |
+| R_X 12 units | 9.84 |
+| tail 3 units | 8.54 (VREF 0.5903 V against 0.5843: the pair's offset moves) |
+
+Over every point (EX-15b, C_D 20 um): startup at most 9.30 us, startup_mc 9.35 us, pm at least 48.4 deg. C_D 18 um
+(a run of the same kind, stopped once it had shown this): a wake at ff_bcs, 1.32 V, -40 C never settled (999) and
+fs_mixed, 1.32 V, -40 C took 13.3 us: the D -> M loop rings.
+
+Two more tries over every point of startup, ramp, loop and psrr (scratch worktrees of d3c84dd with `--set`):
+- C_D 22 um: startup up to 9.89 us at ss_wcs, 1.08 V, 85 C with 95 of 160 runs done (stopped: too little margin).
+- C_D 22 um, R_X 12 units: startup 9.24 us, startup_mc 9.08 us, but pm 41.2 deg at ff_bcs, 1.32 V, -40 C (2 points
+  under 45 deg) on the extracted block, and the schematic's wake at that point never settled (999).
+- C_D 20 um, R_Z 6 units: a wake on the extracted block at ff_bcs, 1.32 V, -40 C never settled (999; stopped).
+
+And over startup, ramp and loop at ss_wcs, ff_bcs and fs_mixed (every supply and temperature, no samples), the
+extracted block and the schematic at once:
+
+| change | extracted: slowest wake, least pm | schematic: slowest wake, least pm |
+|---|---|---|
+| C_D 20 um, R_Z 3 units | 9.56 us, 47.8 deg | 999 (a wake never settles), 45.3 deg |
+| C_D 20 um, R_Z 2 units | 9.62 us, 47.2 deg | 999, -253 deg (unstable) |
+| C_D 21 um | 9.39 us, 48.8 deg (42 of 54 runs done) | 999, 47.0 deg |
+
+SCH-15b, the schematic with C_D 20 um: startup and startup_ramp 999 at ff_bcs, 1.32 V, -40 C; startup_mc gave no
+value in 2 of 40 samples at ff_bcs, 1.08 V, -40 C ('timestep too small' in Q2), 19.6 us at fs_mixed, 1.32 V, -40 C;
+pm at least 46.4 deg. The extraction's 91 fF on D damps the D -> M loop that the schematic leaves ringing: C_D 20
+um is at the edge of that loop's stability.
+
 ## Circuit faults (architecture, section 6; RR1)
 
 Each patch changes the generator; `make gds views` rebuilds build/views in the copy; the row runs alone there.

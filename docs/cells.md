@@ -274,10 +274,107 @@ SIGNOFF OPEN; drc, lvs, pex and lef pass on all six cells; layoutcheck clean; fa
 | cwr_pd | 347.2 | 33.3 |
 | sum | 41,688.7 | |
 
-- Against the 30,000 um^2 stretch row: 139% before the top cell's placement and wiring. The row is judged on
-  cwr_bandgap's layout (issue 15); it stands as "not measured" until then.
+- Against the 30,000 um^2 stretch row: 139% before the top cell's placement and wiring. With them (issue 15) the
+  block is 60,182 um^2, 201% (cwr_bandgap, below).
 - The two largest: the HBT array (44%) and the amplifier (33%); in the amplifier the resistor array (R_B 102, R_X
   10, R_Z 4 units) takes 5,220 um^2 and the two cmim sit over it (LAY-14c).
+
+## cwr_bandgap: the whole block (issue 15)
+
+Drawn by bandgap/layout/top.py from the top's device list (circuit.TOP_PLACEMENT); the six cells are drawn again in
+the same layout by their own modules, so the top holds exactly the cells that signoff checks one by one.
+
+### Placement
+
+- One routing channel across the block. Above it, left to right: cwr_amp, cwr_rppd_array (ports on their lower
+  edges). Below it: cwr_startup, cwr_pd, cwr_mirror, cwr_npn_cc (ports on their upper edges; cwr_npn_cc's QA and QB
+  on its left and right edges).
+- No coordinate is fixed. Each gap is sized from the lanes that run through it (2 um at least); the channel's height
+  from its tracks. A fault's copy whose cell grows still places and routes: rppd_ratio_20pct widens cwr_rppd_array
+  by 22.4 um and the block by the same 22.4 um, LVS-clean (FL-15, below).
+- cwr_pd's ports all leave at its upper edge since issue 15 (one channel list a side for both rows, so a lower row's
+  track runs up past the upper row). Its size: 20.81 x 18.475 um (384.5 um^2), was 17.81 x 19.495 um.
+
+### Routing
+
+- Channel: one Metal2 track a net, horizontal; 0.3 um wide, VDD and VSS 1.0 um; 0.5 um apart. Metal3 branches,
+  0.3 um wide, from each port straight to its net's track, a Via2 where it lands. A Metal2 port (cwr_rppd_array's)
+  steps 0.5 um out of its cell to a Via2 first.
+- Vertical constraints: where a branch from above and one from below would come within 0.25 um (Metal3 space 0.21
+  um), the upper one's net takes the higher track. Otherwise the order from the top is X, D, M, NB, G, VDD, A, B,
+  VREF, QB, VSS, S, PD: the amplifier's nets together, VDD between them and A and B, VSS between the core's nets and
+  the switching nets S and PD (architecture, section 2).
+- A and B: neighbouring tracks over one span (the union of both nets' spans): side by side and of equal length from
+  the arrays to the pair (tests/test_layout_top.py).
+- Side and far ports: cwr_npn_cc's QA and QB leave sideways on Metal3 to a lane in the gap beside it; its VSS (lower
+  edge) goes round under it on Metal2 to a lane on its right; cwr_rppd_array's VSS (left edge) leaves on Metal2 to
+  a lane on its left, its R3_2 (upper edge, VSS) goes round over it to a lane on its right.
+- Ports VDD, VSS, PD, VREF: each its track carried on Metal2 to the block's left edge; the last 0.6 um is the pin,
+  labelled in the top cell. One VSS net taps the substrate (every cell's p+ rings are on it).
+- Metal1 to Metal3 only at this level; Metal4, Metal5 and TopMetal1 are cwr_amp's MIM plates alone (TR1;
+  tests/test_layout_top.py reads the top cell's own shapes).
+
+### Figures
+
+Run **LAY-15a**: `make views`, then `signoff run signoff/bandgap.toml --only drc,lvs,pex,lef -j 4`, on the tree of 2e75f36,
+2026-12-21, 8-core machine: drc, lvs, pex and lef passed on all seven cells, 12 s. C_D's change (d3c84dd) moves only
+cwr_amp's MIM plate; EX-15b's pex is the extraction of d3c84dd's layout.
+
+| figure | value | run |
+|---|---|---|
+| area | 60,182 um^2 (282.095 x 213.340 um) | LAY-15a, signoff lvs: cwr_bandgap.area_um2 |
+| against the 30,000 um^2 stretch row | 201% (missed; a stretch row gates nothing) | from the line above |
+| the six cells' own area | 41,726 um^2 (69%); the channel, gaps and lanes and the empty room above cwr_rppd_array (about 133 x 55 um) and below cwr_startup and cwr_pd (about 66 x 72 um) the rest | LAY-15a GDS |
+| devices | 636 in the extracted netlist (dummies included) | FL-15 (clean tree's count) |
+| drc, lvs, pex, lef | pass on cwr_bandgap and the six cells | LAY-15a, and every EX-15 run's tree |
+
+Wiring capacitance of the core's nets in the extracted block (`python -m culwakeref.wiring` on EX-15b's pex netlist;
+each net's every wiring capacitor, the cells' own wiring included), beside the node's own capacitance from the
+sizing at tt (build/sizing/predictions.json, loop):
+
+| net | wiring (fF) | largest partners (fF) | own capacitance | wiring / own |
+|---|---|---|---|---|
+| A | 255.8 | VSS 171.0, B 47.4, QB 11.5 | C_A 1.243 pF (Q1, M1's drain, the pair's gate) + C_AB 1.176 pF | 10.5% |
+| B | 173.6 | VSS 81.0, A 47.4, VREF 24.9 | C_B 1.118 pF + C_AB 1.176 pF | 7.6% |
+| G | 237.9 | VDD 170.8, M 23.2, VSS 17.7 | 11.30 pF (3 C_gg of M1 to M3, the sink's drain) | 2.1% |
+| X | 72.7 | D 21.8, NB 17.0, VDD 14.0 | C_X 4.38 pF (in series with R_X) | 1.7% |
+| VREF | 52.8 | B 24.9, VSS 10.7, VDD 9.8 | cload 2 pF (the locked corners) | 2.6% |
+| D | 90.8 | X 21.8, VDD 16.8, NB 13.6 | C_D 0.60 pF since d3c84dd (0.87 pF before) | 15% |
+| M | 168.5 | VDD 79.9, VSS 23.5, G 23.2 | C_M 3.04 pF | 5.5% |
+
+- Most of it is the cells' own: cwr_amp alone gave A 107.6 and B 103.8 fF (the pair's gate strips), cwr_mirror G
+  174.9 fF (LAY-14a, LAY-14c). The top's channel adds tens of fF: QB's own top-level wiring is 5.8 fF (below).
+- A to B 47.4 fF: 16.5 in cwr_amp, the rest the neighbouring tracks and their branches.
+- Hand check of one net (HC-15, docs/studies/top_wiring/qb_hand.py, run once on the C_D 24 um build): QB's wiring
+  made at the top (the top's C(QB) less cwr_npn_cc's QB and cwr_rppd_array's R0_2, from `signoff extract`) is 5.818
+  fF; QB's top-level Metal2 and Metal3 measured in the GDS times the kit's Magic coefficients (area, perimeter,
+  sidewall to the nearest net within 8 um, less the fringe that neighbours take) give 5.849 fF, +0.5%. Without the
+  last term the hand figure is 8.95 fF (+54%). The fringe model is read from Magic's published source; the
+  installed Magic 8.3.629 was not compared with it.
+
+### Fault copies, LVS (TR5)
+
+Run **FL-15**: for each of the eight [[fault]] entries, a fresh worktree at 39d27dd, the patch applied, `make gds
+views`, then `signoff run signoff/bandgap.toml --only lvs -j 2`, 2026-12-21 (C_D 24 um; C_D's change moves no
+route).
+
+| fault | cwr_bandgap | lvs | what differs |
+|---|---|---|---|
+| rppd_ratio_20pct | 64,961 um^2 (304.495 x 213.340 um) | all 7 cells pass | R1A and R1B 34 -> 42 units: cwr_rppd_array 22.4 um wider, and so the block |
+| no_startup_device | 60,182 um^2 | all 7 pass | MSU gone from cwr_startup |
+| npn_ratio_1to1 | 60,182 um^2 | all 7 pass | Q2 256 -> 32 units, dummies 76 -> 300 |
+| pd_load_gate_grounded | 60,182 um^2 | all 7 pass | MPM becomes an NMOS on PD and VSS in cwr_pd |
+| no_guard_ring | 59,736 um^2 | cwr_npn_cc and cwr_bandgap fail, the other 5 pass | the patch's own: the ring carries the emitters' VSS and ties the npn13G2 substrate; the layout has more nets than the schematic (opens), no two schematic nets joined |
+| no_dummy_row | 60,182 um^2 | all 7 pass | 26 dummies not drawn; signoff's lvs drops shorted dummies, so only layoutcheck sees it |
+| mirror_no_dummies | 60,182 um^2 | all 7 pass | cwr_mirror's 2 dummies not drawn; the same |
+| mirror_units_swapped | 60,182 um^2 | all 7 pass | no netlist change (M1 and M3 are each one line, m = 4) |
+
+Every circuit fault's copy is LVS-clean on the whole block: a catch is the planted change, not a short from a stale
+route. The layout faults are caught by layoutcheck, not by a simulation.
+
+### Picture
+
+docs/pictures/cwr_bandgap.png (docs/pictures/draw_cells.py, from build/gds/cwr_bandgap.gds of d3c84dd).
 
 ## Faults
 

@@ -12,7 +12,7 @@ builds the covering test; its row stands in signoff/pending.
 | DR4 | Faults not rebuilt; `says` texts in clean output; ngspice under PDK=sky130A loads no model. | Both layout faults have `build = "make gds"`, never plain `make`. tests/test_layoutcheck.py asserts that no passing case prints "guard ring open" or "dummy missing". src/culwakeref/ngspice.py writes the kit's .spiceinit (then `set num_threads=1`) into each run folder and runs ngspice with PDK=ihp-sg13g2 and PDK_ROOT whatever the caller's environment says. tests/test_ngspice.py: one sg13_lv_nmos deck with an empty HOME and PDK=sky130A in the caller's environment gets the kit's gm through the runner; the same deck run by hand under PDK=sky130A finds no model. | Built: layout part in step 1, runner and gm test in step 2 (issue 6). The circuit faults' `build = "make gds views"` waits for them (step 3). |
 | DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built: sizing.py prints every term (0.588% at k = 32); vref_spread/schematic met, 0.607% over 40 seeds (SO-8); `make mc` (issue 8, docs/benches.md). The 0.5% aim is not met. Pending: culwakeref:sizing:spread_aim. |
 | DR6 | Power-down as first planned draws 10 to 33 uA. | pd bench at every corner, supply and temperature; a schematic case that grounds the load's gate fails ipd. | Built (issue 8): cwr_pd puts G, M, X and D at VDD and A, B, NB, S at VSS; ipd/schematic met, at most 0.382 uA at ff_bcs, 1.32 V, 85 C (SO-8). The case that grounds the load's gate: fault pd_load_gate_grounded (spec:ipd), 10.5 to 33.9 uA in its copy (FP-9, docs/benches.md). |
-| DR7 | No plain deck can measure the loop's phase margin after extraction. | src/culwakeref/loopgain.py (the loop bench) on a two-pole case with a hand-calculated phase margin, within 2 deg (tests/test_loopgain.py). | Built (issue 8): hand case 65.59 deg, script 65.589 deg; pm/schematic met, 49.5 to 78.4 deg (SO-8). Not yet run on an extracted netlist. |
+| DR7 | No plain deck can measure the loop's phase margin after extraction. | src/culwakeref/loopgain.py (the loop bench) on a two-pole case with a hand-calculated phase margin, within 2 deg (tests/test_loopgain.py). | Built (issue 8): hand case 65.59 deg, script 65.589 deg; pm/schematic met, 49.5 to 78.4 deg (SO-8). Issue 15: on the flat extracted block, G is found as the gate net of the PMOS units from VDD to VREF (M3), and a net named G must be it; a flat stand-in with 1.6 pF on G, 0.9 pF of it wiring capacitors, gives 51.782 deg against 51.79 by hand (tests/test_loopgain.py). pm met on the extracted block, 48.4 to 79.7 deg (EX-15b). |
 | DR8 | A one-stage amplifier has no headroom at ss_wcs, -40 C, 1.08 V. | psrr and loop rows at ss_wcs, 1.08 V, -40 C; a sizing test just past the headroom inequality refuses the design. The PSRR path split (`make psrr-paths`, tests/test_psrr_paths.py) is the study that covers the psrr row. | Headroom built (issue 7; slack 142 mV at fs_mixed, 1.08 V, 85 C after issue 8). Loop gain 28.9 to 38.5 dB (CI-8), not 60: psrr/schematic missed, 22.6 to 32.7 dB (SO-8). Pending: bandgap:spec:psrr/schematic, culwakeref:sizing:loop_gain. Study S-9 (docs/benches.md): two stages gave 62.5 to 68.8 dB and psrr 24.3 to 33.0 dB; not landed. Issue 13: the split of the present circuit (PS-13a) and tries 6 to 9 with a diode on G (docs/benches.md); try 6 shows the headroom failure again with a plain mirror load (pair V_DS 58 mV at ss_wcs, 1.08 V, -40 C); none landed. |
 | DR9 | The noise stretch row is out of reach by about 3x. | The noise bench's figure against a hand calculation of R3's share at one point. | Built (issue 8): a 253.5 kohm stand-in gives 20.168 uVrms against 20.169 by hand (tests/test_bench_checks.py); the block gives 167 to 214 uVrms (SO-8), missed as expected. |
 
@@ -39,7 +39,7 @@ section 11) that builds that test.
 | RR2 | The HBT was characterised at the wrong current density; a 2% hand check rejected the kit's own ΔV_BE. | src/culwakeref/hbt.py sweeps npn13G2 from 1 nA a unit and gives R1/R0 at Q1's and Q2's own unit currents (`r1_over_r0(corner, i, k)`); tests/test_hbt.py holds ΔV_BE at 27 C within 3% of V_T ln 8 and R1/R0 at 40 nA above R1/R0 at 1 uA. Figures: docs/characterisation.md. | Built: the characterisation (issue 6); the sizing reads V_BE(T, I) at Q1's own 32 nA a unit and solves the core with the PTAT current, the rppd TC and the mirror's lambda (issue 7, SZ-1: least-TC R1/R0 8.57 against 8.86 first order). |
 | RR3 | The headroom inequality was held at ss_wcs, not at the worst corner (fs, 1.08 V, -40 C, about 22 mV tighter). | A sizing test 1 mV past the inequality at fs, 1.08 V, -40 C is refused, naming the inequality and the corner. | Built (issue 7): the inequality is held at every corner, supply and temperature of the iq row; the worst for this topology is fs_mixed, 1.08 V, 85 C (SZ-1), not -40 C; tests/test_sizing.py: margin 1 mV past the slack refused, naming the inequality and the point; both orders of the points. |
 | RR4 | A power-down switch on VREF leaks while active (2.1 mV at ff, 85 C for 1 um) and costs TC. | The tc row at ff_bcs; the VREF prediction at 85 C counts the active leakage of every switch on a sized node. | No switch on VREF; the switches on A, B, X and D are 0.15 / 10 um (issue 8: at L 1 um they moved VREF by up to 10 mV at ff, 85 C). tc/schematic met, worst 42.3 ppm/C (SO-8). Their leakage is counted in the VREF and TC predictions since issue 13 (PR-13L: 1.550 nA each on A and B at ff_bcs, 1.32 V, 85 C, VREF +0.355 mV; the switches on X, D, G, M, NB and S listed against their nodes' currents, docs/sizing.md). Equal leakage on A and B does not cancel in VREF, as the architecture's power-down paragraph has it: the loop holds ΔV_BE and the mirror supplies the leaked current, so VREF rises by about I_L·R3 (tests/test_sizing.py, the stand-in core). tests/test_leakage.py holds the switches' table against a separate `.op`. |
-| RR5 | The start-up bench costs 50 us of transient a run, not 20; the run counts summed to 290, not 260. | The 2-core CI time in docs with the run count row by row; one extracted start-up run timed and re-planned above 14 s. | Built in part (issue 8): run count and 2-core CI time in docs/benches.md; one schematic start-up run at ss_wcs, 1.08 V, -40 C took 15.3 s. The step is 50 ns over all 50 us (one maximum step a run). Extracted timing: step 4. |
+| RR5 | The start-up bench costs 50 us of transient a run, not 20; the run counts summed to 290, not 260. | The 2-core CI time in docs with the run count row by row; one extracted start-up run timed and re-planned above 14 s. | Built in part (issue 8): run count and 2-core CI time in docs/benches.md; one schematic start-up run at ss_wcs, 1.08 V, -40 C took 15.3 s. The step is 50 ns over all 50 us (one maximum step a run). Issue 15 (RR5-15, docs/benches.md): one extracted start-up run at ss_wcs, 1.08 V, -40 C took 15.6 s wall on one thread, the machine otherwise idle, with 1202 time points (477 in the first wake, 259 in the sleep, 466 in the second); the schematic's was 16.0 s and 1214 points (RR5-9). Over the 14 s at which RR5 re-plans; a coarser sleep would save at most 259 of 1202 points (22%). The 2-core CI time: docs/benches.md. |
 
 ## Fourth review (TR1 to TR5)
 
@@ -48,8 +48,8 @@ the test or run that covers it.
 
 | ID | finding | covering test or run | state |
 |---|---|---|---|
-| TR1 | The MIM capacitors use Metal4, Metal5 and TopMetal1; lef.py writes OBS on Metal1 to Metal3 only. | signoff's lef check on cwr_amp and cwr_bandgap. | Built for cwr_amp (issue 14): its cmim plates and their vias lie over the rppd array; lef.py writes OBS on every metal that a cell draws, Metal1 to TopMetal1 (tests/test_lef.py). signoff's lef check passes on cwr_amp in LAY-14c; with OBS on Metal1 to Metal3 only it failed on 10 pieces of Metal4, Metal5 and TopMetal1 (a probe on the same GDS; docs/cells.md). cwr_bandgap: not laid out (step 6). |
-| TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 10 were not landed, and no sizing or Monte Carlo run was made on them). Issue 14 added dummies only, with the circuit unchanged (build/views/cwr_bandgap.spice the same): 2 PMOS in cwr_mirror, 4 npn13G2 in cwr_startup, 16 MOS in cwr_amp. Their mismatch samples deal the 40 seeds again: vref_spread 0.629% (`signoff sim signoff/bandgap.toml op --schematic` with the mirror's and the start-up's dummies), 0.6295% with the amplifier's too (LAY-14c's tree), against 0.607% in SO-8 and the 0.667% limit. `make mc RUNS=1000` was not run on the new list; MC-8a's 0.5655% is of the list before the dummies. |
+| TR1 | The MIM capacitors use Metal4, Metal5 and TopMetal1; lef.py writes OBS on Metal1 to Metal3 only. | signoff's lef check on cwr_amp and cwr_bandgap; tests/test_layout_top.py: the top cell itself draws no Metal4, Via3, Metal5, Via4, TopVia1 or TopMetal1. | Built. cwr_amp (issue 14): its cmim plates and their vias lie over the rppd array; lef.py writes OBS on every metal that a cell draws, Metal1 to TopMetal1 (tests/test_lef.py); with OBS on Metal1 to Metal3 only the lef check failed on 10 pieces of Metal4, Metal5 and TopMetal1 (a probe, docs/cells.md). cwr_bandgap (issue 15): routed on Metal2 and Metal3 (Metal1 inside the cells); views/cwr_bandgap.lef has OBS on Metal1 to TopMetal1 (cwr_amp's plates); signoff's lef check passes on all seven cells (LAY-15a, docs/cells.md). |
+| TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 10 were not landed, and no sizing or Monte Carlo run was made on them). Issue 14 added dummies only, with the circuit unchanged (build/views/cwr_bandgap.spice the same): 2 PMOS in cwr_mirror, 4 npn13G2 in cwr_startup, 16 MOS in cwr_amp. Their mismatch samples deal the 40 seeds again: vref_spread 0.629% (`signoff sim signoff/bandgap.toml op --schematic` with the mirror's and the start-up's dummies), 0.6295% with the amplifier's too (LAY-14c's tree), against 0.607% in SO-8 and the 0.667% limit. `make mc RUNS=1000` was not run on the new list; MC-8a's 0.5655% is of the list before the dummies. Issue 15, the extracted block: the extraction's device order deals the seeds again with every layout change. EX-15a (C_D 24 um) 0.510% over the 40 seeds; EX-15b (C_D 20 um, the same circuit at DC) 0.6618%, 0.7% under the limit. MC-15: 1000 samples on EX-15b's extracted netlist (`signoff sim signoff/bandgap.toml op --corner tt --samples 1000`) 0.5887%, the sizing's predicted 0.588%; at that sigma a 40-seed deal passes 0.667% with a chance of about 8 in 9 (chi-square, 39 degrees of freedom: 39 x (0.6667/0.5887)^2 = 50.0). `make mc RUNS=1000` (the schematic) was not run. |
 | TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. tests/test_layoutcheck_mos.py: the clean cwr_mirror prints neither "dummy missing" nor "centroids apart". | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). Issue 14 adds two layout faults of cwr_mirror: mirror_no_dummies (the row's end dummies not drawn; says "dummy missing") and mirror_units_swapped (the first M1 and M3 units exchanged; says "centroids apart", not "centroid offset", which a clean run prints). Both caught in LAY-14d, with no_guard_ring and no_dummy_row (docs/cells.md, Faults). In issue 14 the layout writer moved into src/culwakeref/bandgap/layout/ (commit ca793c3); no_guard_ring's and no_dummy_row's patches moved with the code in that commit, and each still made `make layoutcheck` print its text (checked by hand on the patched tree; LAY-14d). |
-| TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Not built: cwr_bandgap has no layout (step 6). |
-| TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Not built: the top cell is not placed (step 6). |
+| TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Built (issue 15). EX-15a, the first run with the top layout, failed on exactly this: 'nothing fails under the pending row' for vref_spread, tc, iq, ipd, pm and psrr/schematic. Commit d3c84dd gives the block its C_D and drops every bandgap:spec:ROW/schematic row and every row met on the extracted block; psrr alone stands, as bandgap:spec:psrr with its extracted figure (21.95 dB, EX-15b; docs/benches.md). |
+| TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Built (issue 15). The top is placed from the cells' drawn boxes (bandgap/layout/top.py): no coordinate is fixed. FL-15 (docs/cells.md): every circuit fault's copy (rppd_ratio_20pct, no_startup_device, npn_ratio_1to1, pd_load_gate_grounded) is LVS-clean on all seven cells; rppd_ratio_20pct's cwr_rppd_array is 22.4 um wider and the block with it. Of the layout faults, no_guard_ring's copy fails LVS on cwr_npn_cc (its own change: the ring carries the emitters' VSS); the other three pass. |

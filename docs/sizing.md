@@ -11,7 +11,7 @@ Topology now:
 - Mirror: M1, M2, M3 only; M4 is gone. The amplifier's bias no longer comes from G.
 - cwr_amp: MNB (3 units of 4 / 5 um) fed from VDD through R_B (rppd units) and MPB, a PMOS that PD opens; tail 2
   units; the follower sinks 8 units each; followers 15 / 1 um. C_X (cmim, 54 um a side, 4.37 pF) in series with R_X
-  (10 units, 133 kohm) from X to VDD; C_D (24 um a side, 0.86 pF) in series with R_Z (4 units) from D to VDD.
+  (10 units, 133 kohm) from X to VDD; C_D (20 um a side, 0.60 pF, since issue 15; 24 um and 0.86 pF before) in series with R_Z (4 units) from D to VDD.
 - cwr_startup: the replicas and the stack as before; MSU now sources current into A from VDD (1 / 0.5 um, gate S).
 - cwr_pd: G, M, X and D to VDD, A, B, NB and S to VSS; the switches on A, B, X and D are 0.15 / 10 um.
 
