@@ -18,7 +18,7 @@ ORDER = ["X", "G", "VDD", "A", "B", "VSS", "PD"]
 
 
 def term(net, x, side, width=top.WIRE):
-    return top.Terminal(net, x, side, 0, width)
+    return top.Terminal(net, x, side, width)
 
 
 # --- track_order ---

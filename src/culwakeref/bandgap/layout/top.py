@@ -17,7 +17,7 @@ Runs inside KLayout's own Python with the cell modules (see draw.py); imports on
 """
 import klayout.db as db
 
-from common import LABEL, M2, M3, PIN, PORT_LENGTH, TRACK, VIA, VIA2, Drawer, um
+from common import LABEL, M2, M3, PIN, PORT_LENGTH, TRACK, VIA, VIA2, Drawer
 
 WIRE = TRACK                # a signal's branch and track: 0.3 um
 WIDE = 1000                 # a VDD or VSS track, and its escapes: 1.0 um
@@ -34,18 +34,11 @@ PIN_INSIDE = 200            # a wire reaches this far into a cell's pin
 VIA_PITCH = VIA + 220       # Via2 centre to centre at least (V2.b 0.22 um)
 
 
-class Pin:
-    """A labelled pin of a placed cell: net (the top's), layer, box (top's frame, nm), edge of its cell."""
-
-    def __init__(self, inst: str, net: str, layer, box: db.Box, edge: str):
-        self.inst, self.net, self.layer, self.box, self.edge = inst, net, layer, box, edge
-
-
 class Terminal:
-    """Where a net enters the channel: x (nm), from 'above' or 'below', and the y its Metal3 branch starts at."""
+    """Where a net's branch enters the channel: x (nm), from 'above' or 'below', and the branch's width (nm)."""
 
-    def __init__(self, net: str, x: int, side: str, y_start: int, width: int):
-        self.net, self.x, self.side, self.y_start, self.width = net, x, side, y_start, width
+    def __init__(self, net: str, x: int, side: str, width: int):
+        self.net, self.x, self.side, self.width = net, x, side, width
 
 
 def cell_ports(ly: db.Layout, cell: db.Cell) -> list:
@@ -177,7 +170,10 @@ def draw_top(drawer: Drawer, devices: dict, draw_cell):
             if right_cell:
                 groups += [(right_cell, "left", "far"), (right_cell, "left", "side")]
             n = sum(len(escapes.get(g, [])) for g in groups)
-            gap = max(MIN_GAP, 2 * LANE_CLEAR + (n - 1) * LANE_PITCH) if n else (MIN_GAP if left_cell and right_cell else 0)
+            if n:
+                gap = max(MIN_GAP, 2 * LANE_CLEAR + (n - 1) * LANE_PITCH)
+            else:
+                gap = MIN_GAP if left_cell and right_cell else 0     # no lane: no room at a row's ends
             k = 0
             for g in groups:
                 lanes[g] = []
@@ -193,11 +189,10 @@ def draw_top(drawer: Drawer, devices: dict, draw_cell):
         if g[1] == "left" and g[2] == "side":
             lanes[g] = xs[::-1]
 
-    # Terminals, with the channel's y frame: below-row tops at y = 0, the lowest track's lower edge at CH_CLEAR.
-    # An above-row terminal's branch starts at the row's lower edge, which is known once the tracks are: its
-    # y_start holds the distance above that edge (added below).
+    # Terminals (x only: the track order needs no y), and what to draw once the tracks' y are known. The channel's
+    # frame: below-row tops at y = 0, the lowest track's lower edge at CH_CLEAR.
     terms = []
-    far_runs = []       # escapes round a cell, drawn once y is known
+    pin_wiring = []       # every pin's wiring: ('facing', ...) or ('side' or 'far', ..., side, lane x)
     for row, names in rows.items():
         for name in names:
             frame = frames[name]
@@ -207,15 +202,15 @@ def draw_top(drawer: Drawer, devices: dict, draw_cell):
                 edge = edge_of(box, frame)
                 w = net_width(net, wide)
                 if edge in ("bottom", "top") and edge == ("bottom" if row == "above" else "top"):
-                    terms.append(Terminal(net, dx + box.center().x, row, 0, min(w, box.width())))
-                    far_runs.append(("facing", row, name, port, layer, box.moved(dx, 0), net))
+                    terms.append(Terminal(net, dx + box.center().x, row, min(w, box.width())))
+                    pin_wiring.append(("facing", row, name, port, layer, box.moved(dx, 0), net))
             for (cname, side, kind), items in escapes.items():
                 if cname != name:
                     continue
                 for (port, layer, box), xl in zip(items, lanes[(cname, side, kind)]):
                     net = insts[name]["pins"].get(port, port)
-                    terms.append(Terminal(net, xl, row, 0, net_width(net, wide)))
-                    far_runs.append((kind, row, name, port, layer, box.moved(dx, 0), net, side, xl))
+                    terms.append(Terminal(net, xl, row, net_width(net, wide)))
+                    pin_wiring.append((kind, row, name, port, layer, box.moved(dx, 0), net, side, xl))
     for side in ("above", "below"):
         ts = sorted((t for t in terms if t.side == side), key=lambda t: t.x)
         for a, b in zip(ts, ts[1:]):
@@ -273,7 +268,7 @@ def draw_top(drawer: Drawer, devices: dict, draw_cell):
         if all(abs(x - xv) >= VIA_PITCH for xv in placed):
             drawer.via(VIA2, x, track_y[net])
             placed.append(x)
-    for run in far_runs:
+    for run in pin_wiring:
         kind, row, name, port, layer, box = run[:6]
         net = run[6]
         w = net_width(net, wide)
@@ -335,5 +330,3 @@ def draw_top(drawer: Drawer, devices: dict, draw_cell):
             drawer.box(M3, xl - half, min(y_from - REACH, -CH_CLEAR), xl + half, yt + REACH)
         track_via(net, xl)
 
-
-__all__ = ["draw_top", "track_order", "um"]

@@ -473,6 +473,12 @@ Later whole runs (.ci/run on a clean clone, empty HOME; all 8 cores unless said)
   seeds again, TR2), tc up to 42.32 ppm/C, iq up to 16.04 uA, startup 9.58 us, startup_mc 9.70 us, ipd 0.382 uA,
   psrr 22.62 dB worst, pm 49.49 deg least, startup_ramp 9.958 us: the circuit is unchanged.
 
+Issue 15 (the extracted block): the configuration's count is unchanged. `python -m culwakeref.runcount
+signoff/bandgap.toml` on d3c84dd: main pass 290 bench runs; fault copies 110 bench runs and 4 commands; the clean
+copy of the spec faults' rows 110 runs and 1 command (make layoutcheck): 510 bench runs in one whole signoff run.
+EX-15b's tree held 290 run folders under spec/ (line 15, loop 30, noise 5, op 70, pd 30, psrr 30, ramp 30, startup
+70, tempco 10). One extracted start-up run: 15.6 s, 1202 time points (RR5-15, docs/review.md RR5).
+
 ## Monte Carlo beyond CI (`make mc`)
 
 MC-8a: `make mc` (RUNS 1000, STARTUP_RUNS 100, SEED 7; samples 70001 on), CWR_JOBS=6, on this circuit.
