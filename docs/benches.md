@@ -476,7 +476,7 @@ Later whole runs (.ci/run on a clean clone, empty HOME; all 8 cores unless said)
 Issue 15 (the extracted block): the configuration's count is unchanged. `python -m culwakeref.runcount
 signoff/bandgap.toml` on d3c84dd: main pass 290 bench runs; fault copies 110 bench runs and 4 commands; the clean
 copy of the spec faults' rows 110 runs and 1 command (make layoutcheck): 510 bench runs in one whole signoff run.
-EX-15b's tree held 290 run folders under spec/ (line 15, loop 30, noise 5, op 70, pd 30, psrr 30, ramp 30, startup
+EX-15a's tree held 290 run folders under spec/ (line 15, loop 30, noise 5, op 70, pd 30, psrr 30, ramp 30, startup
 70, tempco 10). One extracted start-up run: 15.6 s, 1202 time points (RR5-15, docs/review.md RR5).
 
 ## Monte Carlo beyond CI (`make mc`)
