@@ -316,7 +316,7 @@ Runs named here (8-core machine, 2026-12-21):
   one core, LAY-14d). On the extracted copies: rppd_ratio_20pct, tc gave no value at 10 of 10 points (VREF
   leaves +-10%); npn_ratio_1to1, vref_spread no value in 40 of 40 samples; pd_load_gate_grounded, ipd 10.44 to
   33.80 uA at 30 of 30 points; no_startup_device, 999 at each of the 7 start-up points finished. Every copy
-  re-extracted. The layout faults: caught by layoutcheck as before. The whole faults check: the CI runs below.
+  re-extracted. The layout faults: caught by layoutcheck as before. The whole faults check: CI-22 (Run count).
 
 ### The rows: schematic and extracted
 
@@ -478,6 +478,15 @@ signoff/bandgap.toml` on d3c84dd: main pass 290 bench runs; fault copies 110 ben
 copy of the spec faults' rows 110 runs and 1 command (make layoutcheck): 510 bench runs in one whole signoff run.
 EX-15a's tree held 290 run folders under spec/ (line 15, loop 30, noise 5, op 70, pd 30, psrr 30, ramp 30, startup
 70, tempco 10). One extracted start-up run: 15.6 s, 1202 time points (RR5-15, docs/review.md RR5).
+
+- CI-22 (9248a3c, issue 15: cwr_bandgap laid out, every row on the extracted netlist): `taskset -c 0,1` (2 cores),
+  the machine otherwise idle, 2026-12-21: green, SIGNOFF OPEN (psrr alone open), lock PASS; drc, lvs, pex and lef
+  pass on all seven cells; faults 8 of 8; pytest 995 passed in 285 s; 3011 s in all (50.2 min, budget 60): spec
+  1824 s, faults 686 s, drc 40 s, lvs 31 s, pex 31 s; the rest (apt, venv, data, views, predict) about 115 s. Rows on
+  the extracted block: EX-15b's figures, the same to the printed digits (line 9365 to 36138 ppm/V, its sweep now
+  downward). Faults on the extracted copies: rppd_ratio_20pct by spec:tc (10 of 10 runs gave no value),
+  npn_ratio_1to1 by spec:vref_spread (40 of 40 no value), no_startup_device by spec:startup (11.7 to 999 us, 30 of 30
+  outside), pd_load_gate_grounded by spec:ipd (10.44 to 33.80 uA); the four layout faults by layoutcheck's texts.
 
 ## Monte Carlo beyond CI (`make mc`)
 

@@ -325,6 +325,7 @@ cwr_amp's MIM plate; EX-15b's pex is the extraction of d3c84dd's layout.
 | area | 60,182 um^2 (282.095 x 213.340 um) | LAY-15a, signoff lvs: cwr_bandgap.area_um2 |
 | against the 30,000 um^2 stretch row | 201% (missed; a stretch row gates nothing) | from the line above |
 | the six cells' own area | 41,726 um^2 (69%); the channel, gaps and lanes and the empty room above cwr_rppd_array (about 133 x 55 um) and below cwr_startup and cwr_pd (about 66 x 72 um) the rest | LAY-15a GDS |
+| wiring capacitance | 2,452.1 fF (the six cells' own and the top's) | CI-22, signoff pex: cwr_bandgap.wiring_fF |
 | devices | 636 in the extracted netlist (dummies included) | FL-15 (clean tree's count) |
 | drc, lvs, pex, lef | pass on cwr_bandgap and the six cells | LAY-15a, and every EX-15 run's tree |
 

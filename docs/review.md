@@ -8,7 +8,7 @@ builds the covering test; its row stands in signoff/pending.
 |---|---|---|---|
 | DR1 | The start-up row passes a core that never starts (VREF "settles" at 5 uV). | benches/startup.sp counts a wake only against an active operating point within +-10% of the sized VREF and prints 999 otherwise; tests/test_startup_bench.py: a stand-in stuck at zero prints 999; fault no_startup_device (MSU deleted) caught by spec:startup. | Built (issue 8). The fault's copy: startup/schematic 12.7 us to 999 at all 30 points (docs/benches.md). |
 | DR2 | The start-up can release into a second state when it senses A, not Q1's conduction. | Row startup_mc (10 fixed seeds, ss_wcs and ff_bcs) in every signoff run; `make mc` adds 100 start-up samples. | Built (issue 8): 8 npn13G2 replicas on A release S; startup_mc met on the schematic, 6.06 to 9.76 us (SO-8). `make mc` figures: docs/benches.md. |
-| DR3 | CI cannot finish as budgeted. | .ci/run prints the whole run's time on its last line; tests/test_budget.py counts runs per row from the configuration (src/culwakeref/runcount.py). | Built (issue 8): 290 runs in the main pass, held to the architecture's figures bench by bench; the 2-core CI time is in docs/benches.md. |
+| DR3 | CI cannot finish as budgeted. | .ci/run prints the whole run's time on its last line; tests/test_budget.py counts runs per row from the configuration (src/culwakeref/runcount.py). | Built (issue 8): 290 runs in the main pass, held to the architecture's figures bench by bench; the 2-core CI time is in docs/benches.md. Issue 15, the extracted block: CI-22 on 2 cores (taskset -c 0,1, the machine otherwise idle) 3011 s, 50.2 min against the 60 min budget; spec 1824 s, faults 686 s; 510 bench runs in the signoff run. |
 | DR4 | Faults not rebuilt; `says` texts in clean output; ngspice under PDK=sky130A loads no model. | Both layout faults have `build = "make gds"`, never plain `make`. tests/test_layoutcheck.py asserts that no passing case prints "guard ring open" or "dummy missing". src/culwakeref/ngspice.py writes the kit's .spiceinit (then `set num_threads=1`) into each run folder and runs ngspice with PDK=ihp-sg13g2 and PDK_ROOT whatever the caller's environment says. tests/test_ngspice.py: one sg13_lv_nmos deck with an empty HOME and PDK=sky130A in the caller's environment gets the kit's gm through the runner; the same deck run by hand under PDK=sky130A finds no model. | Built: layout part in step 1, runner and gm test in step 2 (issue 6). The circuit faults' `build = "make gds views"` waits for them (step 3). |
 | DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built: sizing.py prints every term (0.588% at k = 32); vref_spread/schematic met, 0.607% over 40 seeds (SO-8); `make mc` (issue 8, docs/benches.md). The 0.5% aim is not met. Pending: culwakeref:sizing:spread_aim. |
 | DR6 | Power-down as first planned draws 10 to 33 uA. | pd bench at every corner, supply and temperature; a schematic case that grounds the load's gate fails ipd. | Built (issue 8): cwr_pd puts G, M, X and D at VDD and A, B, NB, S at VSS; ipd/schematic met, at most 0.382 uA at ff_bcs, 1.32 V, 85 C (SO-8). The case that grounds the load's gate: fault pd_load_gate_grounded (spec:ipd), 10.5 to 33.9 uA in its copy (FP-9, docs/benches.md). |
@@ -52,4 +52,4 @@ the test or run that covers it.
 | TR2 | The spread row sits at 85% of its limit, and every change of the device list deals its 40 seeds again. | `make mc RUNS=1000` on each new circuit, beside the sizing's predicted sigma/mean (at most 0.589%, and the 1000-sample figure at most 0.5655%). | The device list did not change in issue 13 (tries 6 to 10 were not landed, and no sizing or Monte Carlo run was made on them). Issue 14 added dummies only, with the circuit unchanged (build/views/cwr_bandgap.spice the same): 2 PMOS in cwr_mirror, 4 npn13G2 in cwr_startup, 16 MOS in cwr_amp. Their mismatch samples deal the 40 seeds again: vref_spread 0.629% (`signoff sim signoff/bandgap.toml op --schematic` with the mirror's and the start-up's dummies), 0.6295% with the amplifier's too (LAY-14c's tree), against 0.607% in SO-8 and the 0.667% limit. `make mc RUNS=1000` was not run on the new list; MC-8a's 0.5655% is of the list before the dummies. Issue 15, the extracted block: the extraction's device order deals the seeds again with every layout change. EX-15a (C_D 24 um) 0.510% over the 40 seeds; EX-15b (C_D 20 um, the same circuit at DC) 0.6618%, 0.7% under the limit. MC-15: 1000 samples on EX-15b's extracted netlist (`signoff sim signoff/bandgap.toml op --corner tt --samples 1000`) 0.5887%, the sizing's predicted 0.588%; at that sigma a 40-seed deal passes 0.667% with a chance of about 8 in 9 (chi-square, 39 degrees of freedom: 39 x (0.6667/0.5887)^2 = 50.0). `make mc RUNS=1000` (the schematic) was not run. |
 | TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. tests/test_layoutcheck_mos.py: the clean cwr_mirror prints neither "dummy missing" nor "centroids apart". | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). Issue 14 adds two layout faults of cwr_mirror: mirror_no_dummies (the row's end dummies not drawn; says "dummy missing") and mirror_units_swapped (the first M1 and M3 units exchanged; says "centroids apart", not "centroid offset", which a clean run prints). Both caught in LAY-14d, with no_guard_ring and no_dummy_row (docs/cells.md, Faults). In issue 14 the layout writer moved into src/culwakeref/bandgap/layout/ (commit ca793c3); no_guard_ring's and no_dummy_row's patches moved with the code in that commit, and each still made `make layoutcheck` print its text (checked by hand on the patched tree; LAY-14d). |
 | TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Built (issue 15). EX-15a, the first run with the top layout, failed on exactly this: 'nothing fails under the pending row' for vref_spread, tc, iq, ipd, pm and psrr/schematic. Commit d3c84dd gives the block its C_D and drops every bandgap:spec:ROW/schematic row and every row met on the extracted block; psrr alone stands, as bandgap:spec:psrr with its extracted figure (21.95 dB, EX-15b; docs/benches.md). |
-| TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Built (issue 15). The top is placed from the cells' drawn boxes (bandgap/layout/top.py): no coordinate is fixed. FL-15 (docs/cells.md): every circuit fault's copy (rppd_ratio_20pct, no_startup_device, npn_ratio_1to1, pd_load_gate_grounded) is LVS-clean on all seven cells; rppd_ratio_20pct's cwr_rppd_array is 22.4 um wider and the block with it. Of the layout faults, no_guard_ring's copy fails LVS on cwr_npn_cc (its own change: the ring carries the emitters' VSS); the other three pass. |
+| TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Built (issue 15). The top is placed from the cells' drawn boxes (bandgap/layout/top.py): no coordinate is fixed. FL-15 (docs/cells.md): every circuit fault's copy (rppd_ratio_20pct, no_startup_device, npn_ratio_1to1, pd_load_gate_grounded) is LVS-clean on all seven cells; rppd_ratio_20pct's cwr_rppd_array is 22.4 um wider and the block with it. Of the layout faults, no_guard_ring's copy fails LVS on cwr_npn_cc (its own change: the ring carries the emitters' VSS); the other three pass. Every fault caught in CI-22 on the extracted copies, each by its planted change (docs/benches.md). |
