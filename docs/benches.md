@@ -305,7 +305,7 @@ every corner, supply and temperature, the Monte Carlo rows included; signoff mak
 
 Runs named here (8-core machine, 2026-12-21):
 - **EX-15a**: `signoff run signoff/bandgap.toml --only spec -j 8` on 39d27dd (C_D 24 um), 932 s. The line run at
-  sf_mixed, 85 C hung in its first point and was stopped by hand after about 15 min (no value; a stretch row).
+  sf_mixed, 85 C hung in its first point and was stopped by hand (no value; a stretch row).
 - **EX-15b**: the same with `culwakeref views --set cwr_amp.cd_w_um=20 --set cwr_amp.cd_l_um=20` on 39d27dd (the
   netlists of d3c84dd, where the sizing's C_D became 20 um), -j 4 beside another -j 4 run, 1200 s.
 - **SCH-15b**: `signoff sim signoff/bandgap.toml startup ramp loop psrr --schematic -j 8` on EX-15b's tree, 213 s.
@@ -353,9 +353,9 @@ Extracted: EX-15b (C_D 20 um, the design of d3c84dd). Schematic: the same circui
 - Wiring capacitance: docs/cells.md (cwr_bandgap, wiring): A 256, B 174, G 238, X 73, VREF 53, D 91, M 169 fF.
 - Every npn13G2 as `npn13g2 nx=1`: signoff writes no le, we or selft. The kit's defaults then hold: le 0.96 um and we
   0.12 um (drawn 0.9 and 0.07 um; the model's currents and capacitances scale with Nx only, so they do not change
-  it), and selft = 1 (self-heating on; the schematic has selft = 0). At these currents the heating is about 11 kK/W x
+  it), and selft = 1 (self-heating on; the schematic has selft = 0). At these currents the heating is at most about 11 kK/W x
   1 uW, 0.01 K. But the thermal node made ngspice's first Newton iteration give NaN at sf_mixed, 85 C, 1.08 V: the
-  op hung in gmin stepping (EX-15a's first try, stopped after 20 min). With selft = 0 written by hand into the same
+  op hung in gmin stepping (a `signoff sim signoff/bandgap.toml op` run before EX-15a, stopped after 18 min). With selft = 0 written by hand into the same
   netlist the op converged in seconds (VREF 0.587919 V); with selft = 1 and `noopiter` it converged too (0.587917 V).
   signoff/bandgap.toml's options carry `noopiter` since 39d27dd. The line bench's dc sweep did not honour it at that
   point: it sweeps down from 1.32 V since d3c84dd (36138 ppm/V; 36111 ppm/V with selft = 0, the same point).
