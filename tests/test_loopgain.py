@@ -298,6 +298,11 @@ def test_netlist_faults(tmp_path, case, message, order):
 ])
 def test_garbled_device_line_fails(tmp_path, old, new, message):
     """A device line short of nodes or of its model fails, on G (X3) or off it (the dummy X2)."""
+    assert_flat_wired_edit_fails(tmp_path, old, new, message)
+
+
+def assert_flat_wired_edit_fails(tmp_path, old, new, message):
+    """flat_wired.spice with one edit: an InputError of exactly that message, and no run folder made."""
     text = (CASES / "flat_wired.spice").read_text()
     assert old in text
     with pytest.raises(InputError) as caught:
@@ -322,11 +327,7 @@ def test_garbled_device_line_in_a_subcircuit_fails(tmp_path):
      f"an inner net"),
 ])
 def test_ports_fault(tmp_path, old, new, message):
-    text = (CASES / "flat_wired.spice").read_text()
-    assert old in text
-    with pytest.raises(InputError) as caught:
-        loopgain.measure(text.replace(old, new), HEADER, tmp_path)
-    assert str(caught.value) == message
+    assert_flat_wired_edit_fails(tmp_path, old, new, message)
 
 
 def test_no_cwr_bandgap(tmp_path):
