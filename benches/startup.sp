@@ -18,6 +18,9 @@ Vsized sized 0 {vref_sized_v}
 * Tighter than ngspice's 1e-3: with the kit's HBTs the start of the transient stopped on 'timestep too small'.
 .option reltol=1e-4
 .control
+* When gmin and source stepping fail, ngspice 45 takes a 10 us transient from 0, settled or not, as the operating point:
+* word 4 = 0 refuses it; words 1 to 3 restate noopiter and one gmin and one source stepping (culwakeref.ngspice).
+optran 0 1 1 0 10u 0
 op
 let vfinal_op = v(vref)
 let vsized_op = v(sized)

@@ -6,6 +6,9 @@ Vpd PD 0 0
 Cload VREF 0 {cload}
 Vsized sized 0 {vref_sized_v}
 .control
+* When gmin and source stepping fail, ngspice 45 takes a 10 us transient from 0, settled or not, as the operating point:
+* word 4 = 0 refuses it; words 1 to 3 restate noopiter and one gmin and one source stepping (culwakeref.ngspice).
+optran 0 1 1 0 10u 0
 dc temp -40 85 5
 let vr = v(vref)
 let vref_sized = v(sized)[0]

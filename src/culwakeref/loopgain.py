@@ -389,6 +389,8 @@ Cload VREF 0 {{cload}}
 Vtian G_DRIVE {GATES_NET} dc 0 ac 1
 Itian 0 G_DRIVE dc 0 ac 0
 .control
+* No transient operating point: culwakeref.ngspice.NO_TRANSIENT_OP says why.
+{ngspice.NO_TRANSIENT_OP}
 set wr_singlescale
 set wr_vecnames
 * Voltage injection: A = v(g_drive), B = i(vtian).

@@ -28,6 +28,14 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 # Lines by which ngspice reports a failed run while still exiting 0 in batch mode.
 ERROR_LINE = re.compile(r"\berror\b|simulation\(s\) aborted|timestep too small|unable to find definition"
                         r"|no such vector|unknown subckt|unknown model", re.IGNORECASE)
+# The first line in .control of every deck that takes an operating point of the block (op, dc, ac, noise, tran
+# without uic): benches/*.sp as text, loopgain and psrr_paths from here. When gmin and source stepping fail,
+# ngspice 45 takes the state after a 10 us transient from 0 as the operating point and reports success; on a slow
+# self-biased circuit that state need not have settled. Word 4 = 0 deselects it: the point fails and gives no
+# figure. Words 1 to 3 overwrite .option noopiter, gminsteps and srcsteps, so they restate them: 0, noopiter on
+# (signoff's [spice] options); 1 and 1, ngspice's default gmin and source stepping. Words 5 and 6 (10 us, no ramp)
+# are ngspice's defaults, unused.
+NO_TRANSIENT_OP = "optran 0 1 1 0 10u 0"
 
 
 class SimulationError(RuntimeError):

@@ -162,6 +162,8 @@ def deck_text(header: list[str], devices: list[str], groups: list[str], driven: 
         "Cload VREF 0 {cload}",
         "Vsized sized 0 {vref_sized_v}",
         ".control",
+        "* No transient operating point: culwakeref.ngspice.NO_TRANSIENT_OP says why.",
+        ngspice.NO_TRANSIENT_OP,
         "op",
         "let vref_op = v(vref)",
         "let vsized_op = v(sized)",
