@@ -54,21 +54,26 @@ SEED ?= 7
 mc: venv views
 	$(RUN) -m culwakeref.cli mc --runs $(RUNS) --startup-runs $(STARTUP_RUNS) --seed $(SEED)
 
-# VREF's response to VDD split by group of VDD connections (circuit.VDD_GROUPS), on build/views:
-# `make psrr-paths CORNER=ss_wcs VDD=1.08 TEMP=85`. Only the command line sets the three; a VDD or TEMP in the
-# environment is not read.
+# VREF's response to VDD split by group of VDD connections (circuit.VDD_GROUPS, or FOLDED_VDD_GROUPS when the
+# views are the folded amplifier's), on build/views or VIEWS=DIR:
+# `make psrr-paths CORNER=ss_wcs VDD=1.08 TEMP=85 [VIEWS=/tmp/folded/views]`. Only the command line sets the four; a
+# VDD, TEMP or VIEWS in the environment is not read.
 PSRR_CORNER := $(if $(filter command line,$(origin CORNER)),$(CORNER),ss_wcs)
 PSRR_VDD := $(if $(filter command line,$(origin VDD)),$(VDD),1.08)
 PSRR_TEMP := $(if $(filter command line,$(origin TEMP)),$(TEMP),85)
+PSRR_VIEWS := $(if $(filter command line,$(origin VIEWS)),--views $(VIEWS))
 psrr-paths: venv
-	$(RUN) -m culwakeref.cli psrr-paths --corner $(PSRR_CORNER) --vdd $(PSRR_VDD) --temp $(PSRR_TEMP)
+	$(RUN) -m culwakeref.cli psrr-paths --corner $(PSRR_CORNER) --vdd $(PSRR_VDD) --temp $(PSRR_TEMP) $(PSRR_VIEWS)
 
 # gds and views draw the sized parameters; a fault's patched generator rebuilds them here (RR1).
+# `make views AMP=folded`: the second amplifier (issue 20), SPICE only for the cells it changes (no layout yet).
+# Only the command line sets AMP; an AMP in the environment is not read.
+AMP_ARG := $(if $(filter command line,$(origin AMP)),--amp $(AMP))
 gds: venv size
-	$(RUN) -m culwakeref.cli gds
+	$(RUN) -m culwakeref.cli gds $(AMP_ARG)
 
 views: venv size
-	$(RUN) -m culwakeref.cli views
+	$(RUN) -m culwakeref.cli views $(AMP_ARG)
 
 # Copies the views just built over the committed ones; signoff's [[rebuilt]] holds them equal.
 update-views: views

@@ -4,8 +4,9 @@ Stand-ins in tests/cases/loop/: subcircuits cwr_bandgap (VDD VSS PD VREF) whose 
 R || C nodes; their sg13_lv_nmos and sg13_lv_pmos are stand-in subcircuits (gate R || C or none, drain VCCS), not the
 kit's devices, and header.spice loads no kit model. Each has the mirror's M3 (sg13_lv_pmos, drain VREF, source VDD),
 whose gate names net G to the bench. two_pole*.spice are hierarchical or flat without wiring; flat_wired*.spice are
-flat as Magic extracts cwr_bandgap (X0, X1, ..., wiring capacitors Cw0, Cw1, ...). One run is on the real schematic
-(build/views, `make views`).
+flat as Magic extracts cwr_bandgap (X0, X1, ..., wiring capacitors Cw0, Cw1, ...); folded.spice is hierarchical as the
+folded block (circuit.folded_bandgap_devices): G's gates all in cwr_mirror, its drains in cwr_amp, cwr_startup and
+cwr_pd. One run is on the real schematic (build/views, `make views`).
 """
 import math
 import os
@@ -60,6 +61,20 @@ PM_WIRED_DEG_HAND = 51.79
 PM_UNWIRED_DEG = 67.90
 M3_KIND = "sg13_lv_pmos with drain on VREF and source on VDD"
 
+# Hand calculation of tests/cases/loop/folded.spice (values from the file):
+#   G, p1: driving side R2 = 2 Mohm || C2 = 99.155 pF; gate side M3 and M4, each RG = 4 Mohm || CG = 30 pF. One node:
+#          R_G = 2 Mohm || 2 Mohm = 1 Mohm, C_G = 99.155 + 60 = 159.155 pF; p1 = 1/(2 pi R_G C_G) = 1000.0 Hz
+#   F, p2: MNCA in common gate, GMC = 100 uS; CF = 10 pF and nothing else on F, so all of M4's current reaches G:
+#          p2 = GMC/(2 pi CF) = 1.5915 MHz
+#   T(0) = GM4 R_G = 1 mS * 1 Mohm = 1000 (60.00 dB); |T(f)| = 1 at f = 876.05 kHz
+#   pm = 180 - atan(876.05 kHz / 1 kHz) - atan(876.05 kHz / 1.5915 MHz) = 180 - 89.935 - 28.830 = 61.24 deg
+#   MSG0 and MPG carry no current: v(S, GS1) = v(VDD, PDB) = 0. Without the gate side (R_G = 2 Mohm, C_G = 99.155 pF):
+#   T(0) = 2000, p1 = 802.6 Hz, pm = 51.69 deg, so the case tells whether the gate side is counted, by 9.5 deg.
+P2_FOLDED_HZ = 1.5915e6
+F0DB_FOLDED_HZ_HAND = 876.05e3
+PM_FOLDED_DEG_HAND = 61.24
+PM_FOLDED_DRIVE_ONLY_DEG = 51.69
+
 
 def measure_case(tmp_path: Path, name: str, header: str = HEADER, order: str = "as written") -> dict:
     text = (CASES / name).read_text()
@@ -85,7 +100,8 @@ def phase_margin_deg(f_hz: float, p1_hz: float, p2_hz: float) -> float:
 
 
 @pytest.mark.parametrize("p2_hz, f0db_hz, pm_deg", [(P2_HZ, F0DB_HZ_HAND, PM_DEG_HAND),
-                                                    (P2_WIRED_HZ, F0DB_WIRED_HZ_HAND, PM_WIRED_DEG_HAND)])
+                                                    (P2_WIRED_HZ, F0DB_WIRED_HZ_HAND, PM_WIRED_DEG_HAND),
+                                                    (P2_FOLDED_HZ, F0DB_FOLDED_HZ_HAND, PM_FOLDED_DEG_HAND)])
 def test_hand_calculation_itself(p2_hz, f0db_hz, pm_deg):
     """The written-out numbers above agree with their own formulas."""
     assert crossing_hz(T0_HAND, P1_HZ, p2_hz) == pytest.approx(f0db_hz, rel=1e-4)
@@ -99,6 +115,17 @@ def test_wired_hand_calculation_values():
     p2_unwired_hz = 1 / (2 * math.pi * r_ohm * (0.4e-12 + 3 * 0.1e-12))
     unwired_pm = phase_margin_deg(crossing_hz(T0_HAND, P1_HZ, p2_unwired_hz), P1_HZ, p2_unwired_hz)
     assert unwired_pm == pytest.approx(PM_UNWIRED_DEG, abs=0.01)
+
+
+def test_folded_hand_calculation_values():
+    """T(0), p1 and p2 from the file's values, and the margin without the gate side, as written above."""
+    r_g_ohm = 1 / (1 / 2e6 + 2 / 4e6)
+    assert 1e-3 * r_g_ohm == pytest.approx(T0_HAND, rel=1e-9)
+    assert 1 / (2 * math.pi * r_g_ohm * (99.155e-12 + 2 * 30e-12)) == pytest.approx(P1_HZ, rel=1e-4)
+    assert 100e-6 / (2 * math.pi * 10e-12) == pytest.approx(P2_FOLDED_HZ, rel=1e-4)
+    p1_drive_hz = 1 / (2 * math.pi * 2e6 * 99.155e-12)
+    drive_pm = phase_margin_deg(crossing_hz(1e-3 * 2e6, p1_drive_hz, P2_FOLDED_HZ), p1_drive_hz, P2_FOLDED_HZ)
+    assert drive_pm == pytest.approx(PM_FOLDED_DRIVE_ONLY_DEG, abs=0.01)
 
 
 @pytest.mark.parametrize("case", ["two_pole.spice", "two_pole_flat.spice"])
@@ -134,6 +161,21 @@ def test_flat_wired_against_hand_calculation(tmp_path, case, net, order):
     assert figures["net"] == net
     taken = "" if net == "G" else f"net net17 taken as G: the gate net of the mirror's M3 units X1, X3 ({M3_KIND})"
     assert figures["taken"] == taken
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_folded_against_hand_calculation(tmp_path, order):
+    """Shaped like the folded block: pm within 2 deg of the hand 61.24 deg (51.69 deg without the gate side), gain
+    within 0.1 dB. XMIR's pin G (gates only) moves; XAMP's, XSU's and XPD's (drains only), R2 and C2 stay on G."""
+    figures = measure_case(tmp_path, "folded.spice", order=order)
+    assert abs(figures["pm_deg"] - PM_FOLDED_DEG_HAND) <= 2.0, figures
+    assert abs(figures["gain_db"] - GAIN_DB_HAND) <= 0.1, figures
+    assert figures["f_0db_hz"] == pytest.approx(F0DB_FOLDED_HZ_HAND, rel=0.02)
+    assert figures["crossings"] == 1
+    assert figures["moved"] == ["pin G of XMIR (cwr_mirror: 2 MOS gates)"]
+    assert sorted(figures["driving"]) == ["C2", "R2", "pin G of XAMP (cwr_amp)", "pin G of XPD (cwr_pd)",
+                                          "pin G of XSU (cwr_startup)"]
+    assert (figures["net"], figures["taken"]) == ("G", "")
 
 
 def test_hierarchical_g_renamed_is_found(tmp_path):

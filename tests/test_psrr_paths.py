@@ -2,6 +2,7 @@
 the split on the real schematic against the plain run and signoff's psrr bench.
 
 Stand-ins in tests/cases/psrr_paths/ (kit device names; only no_vref.spice is simulated, with the kit's models).
+The folded block's groups and the topology are held on netlists generated here (default parameters, not simulated).
 The real run reads build/views (`make views`).
 """
 import re
@@ -12,7 +13,8 @@ from pathlib import Path
 import pytest
 
 from culwakeref import cli, predict, psrr_paths
-from culwakeref.bandgap import circuit
+from culwakeref.bandgap import circuit, netlist
+from culwakeref.bandgap.params import BandgapParams
 from culwakeref.errors import InputError
 from culwakeref.kit import tool
 from culwakeref.ngspice import SimulationError
@@ -48,6 +50,71 @@ def test_group_faults_name_the_device(tmp_path, case, groups, message):
         psrr_paths.measure((CASES / case).read_text(), [], groups, tmp_path / "runs")
     assert "\n" not in str(caught.value)
     assert not (tmp_path / "runs").exists()          # refused before any run
+
+
+# --- the folded block's groups and the topology ----------------------------------------------------------------------
+
+def block_netlist(amp_topology: str) -> str:
+    """The cells' netlists as `culwakeref views` writes them, for default parameters and one amplifier topology."""
+    cells = circuit.bandgap_devices(BandgapParams(amp_topology=amp_topology))
+    return "\n".join(netlist.subckt(cells[c], source="tests/test_psrr_paths.py") for c in predict.CELLS)
+
+
+FOLDED = block_netlist("folded")
+FOLDED_DEVICES = psrr_paths.flatten(FOLDED)
+FOLDED_ON_VDD = [d.path for d in FOLDED_DEVICES if d.on_supply]
+
+
+def test_folded_groups_hold_every_vdd_connection_once():
+    owner = psrr_paths.check_groups(FOLDED_DEVICES, circuit.FOLDED_VDD_GROUPS)
+    assert sorted(owner) == sorted(FOLDED_ON_VDD)
+    assert sum(len(paths) for paths in circuit.FOLDED_VDD_GROUPS.values()) == len(FOLDED_ON_VDD)
+
+
+@pytest.mark.parametrize("path", FOLDED_ON_VDD)
+def test_folded_device_left_out_is_refused(path):
+    groups = {g: tuple(p for p in paths if p != path) for g, paths in circuit.FOLDED_VDD_GROUPS.items()}
+    groups = {g: paths for g, paths in groups.items() if paths}
+    with pytest.raises(InputError, match=f"^on VDD in no VDD group: {re.escape(path)}$"):
+        psrr_paths.check_groups(FOLDED_DEVICES, groups)
+
+
+@pytest.mark.parametrize("path", FOLDED_ON_VDD)
+def test_folded_device_in_two_groups_is_refused(path):
+    own = next(g for g, paths in circuit.FOLDED_VDD_GROUPS.items() if path in paths)
+    other = next(g for g in circuit.FOLDED_VDD_GROUPS if g != own)
+    groups = dict(circuit.FOLDED_VDD_GROUPS)
+    groups[other] += (path,)
+    first, second = [g for g in groups if g in (own, other)]
+    with pytest.raises(InputError, match=f"^{re.escape(path)} is in two VDD groups, {first} and {second}$"):
+        psrr_paths.check_groups(FOLDED_DEVICES, groups)
+
+
+def test_topology_of_both_blocks():
+    assert psrr_paths.topology(FOLDED) == "folded"
+    assert psrr_paths.topology(block_netlist("follower")) == "follower"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt cwr_amp VDD VSS A B G NB FA FB CP CN N NN NG T", ".subckt cwr_amp VDD VSS A B G NB FA FB CP CN N NN NG",
+     "cwr_amp has ports VDD VSS A B G NB FA FB CP CN N NN NG: neither the follower amplifier's nor the folded one's"),
+    (".subckt cwr_amp ", ".subckt cwr_amp2 ", "the netlists define no subcircuit cwr_amp"),
+])
+def test_topology_of_a_garbled_netlist_is_refused(old, new, message):
+    assert old in FOLDED
+    with pytest.raises(InputError, match=f"^{re.escape(message)}") as caught:
+        psrr_paths.topology(FOLDED.replace(old, new))
+    assert "\n" not in str(caught.value)
+
+
+def test_views_option_reads_that_folder(tmp_path, monkeypatch, capsys):
+    """--views names the folder read; BUILD/views is not looked at."""
+    monkeypatch.chdir(ROOT)
+    views = tmp_path / "elsewhere"
+    assert cli.main(["psrr-paths", "--corner", "ss_wcs", "--views", str(views), "--build", str(tmp_path)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and f"{views / 'cwr_npn_cc.spice'} is missing" in err[0]
+    assert not (tmp_path / "psrr_paths").exists()
 
 
 # --- a run without a figure --------------------------------------------------------------------------------------

@@ -6,10 +6,11 @@
     culwakeref leakage                                                         power-down switches' off current
     culwakeref size  [--spec FILE]                                             sized parameters in build/sizing
     culwakeref gds   [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists and GDS of the laid-out cells
-    culwakeref views [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT]   device lists, SPICE of every cell, GDS and LEF
+    culwakeref views [--cell NAME]... [--set CELL.NAME=VALUE]... [--kit KIT] [--amp follower|folded]
+                                                                               device lists, SPICE of every cell, GDS and LEF
     culwakeref predict                                                         the sizing's predictions against ngspice
     culwakeref mc [--runs N] [--startup-runs N] [--seed S]                     Monte Carlo: VREF spread, start-up (make mc)
-    culwakeref psrr-paths --corner C [--vdd V] [--temp T]                      VREF's response to VDD by group of VDD connections
+    culwakeref psrr-paths --corner C [--vdd V] [--temp T] [--views DIR]        VREF's response to VDD by group of VDD connections
 
 gds and views read the sized parameters (--params, default BUILD/sizing/bandgap.json); --set overrides a laid-out
 cell's parameter on top of them.
@@ -28,8 +29,8 @@ from pathlib import Path
 from culwakeref.bandgap import circuit, lef, netlist
 from dataclasses import replace
 
-from culwakeref.bandgap.params import (AmpParams, MirrorParams, NpnCcParams, PdParams, RppdArrayParams, StartupParams,
-                                        bandgap_from_dict, from_overrides)
+from culwakeref.bandgap.params import (AMP_TOPOLOGIES, AmpParams, FoldedAmpParams, MirrorParams, NpnCcParams, PdParams, RppdArrayParams,
+                                        StartupParams, bandgap_from_dict, from_overrides)
 from culwakeref.errors import InputError
 from culwakeref.kit import klayout_path, tool
 from culwakeref.ngspice import SimulationError
@@ -73,18 +74,25 @@ def read_params(path: Path):
     return bandgap_from_dict(data)
 
 
-def plan(cells: list[str], sets: list[str], kit: str | None, params_path: Path) -> dict[str, dict]:
-    """Parameters -> device lists, for every cell asked; all validation happens here, nothing is written."""
+def plan(cells: list[str], sets: list[str], kit: str | None, params_path: Path,
+         amp: str | None = None) -> dict[str, dict]:
+    """Parameters -> device lists, for every cell asked; all validation happens here, nothing is written.
+    amp: the amplifier's topology (params.AMP_TOPOLOGIES), over the sized one; --set cwr_amp.NAME then names a
+    parameter of that topology's set (AmpParams or FoldedAmpParams)."""
     overrides = _overrides(cells, sets, kit)
     sized = read_params(params_path)
+    if amp is not None:
+        sized = replace(sized, amp_topology=amp)   # BandgapParams refuses an unknown topology
     parts = {}
     for cell, (cls, field) in CELLS.items():
+        if cell == circuit.AMP and sized.amp_topology == "folded":
+            cls, field = FoldedAmpParams, "folded"
         given = from_overrides(cls, overrides.get(cell, {}))   # validates names and values
         base = getattr(sized, field)
         changed = {name: getattr(given, name) for name in overrides.get(cell, {})}
         parts[field] = replace(base, **changed) if changed else base
     if kit is not None:
-        for field in ("mirror", "amp", "startup", "pd"):
+        for field in ("mirror", "amp", "startup", "pd", "folded"):
             parts[field] = replace(parts.get(field, getattr(sized, field)), kit=kit)
     lists = circuit.bandgap_devices(replace(sized, **parts))
     return {cell: lists[cell] for cell in cells}
@@ -105,8 +113,9 @@ def write_gds(devices: dict, build: Path) -> Path:
     return gds
 
 
-def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_dir: Path, params_path: Path) -> None:
-    lists = plan(cells, sets, kit, params_path)
+def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_dir: Path, params_path: Path,
+          amp: str | None = None) -> None:
+    lists = plan(cells, sets, kit, params_path, amp)
     tool("klayout")
     klayout_path()
     for sub in ("devices", "gds", "views"):
@@ -114,14 +123,24 @@ def build(step: str, cells: list[str], sets: list[str], kit: str | None, build_d
     for cell, devices in lists.items():
         source = build_dir / "devices" / f"{cell}.json"
         source.write_text(json.dumps(devices, indent=1) + "\n")
-        gds = write_gds(devices, build_dir)
-        print(f"{cell}: {len(devices['devices'])} devices -> {gds}")
+        drawn = devices["layout"]["style"] != "none"
+        if drawn:
+            gds = write_gds(devices, build_dir)
+            print(f"{cell}: {len(devices['devices'])} devices -> {gds}")
+        else:
+            # The folded amplifier's cells have no layout yet: their GDS and LEF are not written (stale ones go).
+            for old in (build_dir / "gds" / f"{cell}.gds", build_dir / "views" / f"{cell}.lef"):
+                old.unlink(missing_ok=True)
+            print(f"{cell}: {len(devices['devices'])} devices, no layout yet: SPICE only")
         if step == "views":
             spice = build_dir / "views" / f"{cell}.spice"
             spice.write_text(netlist.subckt(devices, source=f"culwakeref {step} --cell {cell}"))
-            lef_path = build_dir / "views" / f"{cell}.lef"
-            lef_path.write_text(lef.abstract(gds, cell, devices["ports"]))
-            print(f"{cell}: {spice}, {lef_path}")
+            if drawn:
+                lef_path = build_dir / "views" / f"{cell}.lef"
+                lef_path.write_text(lef.abstract(gds, cell, devices["ports"]))
+                print(f"{cell}: {spice}, {lef_path}")
+            else:
+                print(f"{cell}: {spice}")
             if cell == circuit.TOP:
                 sized = build_dir / "views" / SIZED
                 sized.write_text(netlist.sized_params(devices))
@@ -154,13 +173,15 @@ def main(argv=None) -> int:
         p.add_argument("--set", action="append", default=[], metavar="CELL.NAME=VALUE")
         p.add_argument("--kit", default=None)
         p.add_argument("--params", type=Path, default=None, help="default: BUILD/sizing/bandgap.json")
+        p.add_argument("--amp", choices=AMP_TOPOLOGIES, default=None, help="the amplifier's topology (default: the sized one)")
         p.add_argument("--build", default="build", type=Path)
     args = parser.parse_args(argv)
     try:
         if args.step in DATA_STEPS:
             return _data_step(args.step).command(args)
         cells = args.cell or list(LAID_OUT)
-        build(args.step, cells, args.set, args.kit, args.build, args.params or args.build / "sizing" / "bandgap.json")
+        build(args.step, cells, args.set, args.kit, args.build, args.params or args.build / "sizing" / "bandgap.json",
+              args.amp)
     except (InputError, SimulationError) as exc:
         print(f"culwakeref: error: {exc}", file=sys.stderr)
         return 2

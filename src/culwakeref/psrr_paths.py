@@ -1,8 +1,9 @@
 """The PSRR path split: VREF's response to VDD, one group of VDD connections at a time, at one corner point.
 
-Reads build/views/*.spice (the cells, predict.CELLS), build/views/cwr_bandgap_sized.spice (vref_sized_v), the
-corners of specs/bandgap.toml and circuit.VDD_GROUPS. Runs through the runner into
-build/psrr_paths/CORNER_VDD_TEMP/ and prints (and writes there as split.txt) the split:
+Reads VIEWS/*.spice (the cells, predict.CELLS; --views, default build/views), VIEWS/cwr_bandgap_sized.spice
+(vref_sized_v), the corners of specs/bandgap.toml and the VDD groups of the block read: circuit.FOLDED_VDD_GROUPS
+when cwr_amp is the folded amplifier, circuit.VDD_GROUPS when it is the follower one (topology()). Runs through the
+runner into build/psrr_paths/CORNER_VDD_TEMP/ and prints (and writes there as split.txt) the split:
 
 - Flat netlist: cwr_bandgap expanded down to kit devices (an X line whose subcircuit the netlists do not define),
   each named by its path (instance names without 'X' joined by '/', e.g. AMP/MPB), inner nets by path-prefixed
@@ -24,6 +25,7 @@ from pathlib import Path
 
 from culwakeref import ngspice, predict
 from culwakeref.bandgap import circuit
+from culwakeref.bandgap.params import AmpParams
 from culwakeref.errors import InputError
 from culwakeref.loopgain import MAX_DEPTH, Subckt, instance, logical_lines, subckts, tokens
 from culwakeref.spec import load as load_spec
@@ -38,6 +40,10 @@ PLAIN = "plain"                                          # the run with ac 1 on 
 SWEEP = "ac dec 10 10 10meg"
 POINTS = (("10k", "10k"), ("100", "100"))                # figure suffix, ngspice frequency
 FIGURES = tuple(f"vref_{part}_{suffix}" for suffix, _ in POINTS for part in ("re", "im"))
+# Each amplifier topology (params.AMP_TOPOLOGIES): cwr_amp's ports as the generator writes them, which tell the two
+# blocks apart, and the block's VDD groups.
+AMP_PORTS = {"follower": tuple(circuit.amp_devices(AmpParams())["ports"]), "folded": tuple(circuit.FOLDED_AMP_PORTS)}
+VDD_GROUPS = {"follower": circuit.VDD_GROUPS, "folded": circuit.FOLDED_VDD_GROUPS}
 
 
 # --- the flat netlist --------------------------------------------------------------------------------------------
@@ -99,6 +105,20 @@ def _expand(cells: dict[str, Subckt], cell: Subckt, nets: dict[str, str], prefix
             raise InputError(f"{name} in {cell.name} passes parameters to {sub.name}: not flattened by psrr-paths")
         inner = {port.upper(): flat(node) for port, node in zip(sub.ports, nodes)}
         _expand(cells, sub, inner, f"{path}/", out, depth + 1)
+
+
+def topology(netlist_text: str) -> str:
+    """The amplifier topology of the netlists, "follower" or "folded": the one whose port list (AMP_PORTS, in order,
+    case aside) the netlists' cwr_amp has. No cwr_amp, or any other port list, is an InputError: no VDD groups fit."""
+    amp = subckts(logical_lines(netlist_text)).get(circuit.AMP)
+    if amp is None:
+        raise InputError(f"the netlists define no subcircuit {circuit.AMP}: the amplifier's topology is unknown")
+    ports = tuple(p.upper() for p in amp.ports)
+    for name, known in AMP_PORTS.items():
+        if ports == tuple(p.upper() for p in known):
+            return name
+    raise InputError(f"{circuit.AMP} has ports {' '.join(amp.ports)}: neither the follower amplifier's nor the "
+                     f"folded one's, so no VDD groups fit it")
 
 
 def check_groups(devices: list[Device], groups: dict[str, tuple[str, ...]]) -> dict[str, str]:
@@ -280,6 +300,7 @@ def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--vdd", type=float, default=None, help="V (default: the corner's own)")
     parser.add_argument("--temp", type=float, default=None, help="C (default: the corner's own)")
     parser.add_argument("--spec", type=Path, default=Path("specs/bandgap.toml"))
+    parser.add_argument("--views", type=Path, default=None, help="the cells' SPICE views (default BUILD/views)")
 
 
 def command(args) -> int:
@@ -294,12 +315,15 @@ def command(args) -> int:
         raise InputError(f"--vdd {vdd_v}: not a positive supply in V")
     if not (math.isfinite(temp_c) and temp_c > -273.15):
         raise InputError(f"--temp {temp_c}: not a temperature in C")
-    netlist_text, vref_sized_v = read_views(args.build / "views")
+    views = args.build / "views" if args.views is None else args.views
+    netlist_text, vref_sized_v = read_views(views)
+    amp = topology(netlist_text)
     point = replace(corner, vdd_v=vdd_v, temp_c=temp_c)
     folder = args.build / "psrr_paths" / f"{corner.name}_{vdd_v:g}_{temp_c:g}"
-    split = measure(netlist_text, predict.header(point, vdd_v, vref_sized_v), circuit.VDD_GROUPS, folder)
+    split = measure(netlist_text, predict.header(point, vdd_v, vref_sized_v), VDD_GROUPS[amp], folder)
     lines = [f"culwakeref psrr-paths: VREF per volt of VDD by group of VDD connections, {corner.name}, "
-             f"{vdd_v:g} V, {temp_c:g} C ({folder})", *report(split)]
+             f"{vdd_v:g} V, {temp_c:g} C ({folder})",
+             f"views {views}, {amp} amplifier", *report(split)]
     text = "\n".join(lines) + "\n"
     (folder / "split.txt").write_text(text)
     print(text, end="")

@@ -3,8 +3,8 @@
 The netlist, the GDS and the LEF are all written from this list, so schematic and layout agree by
 construction. The list is plain data (JSON), because the layout writer runs inside KLayout's own Python.
 """
-from culwakeref.bandgap.params import (NPN_LE_UM, NPN_WE_UM, AmpParams, BandgapParams, MirrorParams, Mos,
-                                        NpnCcParams, PdParams, RppdArrayParams, StartupParams)
+from culwakeref.bandgap.params import (NPN_LE_UM, NPN_WE_UM, AmpParams, BandgapParams, FoldedAmpParams, MirrorParams,
+                                        Mos, NpnCcParams, PdParams, RppdArrayParams, StartupParams)
 from culwakeref.errors import InputError
 
 NPN_CC = "cwr_npn_cc"
@@ -373,6 +373,8 @@ def _instance(name: str, cell: dict, nets: dict[str, str]) -> dict:
 
 def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
     """Every cell's device list, the top's last: its devices are instances of the others."""
+    if p.amp_topology == "folded":
+        return folded_bandgap_devices(p)
     cells = {NPN_CC: npn_cc_devices(p.npn), RPPD_ARRAY: rppd_array_devices(p.rppd),
              MIRROR: mirror_devices(p.mirror), AMP: amp_devices(p.amp),
              STARTUP: startup_devices(p.startup), PD: pd_devices(p.pd)}
@@ -413,4 +415,110 @@ VDD_GROUPS: dict[str, tuple[str, ...]] = {
     "followers": ("AMP/MF", "AMP/MF2"),
     "startup": ("SU/MSP1", "SU/MSP2", "SU/MSP3", "SU/MSP4", "SU/MSPD", "SU/MSU"),
     "power_down": ("PD/MPI", "PD/MPG", "PD/MPM", "PD/MPX", "PD/MPD"),
+}
+
+
+# --- the second topology (issue 20): the amplifier's output is G itself; schematic only, no layout yet ---
+
+def folded_mirror_devices(p: MirrorParams, a: FoldedAmpParams) -> dict:
+    """cwr_mirror with every PMOS whose gate is on G: M1, M2, M3 (mirror_devices), M4 (a.m_bias units into NB), the
+    fold sources MPFA (into FA) and MPFB (into FB), and MPCN (into CN). G then reaches gates only in this cell, and
+    drains only in the others, where the loop bench breaks it."""
+    cell = mirror_devices(p)
+    cell["devices"] += [_mos("M4", PMOS, "NB", "G", "VDD", "VDD", p.unit, a.m_bias),
+                        _mos("MPFA", PMOS, "FA", "G", "VDD", "VDD", a.fold),
+                        _mos("MPFB", PMOS, "FB", "G", "VDD", "VDD", a.fold),
+                        _mos("MPCN", PMOS, "CN", "G", "VDD", "VDD", a.cn_feed)]
+    cell["ports"] = ["VDD", "G", "A", "B", "VREF", "NB", "FA", "FB", "CN"]
+    cell["layout"] = {"style": "none"}
+    cell["about"] = "M1, M2, M3 from one PMOS unit, M4 into NB, the fold sources and CN's feed: every gate on G"
+    return cell
+
+
+def folded_amp_devices(p: FoldedAmpParams) -> dict:
+    """FoldedAmpParams' cwr_amp: the pair, the cascodes, the NMOS cascoded mirror onto G and the bias diodes."""
+    n = p.nmos_unit
+    devices = [_mos("MNB", NMOS, "NB", "NB", "VSS", "VSS", n, p.m_nb),
+               _mos("MNT", NMOS, "T", "NB", "VSS", "VSS", n, p.m_tail),
+               _mos("MNCP", NMOS, "CP", "NB", "VSS", "VSS", n, p.m_cp_feed),
+               _mos("MIA", NMOS, "FA", "A", "T", "VSS", p.pair),
+               _mos("MIB", NMOS, "FB", "B", "T", "VSS", p.pair),
+               _mos("MPCD", PMOS, "CP", "CP", "VDD", "VDD", p.cp_diode),
+               _mos("MPCA", PMOS, "G", "CP", "FA", "VDD", p.pcas),
+               _mos("MPCB", PMOS, "N", "CP", "FB", "VDD", p.pcas),
+               _mos("MNCD", NMOS, "CN", "CN", "VSS", "VSS", p.cn_diode),
+               _mos("MNCA", NMOS, "G", "CN", "NG", "VSS", p.ncas),
+               _mos("MNCB", NMOS, "N", "CN", "NN", "VSS", p.ncas),
+               _mos("MNMA", NMOS, "NG", "N", "VSS", "VSS", p.nmirror),
+               _mos("MNMB", NMOS, "NN", "N", "VSS", "VSS", p.nmirror)]
+    if p.cg_side_um:
+        devices.append(_cmim("CG", "G", "VDD", p.cg_side_um, p.cg_side_um))
+    cell = _cell(AMP, p.kit, FOLDED_AMP_PORTS, devices)
+    cell["about"] = ("error amplifier, folded: NMOS pair, PMOS cascodes, NMOS cascoded mirror, output G; "
+                     "bias copied from the core")
+    return cell
+
+
+FOLDED_AMP_PORTS = ["VDD", "VSS", "A", "B", "G", "NB", "FA", "FB", "CP", "CN", "N", "NN", "NG", "T"]
+
+
+def folded_startup_devices(p: StartupParams) -> dict:
+    """cwr_startup for the folded amplifier: the replicas and the stack as _startup_circuit, and in place of MSU the
+    start-up device MSG, n_pulldown NMOS in series from G to VSS with their gates on S: while the core is at zero
+    the amplifier has no bias, so the start-up pulls G itself down until Q1 conducts."""
+    cell = _startup_circuit(p)
+    cell["devices"] = [d for d in cell["devices"] if d["name"] != "MSU"]
+    nodes = ["G"] + [f"GS{i}" for i in range(1, p.n_pulldown)] + ["VSS"]
+    cell["devices"] += [_mos(f"MSG{i}", NMOS, nodes[i], "S", nodes[i + 1], "VSS", p.pulldown)
+                        for i in range(p.n_pulldown)]
+    cell["ports"] = ["VDD", "VSS", "A", "G", "VREF", "PD", "S"]
+    cell["about"] = "start-up: npn13G2 replicas on A sense Q1's conduction; until then MSG pulls G to VSS"
+    return cell
+
+
+def folded_pd_devices(p: PdParams) -> dict:
+    """PD high: G, CP, FA and FB to VDD (PMOS, gate PDB); A, B, NB, CN, N, NN, NG, T and S to VSS (NMOS, gate PD).
+    Every node of the folded amplifier is then held by an on device (architecture, section 1; DR6: no PMOS diode node
+    is grounded: CP goes to VDD, and NB, CN and N are NMOS gates). No switch on VREF (RR4)."""
+    devices = [_mos("MPI", PMOS, "PDB", "PD", "VDD", "VDD", p.inv_p),
+               _mos("MNI", NMOS, "PDB", "PD", "VSS", "VSS", p.inv_n),
+               _mos("MPG", PMOS, "G", "PDB", "VDD", "VDD", p.g_switch)]
+    devices += [_mos(f"MP{node}", PMOS, node, "PDB", "VDD", "VDD", p.p_switch) for node in ("CP", "FA", "FB")]
+    devices += [_mos(f"MN{node}", NMOS, node, "PD", "VSS", "VSS", p.core_switch) for node in ("A", "B")]
+    devices += [_mos(f"MN{node}", NMOS, node, "PD", "VSS", "VSS", p.n_switch)
+                for node in ("NB", "CN", "N", "NN", "NG", "T", "S")]
+    cell = _cell(PD, p.kit, ["VDD", "VSS", "PD", "G", "A", "B", "S", "NB", "CP", "CN", "N", "NN", "NG", "T", "FA", "FB"],
+                 devices)
+    cell["about"] = "power-down, folded amplifier: G, CP, FA, FB to VDD; A, B, NB, CN, N, NN, NG, T, S to VSS"
+    return cell
+
+
+def folded_bandgap_devices(p: BandgapParams) -> dict[str, dict]:
+    """The block with the folded amplifier: the core's cells as bandgap_devices draws them, cwr_mirror, cwr_amp,
+    cwr_startup and cwr_pd of the second topology. Those four and the top have no layout yet (style "none")."""
+    cells = {NPN_CC: npn_cc_devices(p.npn), RPPD_ARRAY: rppd_array_devices(p.rppd),
+             MIRROR: folded_mirror_devices(p.mirror, p.folded), AMP: folded_amp_devices(p.folded),
+             STARTUP: folded_startup_devices(p.startup), PD: folded_pd_devices(p.pd)}
+    cells[STARTUP]["layout"] = {"style": "none"}
+    top = [_instance("MIR", cells[MIRROR], {}),
+           _instance("Q", cells[NPN_CC], {"QA": "A", "QB": "QB"}),
+           _instance("R", cells[RPPD_ARRAY], {"R0_1": "B", "R0_2": "QB", "R1A_1": "A", "R1A_2": "VSS",
+                                               "R1B_1": "B", "R1B_2": "VSS", "R3_1": "VREF", "R3_2": "VSS"}),
+           _instance("AMP", cells[AMP], {}),
+           _instance("SU", cells[STARTUP], {}),
+           _instance("PD", cells[PD], {})]
+    cells[TOP] = _cell(TOP, p.npn.kit, ["VDD", "VSS", "PD", "VREF"], top)
+    cells[TOP]["vref_v"] = p.vref_v
+    cells[TOP]["about"] = "current-mode (Banba) bandgap, folded amplifier whose output is G (no layout yet)"
+    return cells
+
+
+# Every device of the folded block with a terminal on VDD, grouped as VDD_GROUPS (culwakeref.psrr_paths).
+FOLDED_VDD_GROUPS: dict[str, tuple[str, ...]] = {
+    "mirror": ("MIR/M1", "MIR/M2", "MIR/M3", "MIR/MD_0", "MIR/MD_1"),
+    "bias": ("MIR/M4", "MIR/MPCN", "AMP/MPCD"),
+    "fold": ("MIR/MPFA", "MIR/MPFB"),
+    "cascodes": ("AMP/MPCA", "AMP/MPCB"),
+    "startup": ("SU/MSP1", "SU/MSP2", "SU/MSP3", "SU/MSP4", "SU/MSPD"),
+    "power_down": ("PD/MPI", "PD/MPG", "PD/MPCP", "PD/MPFA", "PD/MPFB"),
 }

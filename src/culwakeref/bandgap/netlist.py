@@ -48,7 +48,7 @@ def subckt(devices: dict, source: str) -> str:
              "nets": [d["pins"][t] for t in PIN_ORDER.get(d["model"], tuple(d["pins"]))],
              "params": _spice_params(d)} for d in devices["devices"]]
     return env.get_template("subckt.spice.j2").render(
-        cell=devices["cell"], kit=devices["kit"], about=ABOUT[devices["cell"]], source=source,
+        cell=devices["cell"], kit=devices["kit"], about=devices.get("about", ABOUT[devices["cell"]]), source=source,
         counts=", ".join(f"{n} {r}" for r, n in sorted(roles.items())),
         ports=devices["ports"], devices=rows)
 

@@ -201,6 +201,51 @@ class AmpParams:
             _positive_um(name, getattr(self, name), 5.0, 150.0)
 
 
+# The amplifier's topologies: "follower" (AmpParams, the laid-out default) and "folded" (FoldedAmpParams, issue 20:
+# the output is G itself; schematic only until cwr_amp is drawn for it).
+AMP_TOPOLOGIES = ("follower", "folded")
+
+
+@dataclass(frozen=True)
+class FoldedAmpParams:
+    """cwr_amp, second topology: a folded cascode whose output is G, the loop's one high-impedance node.
+
+    - NMOS pair MIA (gate A, drain FA) and MIB (gate B, drain FB); the tail MNT copies NB.
+    - The fold: MPFA and MPFB, PMOS with their gates on G (in cwr_mirror, beside the core's units): their current is
+      a copy of the core's, their V_SG the mirror's, so their bias is referred to VDD and needs no node of its own.
+    - PMOS cascodes MPCA (FA -> G) and MPCB (FB -> N), gate CP: the diode MPCD fed by MNCP from NB.
+    - An NMOS cascoded mirror onto G: MNMB (diode side, gate N) and MNMA under MNCB and MNCA, gate CN: the diode
+      MNCD fed by MPCN (cwr_mirror, gate G).
+    - NB: the diode MNB fed by M4 (cwr_mirror, m_bias units on G). Every current is a copy of the core's; the zero
+      state is the start-up's (StartupParams: the pull-down on G).
+    - Loop sense: B above A turns MIB on and MIA off: FA's current into G rises, the mirror sinks less: G rises and
+      the core's current falls.
+    - G's capacitance to VDD is the mirror's C_GS and, when cg_side_um > 0, a cmim (cg_side_um a side) from G to VDD.
+    """
+    kit: str = "ihp-sg13g2"
+    nmos_unit: Mos = Mos(2.0, 10.0, 1)    # MNB (m_nb), MNT (m_tail), MNCP (m_cp_feed)
+    m_nb: int = 2
+    m_tail: int = 6
+    m_cp_feed: int = 1
+    pair: Mos = Mos(19.5, 40.0, 1)
+    fold: Mos = Mos(5.75, 20.0, 2)        # MPFA and MPFB each, gates on G
+    cn_feed: Mos = Mos(1.5, 20.0, 1)      # MPCN, gate on G
+    m_bias: int = 1                       # M4: mirror units on G into NB
+    pcas: Mos = Mos(2.0, 4.0, 1)          # MPCA, MPCB
+    cp_diode: Mos = Mos(0.3, 10.0, 1)     # MPCD
+    ncas: Mos = Mos(2.0, 4.0, 1)          # MNCA, MNCB
+    cn_diode: Mos = Mos(0.3, 20.0, 1)     # MNCD
+    nmirror: Mos = Mos(2.0, 20.0, 1)      # MNMA, MNMB
+    cg_side_um: float = 0.0               # cmim from G to VDD, a side; 0: none
+
+    def __post_init__(self):
+        _check_all(self, ("nmos_unit", "pair", "fold", "cn_feed", "pcas", "cp_diode", "ncas", "cn_diode", "nmirror"))
+        for name in ("m_nb", "m_tail", "m_cp_feed", "m_bias"):
+            _positive_int(name, getattr(self, name), 1, 64)
+        if self.cg_side_um != 0.0:
+            _positive_um("cg_side_um", self.cg_side_um, 5.0, 150.0)
+
+
 @dataclass(frozen=True)
 class StartupParams:
     """cwr_startup: npn13G2 replicas with their bases on A sense Q1's conduction (design review DR2).
@@ -214,12 +259,15 @@ class StartupParams:
     pullup: Mos = Mos(0.15, 10.0, 1)      # one device of the stack
     n_pullup: int = 4
     pd_series: Mos = Mos(0.15, 1.0, 1)    # opens the stack in power-down
-    inject: Mos = Mos(1.0, 0.5, 1)        # the start-up device: VDD -> A while S is high
+    inject: Mos = Mos(1.0, 0.5, 1)        # the start-up device (follower amplifier): VDD -> A while S is high
+    pulldown: Mos = Mos(0.3, 6.0, 1)      # the start-up device (folded amplifier): G -> VSS while S is high,
+    n_pulldown: int = 2                   # n_pulldown in series: a stack leaks less into G while S is low (UR2)
 
     def __post_init__(self):
-        _check_all(self, ("cascode", "pullup", "pd_series", "inject"))
+        _check_all(self, ("cascode", "pullup", "pd_series", "inject", "pulldown"))
         _positive_int("n_replica", self.n_replica, 1, 32)
         _positive_int("n_pullup", self.n_pullup, 1, 16)
+        _positive_int("n_pulldown", self.n_pulldown, 1, 8)
 
 
 @dataclass(frozen=True)
@@ -251,10 +299,14 @@ class BandgapParams:
     startup: StartupParams = StartupParams()
     pd: PdParams = PdParams()
     vref_v: float = 0.60
+    amp_topology: str = "follower"        # AMP_TOPOLOGIES: which amplifier the generator draws
+    folded: FoldedAmpParams = FoldedAmpParams()
 
     def __post_init__(self):
         _positive_um("vref_v", self.vref_v, 0.1, 1.2)
-        kits = {p.kit for p in (self.npn, self.rppd, self.mirror, self.amp, self.startup, self.pd)}
+        if self.amp_topology not in AMP_TOPOLOGIES:
+            raise InputError(f"amp_topology = {self.amp_topology!r} is not one of {', '.join(AMP_TOPOLOGIES)}")
+        kits = {p.kit for p in (self.npn, self.rppd, self.mirror, self.amp, self.startup, self.pd, self.folded)}
         if len(kits) != 1:
             raise InputError(f"the parts name more than one kit: {sorted(kits)}")
 
