@@ -61,12 +61,24 @@ def test_every_amplifier_node_has_a_power_down_switch():
     inner = [p for p in c[circuit.AMP]["ports"] if p not in ("VDD", "VSS", "A", "B", "G")]
     switched = {d["pins"]["d"] for d in mos(c[circuit.PD]) if d["name"] not in ("MPI", "MNI")}
     assert set(inner) | {"A", "B", "G", "S"} <= switched, set(inner) | {"A", "B", "G", "S"} - switched
-    # PMOS switches go to VDD, NMOS to VSS: a PMOS gate is pulled up, an NMOS gate down (DR6).
-    for d in mos(c[circuit.PD]):
-        if d["name"] in ("MPI", "MNI"):
-            continue
+    # PMOS switches go to VDD, NMOS to VSS (a PMOS gate is pulled up, an NMOS gate down: DR6), alone or through
+    # switches of their own kind in series (N's pair).
+    switches = [d for d in mos(c[circuit.PD]) if d["name"] not in ("MPI", "MNI")]
+    by_drain = {(d["model"], d["pins"]["d"]): d for d in switches}
+    for d in switches:
         rail = "VDD" if d["model"] == circuit.PMOS else "VSS"
-        assert d["pins"]["s"] == rail, d["name"]
+        node, hops = d["pins"]["s"], 0
+        while node != rail:
+            assert (d["model"], node) in by_drain and hops < len(switches), (d["name"], node)
+            node, hops = by_drain[(d["model"], node)]["pins"]["s"], hops + 1
+
+
+def test_n_goes_down_through_two_long_switches():
+    """N, the NMOS mirror's gate, leaks through a stack of two core-size switches (its leakage is mirrored)."""
+    pd = circuit.folded_pd_devices(BandgapParams().pd)
+    stack = [d for d in pd["devices"] if d["name"] in ("MNN0", "MNN1")]
+    assert [(d["pins"]["d"], d["pins"]["s"]) for d in stack] == [("N", "NS"), ("NS", "VSS")]
+    assert all(d["params"]["l_um"] == BandgapParams().pd.core_switch.l_um for d in stack)
 
 
 def test_g_reaches_gates_only_in_the_mirror_and_drains_elsewhere():

@@ -486,7 +486,12 @@ def folded_pd_devices(p: PdParams) -> dict:
     devices += [_mos(f"MP{node}", PMOS, node, "PDB", "VDD", "VDD", p.p_switch) for node in ("CP", "FA", "FB")]
     devices += [_mos(f"MN{node}", NMOS, node, "PD", "VSS", "VSS", p.core_switch) for node in ("A", "B")]
     devices += [_mos(f"MN{node}", NMOS, node, "PD", "VSS", "VSS", p.n_switch)
-                for node in ("NB", "CN", "N", "NN", "NG", "T", "S")]
+                for node in ("NB", "CN", "NN", "NG", "T", "S")]
+    # N, the NMOS mirror's gate, through two long switches in series: N's leakage while active is not mirrored back
+    # (NN's and NG's cancel), and at ff_bcs, 85 C one 0.15 / 1 um switch there moved the box TC by about 32 ppm/C
+    # (docs/benches.md, issue 20).
+    devices += [_mos("MNN0", NMOS, "N", "PD", "NS", "VSS", p.core_switch),
+                _mos("MNN1", NMOS, "NS", "PD", "VSS", "VSS", p.core_switch)]
     cell = _cell(PD, p.kit, ["VDD", "VSS", "PD", "G", "A", "B", "S", "NB", "CP", "CN", "N", "NN", "NG", "T", "FA", "FB"],
                  devices)
     cell["about"] = "power-down, folded amplifier: G, CP, FA, FB to VDD; A, B, NB, CN, N, NN, NG, T, S to VSS"

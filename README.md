@@ -28,12 +28,17 @@ Other targets:
   ff_bcs, each beside its tolerance; a disagreement past it exits 1 (make test prints it as a listed miss).
 - `make mc [RUNS=1000] [STARTUP_RUNS=100] [SEED=7]`: more Monte Carlo samples than CI through `signoff sim`: VREF
   at tt (sigma/mean, histogram in build/mc) and start-up at ss_wcs and ff_bcs (the slowest sample); docs/benches.md.
-- `make psrr-paths [CORNER=ss_wcs] [VDD=1.08] [TEMP=85]` (after `make views`): VREF's response to VDD split by
-  group of VDD connections (circuit.VDD_GROUPS), one `.ac` run a group and one with all; each group's 10 kHz phasor,
+- `make psrr-paths [CORNER=ss_wcs] [VDD=1.08] [TEMP=85] [VIEWS=DIR]` (after `make views`): VREF's response to VDD split by
+  group of VDD connections (circuit.VDD_GROUPS, or FOLDED_VDD_GROUPS for the folded amplifier), one `.ac` run a group and one with all; each group's 10 kHz phasor,
   their sum against the plain run, the worst group; build/psrr_paths.
 - `make table6 [PAPER=...]`: regenerates specs/sun_option4_table6.csv from the paper's Markdown copy.
 - `make gds`, `make views` (both after `make size`), `make update-views` (copies the views just built over the committed ones in
   views/), `make layoutcheck`, `make pending`.
+- `make views AMP=folded`: the second amplifier topology (issue 20; params.FoldedAmpParams): a folded cascode whose
+  output is G. SPICE of every cell; the cells it changes (cwr_mirror, cwr_amp, cwr_startup, cwr_pd, cwr_bandgap) have
+  no layout yet, so no GDS or LEF. The default stays the follower amplifier, which signoff judges.
+  `culwakeref views --amp folded --build DIR --params build/sizing/bandgap.json` writes it elsewhere, and
+  `make psrr-paths VIEWS=DIR/views` splits its supply rejection (the groups follow cwr_amp's ports).
 
 ngspice runs use all cores; `CWR_JOBS=N` sets how many ngspice processes run at once.
 
@@ -61,7 +66,9 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
 - `netlist.py` (SPICE, through templates/), `layout/` (GDS, under `klayout -zz` with SG13_dev PCells: `draw.py`
   is the script, `common.py` the shared pieces, one module a cell style), `lef.py` (LEF abstract): every view from
   that one list.
-- benches/: plain ngspice decks (op, tempco, startup, ramp, pd, psrr, line, noise); `loopgain.py` is the loop
+- benches/: plain ngspice decks (op, tempco, startup, ramp, pd, psrr, line, noise), each refusing ngspice's transient
+  operating point (`optran 0 1 1 0 10u 0`, culwakeref.ngspice.NO_TRANSIENT_OP: a point that is no DC solution gives no
+  figure); `loopgain.py` is the loop
   bench (Tian's probe on net G); `runcount.py` counts a signoff run's bench runs (docs/benches.md).
 - `layoutcheck.py`: the project's own structure checks of the matched arrays' GDS: cwr_npn_cc (guard ring
   closed, dummy ring whole, Q1 and Q2 centroids within 5 nm) and the MOS arrays of its table MOS_ARRAYS, now
