@@ -298,6 +298,138 @@ What holds the row, from these runs:
 - Try 9 can be rebuilt: docs/studies/psrr_try9/generator.patch (the generator's change, applied with `git apply` to a
   scratch copy) and params.py (the parameters); the netlists they give equal those of the runs above.
 
+## Supply rejection, second round: the folded amplifier whose output is G (issue 20)
+
+The second topology of the generator (`make views AMP=folded`; params.FoldedAmpParams, circuit.folded_*). Schematic
+only: cwr_amp, cwr_pd, cwr_startup, cwr_mirror and the top have no layout for it yet (issue 21). The default stays the
+follower amplifier, which signoff judges on the extracted block.
+
+The circuit (the sizes of FoldedAmpParams, StartupParams and PdParams at 46a3547):
+- NMOS pair MIA (gate A, drain FA) and MIB (gate B, drain FB), 19.5 / 40 um each, the spread budget's pair; tail MNT,
+  6 NMOS units (2 / 10 um) copying NB.
+- Fold sources MPFA and MPFB in cwr_mirror, 2 mirror units (5.75 / 20 um) each, gates on G: a copy of the core's
+  current, their V_SG the mirror's, so their bias is referred to VDD with no node of its own.
+- PMOS cascodes MPCA (FA -> G) and MPCB (FB -> N), 2 / 4 um, gate CP (diode MPCD 0.3 / 10 um fed from NB).
+- An NMOS cascoded mirror onto G: MNMB and MNMA (2 / 20 um, gates N) under MNCB and MNCA (2 / 4 um, gate CN: the diode
+  MNCD 0.3 / 20 um fed by MPCN, 1.5 / 20 um on G).
+- NB: the diode MNB (2 units) fed by M4 (one mirror unit on G). Every current is a copy of the core's.
+- G: high impedance (the cascodes' drains), no diode, no follower; its capacitance to VDD is the gates of 17 mirror
+  units, M4 and MPCN; no MIM.
+- Start-up: the replicas and the stack as before; MSU (VDD -> A) is replaced by MSG, two NMOS 0.3 / 6 um in series
+  from G to VSS, gates on S. While the core is at zero the amplifier has no bias, so the start-up pulls G itself.
+- Power-down: G, CP, FA and FB to VDD (PMOS); A, B (0.15 / 10 um), NB, CN, NN, NG, T and S (0.15 / 1 um) to VSS; N
+  through two 0.15 / 10 um in series. No PMOS diode node is grounded (DR6).
+- Loop sense: B above A turns MIB on and MIA off: FA's current into G rises and the mirror sinks less: G rises and the
+  core's current falls. The loop bench breaks G unchanged: G reaches gates only in cwr_mirror.
+
+Runs (8-core machine, 2026-12-21; the folded views built by `culwakeref views --amp folded --build /tmp/fb --params
+build/sizing/bandgap.json` and copied into a scratch copy of the project as build/views):
+- **SD-20**: the design study, scratch decks on the schematic (study scripts in /tmp, not kept; the netlists of the
+  landed structure are the generator's): op, psrr, loop and start-up at 7 or 8 points and the 40-seed op run for each
+  variant below.
+- **SCH-20a**: `signoff sim signoff/bandgap.toml op tempco startup ramp pd psrr line noise loop --schematic -j 8` on
+  the folded views of 2c4083b (N switched by one 0.15 / 1 um device). One line run hung (true gmin stepping at
+  ss_wcs, -40 C) and was stopped by hand after 7 min.
+- **SCH-20b**: SCH-20a with `rshunt=1e11` in a scratch copy of signoff/bandgap.toml (the project keeps 1e12).
+- **SCH-20c**: SCH-20a on the folded views of 46a3547 (N through two long switches), -j 6, 602 s: the figures below.
+- **SENS-20**: docs/studies/psrr_issue20/vth_sensitivity.py on SCH-20c's views: dVREF per mV of V_th of every MOS of
+  cwr_amp and cwr_mirror at tt, 1.2 V, 27 C, times the kit's Pelgrom sigma.
+- **TC-20**: the tempco bench by hand (scratch decks, rshunt 1e11) on copies of the folded views with one power-down
+  switch or the start-up device removed or changed (ff_bcs at both supplies, sf_mixed at 1.32 V; all ten points for N's
+  switch pair).
+
+### The rows on the schematic: folded (SCH-20c) beside the follower
+
+Follower: the default circuit's schematic figures (docs/benches.md, "Rows on the extracted block": SCH-15b, CI-21).
+Points without a value: no operating point (ngspice's gmin and source stepping fail; the transient operating point is
+refused since ac33e82, so the run gives no figure).
+
+| row | limit | aim (issue 20) | follower, schematic | folded, schematic (SCH-20c) | points with a value | state of the folded |
+|---|---|---|---|---|---|---|
+| psrr | >= 40 dB | 46 dB | 22.60 dB (SCH-15b) | 47.55 (sf_mixed, 1.08 V, 85 C) to 57.80 dB | 28 of 30 | aim met where measured; ss_wcs, -40 C, both supplies: no operating point |
+| pm | >= 45 deg | 55 deg | 46.35 deg (SCH-15b) | 58.63 (fs_mixed, 1.32 V, -40 C) to 72.83 deg | 30 of 30 | aim met |
+| loop gain (loop.gain_db) | - | 60 dB | 28.9 to 38.5 dB (CI-8) | 41.74 to 62.49 dB | 30 of 30 | aim missed at most points (hot corners lowest) |
+| startup | <= 10 us | 8 us | 9.58 us (CI-21, C_D 24 um) | 6.11 to 9.86 us (fs_mixed, 1.32 V, 27 C) | 28 of 30 | limit met where measured; aim missed at 20 points |
+| startup_mc | <= 10 us, 10 seeds | 8 us | 9.70 us (C_D 24 um) | 7.28 to 9.45 us | 38 of 40 | 2 samples at ss_wcs, -40 C: no operating point |
+| iq | <= 20 uA | 18 uA | 16.04 uA (CI-21) | 9.09 to 11.56 uA | 28 of 30 | met |
+| ipd | <= 1 uA | - | 0.382 uA (CI-21) | 0.0003 to 0.111 uA | 30 of 30 | met |
+| tc | <= 50 ppm/C | - | 42.32 ppm/C (CI-21) | 5.78 to 55.57 ppm/C (ff_bcs, 1.08 V) | 9 of 10 | MISSED at ff_bcs, 1.08 V (55.57) and fs_mixed, 1.08 V (50.63); ss_wcs, 1.32 V: no operating point |
+| vref_spread | sigma/mean <= 0.667% | 0.62% (40 seeds), 0.589% predicted | 0.6295% (CI-21) | 0.767% | 40 of 40 | MISSED (limit) |
+| line (stretch) | - | 3000 ppm/V | 8461 to 29253 ppm/V (SO-8) | 1497 to 4874 ppm/V | 14 of 15 | aim missed at 85 C |
+| startup_ramp (stretch) | <= 10 us | - | 999 at ff_bcs, 1.32 V, -40 C (SCH-15b) | 6.74 to 10.53 us | 28 of 30 | missed at 4 points |
+| noise (stretch) | <= 50 uVrms | - | 167 to 214 uVrms (SO-8) | 165.1 to 194.2 uVrms | 4 of 5 | missed (DR9) |
+
+- `make psrr-paths` on the folded block (2c4083b's folded views, ss_wcs, 1.08 V, 85 C, `--views`): 47.667 dB, the groups'
+  sum equal to the plain run; the mirror group (-16.80 dB) and the fold group (-16.49 dB) nearly cancel, the worst
+  group is the fold.
+- SCH-20a (N on one short switch): no value at 1 or 2 of 30 points in each row and at 2 of 10 tc points, every one
+  at ss_wcs (-40 C at both supplies, 27 C at 1.08 V, or the tc sweeps), and in 3 of 40 start-up samples; vref_spread
+  0.768%. Its run folders were overwritten by SCH-20b and c; only its printed rows were kept.
+- SCH-20b (rshunt 1e11, N on one short switch): no value at tt, -40 C, 1.32 V only (op, psrr, vref) and in 2 of 40
+  start-up samples; tc 86.40 ppm/C at ff_bcs, 1.08 V (4 of 10 points over 50); startup 6.12 to 9.85 us; pm 58.46 to 72.79 deg. rshunt moves
+  the failures; it does not remove them. The project keeps 1e12 (the default block's sign-off is unchanged).
+
+### What holds each miss
+
+- **Supply rejection.** The first cut (structure 1 below) gave a flat -43 dB from 10 Hz to 10 kHz at ss_wcs, 85 C:
+  a DC term, G following VDD at 0 dB. Probes at that point: a PMOS cascode on each of M1, M2, M3 (gate on an ideal
+  source 0.5 V below VDD) left it at -43.2 dB; ideal sources in place of the PB, CP, CN and NB biases gave -43.9 dB;
+  the amplifier on its own clean supply gave -43.3 dB. So the term is G's conductance to VSS against the
+  amplifier's g_m: G moves 1 V per volt of VDD, the NMOS side's output conductance turns that into a current, and the
+  loop cancels it with an input offset (psrr_DC ~ g_m,in / (g_S |dVREF/dV_os|)). It fell with the NMOS mirror out of
+  its saturation edge (CN 0.41 -> 0.59 V: +6 dB at 85 C), more tail current and a stacked start-up device (the
+  single 0.3 / 1 um MSG cost 4.4 dB at ff_bcs, 85 C by its own leakage conductance). At 10 kHz the UR4 term
+  (G_L / (omega C_S g_m,M R3)) is smaller on the schematic; the extracted wiring on G (238 fF on the present layout)
+  adds to C_S (issue 21).
+- **Spread.** SENS-20, each device's share of sigma(VREF)/VREF (one sigma): MIA 0.141%, MIB 0.141%, MNMA 0.163%,
+  MNMB 0.163%, MPFA 0.101%, MPFB 0.102%, M2 0.135%, M3 0.086%, M1 0.050%; the cascodes and bias devices under 0.011%
+  each; MOS total 0.377%. The follower's amplifier took 0.22% (pair 0.199%, load 0.094%, sizing); the folded one
+  takes 0.34% (pair, mirror, fold). With the HBT and resistor terms (about 0.51%, sizing) the total is about 0.62%
+  predicted; 0.767% over the 40 seeds. Each non-pair term scales as that device's g_m / g_m,in: a larger NMOS mirror
+  slows the mirror node (2 x 2 / 40 um: pm 25 to 46 deg and no settled wake, SD-20 e1), a fold current closer to the
+  pair's slows the slew (2 I_F - I_T) and the wake (SD-20 e7, e8: 11 to 16 us at -40 C), and a wider pair or k = 48
+  left operating points unfound (below).
+- **tc at ff_bcs.** TC-20: with N's one 0.15 / 1 um switch removed, tc at ff_bcs fell from 86.4 to 54.1 ppm/C
+  (1.08 V) and from 73.7 to 41.6 (1.32 V); N on a 0.15 / 10 um switch 64.4; on two in series 59.2 and 46.7 (TC-20, with
+  rshunt 1e11) and 55.57 and 43.10 (SCH-20c, rshunt 1e12); the NN and NG switches (their leakage cancels through the mirror) and the start-up stack moved it
+  under 7 ppm/C. What is left is an offset that grows with temperature at the hbt bcs corners: A - B +196 uV at -40 C
+  to +404 uV at 85 C (ff_bcs, 1.08 V), where the follower's goes -188 to -465 uV and partly cancels the core's own
+  slope; not traced to a device.
+- **Operating points at ss_wcs, -40 C.** In SD-20 and SCH-20a to c, ngspice's dynamic and true gmin stepping and
+  source stepping failed there ("Too many iterations", or NaN on every node), while a transient from zero settles to
+  VREF 0.585 V at the same point: the operating point exists. More gmin or source steps (the optran words), itl1 400,
+  no cshunt or no noopiter did not help; rshunt 1e11 or gmin 1e-11 rescued the one case tried, and SCH-20b shows
+  rshunt moving the failures rather than removing them. Variants that changed the pair (39 / 20 um), the core (k =
+  48) or degenerated the mirror lost more points.
+- **Wake.** After the start-up lets go, G has passed its final value (the replicas sense Q1 about 0.4 us after the
+  core's current crosses its final value), and the amplifier slews G back at 2 I_F - I_T (0.63 uA at tt) against
+  about 15 pF: the slowest wakes are at -40 C and 27 C (8.7 to 9.9 us). A stronger pull-down (MSG L = 1 or 3 um)
+  overshoots further; a weaker one (L = 12 um) starts later; L = 6 um was the best of the three (SD-20).
+
+### The structures tried (SD-20; each with the split, psrr, pm, start-up, iq and spread where run)
+
+Quick points: ss_wcs 1.08 V at 85 and -40 C, tt 1.2 V 27 C, ff_bcs 1.32 V -40 C, fs_mixed 1.08 V -40 C, sf_mixed
+1.08 V 85 C, ff_bcs 1.32 V 85 C (psrr, pm, loop gain, op); start-up at 8 points; spread over signoff's 40 seeds.
+
+| structure | what | psrr (dB) | pm (deg) | start-up (us) | iq (uA) | spread (40 seeds) | landed |
+|---|---|---|---|---|---|---|---|
+| 1, first cut | fold sources gated by a PB diode (VDD-referred, fed from NB), tail 4 units, fold 3, MSG 0.3 / 1 um alone | 41.42 to 60.34 | 61.0 to 74.2 | - | 9.2 to 11.7 | - | no |
+| 1, sized (v8) | CP diode 0.3 / 10, cascodes 4 um long, CN diode 0.3 / 20, tail 5, MSG two 0.3 / 1 | 49.75 to 62.78 | 53.1 to 67.3 | 9.64 to 12.08 | - | - | no |
+| 1 (v12) | tail 6, fold 4, MSG two 0.3 / 6, NMOS mirror 1 / 10 | 48.51 to 60.15 | 51.8 to 67.9 | 7.61 to 10.10 | 10.7 to 11.2 (tt) | 0.832% | no |
+| 2 (e5) | fold sources on G in cwr_mirror (no PB node), 2 units | 47.23 to 58.03 | 60.3 to 73.4 | 7.45 to 9.51 | - | 0.920% | no |
+| 2 (e9) | e5 with the NMOS mirror 2 / 20 um | 47.55 to 57.80 | 58.9 to 72.8 | 7.32 to 9.75 | 9.1 to 11.6 | 0.768% | yes (SCH-20c, with N's switch pair) |
+| 2 (e7, e8) | fold 9.5 or 10.5 / 20 um (I_F 1.1 I_side), mirror 2 / 20 | 48.5 to 57.3 | 57.1 to 71.7 | 7.12 to 14.25; 999 at 4 points (e7) | - | 0.687%, 0.721% | no |
+| 2 (e1, e2) | NMOS mirror 4 / 40 or 2 / 40, fold units longer | 47.8 to 61.2 | 25.9 to 53.2 | 999 at 8 of 8 (e1) | - | 0.541% (e1) | no |
+| 3 (e11) | e9 with a wider pair, 39 / 20 um (same area) | 49.25 to 60.42 | 57.9 to 72.1 | 5.90 to 8.26 | - | - | no: no operating point at ss_wcs, -40 C, both supplies |
+| 3 (k48) | e9's amplifier on a k = 48 core (sizing with K_CHOICES = (48,), R3 26 units) | - | - | - | - | - | no: 2 of 30 operating points not found |
+| 3 (e3, e4, e15, e16) | rppd degeneration of the NMOS mirror and/or the fold, or the mirror 0.5 / 20 | 36.8 (e4) | - | - | - | - | no: operating points lost (e4: 4 of 7 psrr points, 7 of 8 start-up points; e15: 2 of 30 op points); e3 stopped unfinished |
+| 3 (e17, e18) | a trickle bias from VDD into NB (PMOS 0.15 / 40 um, gate PD) | - | - | - | - | - | no: no op value at 10 (e17) and 12 (e18) of 30 points |
+
+Next levers for issue 21 (not tried here): an operating point that ngspice finds at every point (the failing cases'
+NaN traced to a device), then the spread by k = 48 with R0 and R3 of one parity, and the tc at hbt bcs by R1 / R0
+for the folded block's own offset drift (one try of R1 = 30 and 32 units, by hand, gave 97 to 253 ppm/C and was not
+traced).
+
 ## Rows on the extracted block (issue 15)
 
 From issue 15 every row is judged on cwr_bandgap's extracted netlist (signoff's pex, Magic, capacitance only) at

@@ -1,6 +1,6 @@
 # Review table
 
-One line per finding of the design review of the plan (DR1 to DR9, the third review's RR1 to RR5 and the fourth review's TR1 to TR5 below): the finding, the test or run that
+One line per finding of the design review of the plan (DR1 to DR9, the third review's RR1 to RR5, the fourth review's TR1 to TR5 and the fifth review's UR1 to UR5 below): the finding, the test or run that
 the project keeps for it, and its state. "Not built" names the build step (architecture, section 11) that
 builds the covering test; its row stands in signoff/pending.
 
@@ -53,3 +53,18 @@ the test or run that covers it.
 | TR3 | Fault entries that error instead of catching: a says text printed on clean runs, patches left without their target when code moves, DR6's case lost with a new amplifier. | signoff's faults check: every entry caught by its own row or text, in every CI run. tests/test_layoutcheck_mos.py: the clean cwr_mirror prints neither "dummy missing" nor "centroids apart". | No generator code moved and no amplifier was landed in issue 13, so every patch still applies; all six faults caught in CI-13 and CI-14 (docs/benches.md). A new amplifier brings its faults again in the same commit (issue 13, item 5). Issue 14 adds two layout faults of cwr_mirror: mirror_no_dummies (the row's end dummies not drawn; says "dummy missing") and mirror_units_swapped (the first M1 and M3 units exchanged; says "centroids apart", not "centroid offset", which a clean run prints). Both caught in LAY-14d, with no_guard_ring and no_dummy_row (docs/cells.md, Faults). In issue 14 the layout writer moved into src/culwakeref/bandgap/layout/ (commit ca793c3); no_guard_ring's and no_dummy_row's patches moved with the code in that commit, and each still made `make layoutcheck` print its text (checked by hand on the patched tree; LAY-14d). |
 | TR4 | Schematic rows left on the pending list once the block has a layout fail the first run after layout. | The first signoff run with the top layout. | Built (issue 15). EX-15a, the first run with the top layout, failed on exactly this: 'nothing fails under the pending row' for vref_spread, tc, iq, ipd, pm and psrr/schematic. Commit d3c84dd gives the block its C_D and drops every bandgap:spec:ROW/schematic row and every row met on the extracted block; psrr alone stands, as bandgap:spec:psrr with its extracted figure (21.95 dB, EX-15b; docs/benches.md). |
 | TR5 | A fault's copy may simulate a broken layout, caught by a short instead of the planted change. | Each fault copy checked LVS-clean once, recorded in docs. | Built (issue 15). The top is placed from the cells' drawn boxes (bandgap/layout/top.py): no coordinate is fixed. FL-15 (docs/cells.md): every circuit fault's copy (rppd_ratio_20pct, no_startup_device, npn_ratio_1to1, pd_load_gate_grounded) is LVS-clean on all seven cells; rppd_ratio_20pct's cwr_rppd_array is 22.4 um wider and the block with it. Of the layout faults, no_guard_ring's copy fails LVS on cwr_npn_cc (its own change: the ring carries the emitters' VSS); the other three pass. Every fault caught in CI-22 on the extracted copies, each by its planted change (docs/benches.md). |
+
+## Fifth review (UR1 to UR5)
+
+One reviewer's findings before step 4b (supply rejection, second round) and step 7 (symbol and Verilog-A), each with
+the test or run that covers it. The folded amplifier (issue 20) is schematic only; its figures are docs/benches.md's
+SCH-20c.
+
+| ID | finding | covering test or run | state |
+|---|---|---|---|
+| UR1 | With the amplifier's bias from the core, the wake becomes a trickle unless the start-up lets go at a large fraction of the final current. | The sizing's release fraction and wake estimate at every point, refused over 8 us (sizing.py, tests/test_sizing_folded.py); the startup and startup_mc rows on the folded schematic. | Folded block: the start-up pulls G itself (MSG) and lets go past the final current, the amplifier slewing G back at 2 I_F - I_T; startup 6.11 to 9.86 us at 28 of 30 points, startup_mc 7.28 to 9.45 us at 38 of 40 (SCH-20c): the 10 us limit met where measured, the 8 us aim missed at 20 points. The sizing's estimate: docs/sizing.md (issue 20). |
+| UR2 | Leakage into a high-impedance G moves VREF through the loop's offset. | The sizing's G leakage budget (net off-current on G at ff_bcs, 1.32 V, 85 C over g_m,in times dVREF/dV_os), refused over 1 mV; the tc row at ff_bcs. | Folded block: MSG is two NMOS in series (the single 0.3 / 1 um device cost 4.4 dB of psrr at ff_bcs, 85 C). The leakage that moved tc most was not on G but on N, the NMOS mirror's gate: one 0.15 / 1 um switch there moved tc at ff_bcs, 1.08 V from 54.1 to 86.4 ppm/C (TC-20); N now goes down through two 0.15 / 10 um switches in series; tc 55.57 ppm/C at ff_bcs, 1.08 V is still over 50 (SCH-20c, docs/benches.md). |
+| UR3 | A MIM over the resistor array couples VDD into VREF. | Not held (checked by hand in the review: -98 dB). | No change. The extracted netlist carries any such coupling. |
+| UR4 | At 10 kHz V_SG is held by G_L against C_S, not by the capacitance to VDD; the planned psrr fault cannot be caught. | The sizing's psrr estimate G_L / (omega C_S g_m,M R3) with C_S term by term; the psrr fault that moves G's capacitance to VDD onto VSS lands with psrr's pending row dropped (issue 21). | Folded block on the schematic: psrr 47.55 to 57.80 dB at 28 of 30 points (SCH-20c). The first cut's figure was a DC term, not UR4's: G's conductance to VSS against g_m,in (docs/benches.md, "What holds each miss"). The fault: not built (issue 21). |
+| UR5 | The model check cannot fail, and CI has no time for it. | model-check on held-out points, reading signoff's report; a planted model error. | Not built (issue 22). Pending: culwakeref:views:verilog_a. |
+
