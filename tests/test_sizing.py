@@ -636,3 +636,25 @@ def test_cli_with_a_table_without_the_a_and_b_switch_size_refused(tmp_path):
     path.write_text("\n".join(line for line in lines if not line.startswith(A_B_SIZE)) + "\n")
     assert_refused(run_size(build), str(path), "no rows of sg13_lv_nmos 0.15 / 10 um x 1 (MNA, MNB)", "make leakage")
     assert not (build / "sizing").exists()
+
+
+# --- 8. the folded amplifier sized beside the default (issue 20; tests/test_sizing_folded.py holds its equations) ---
+
+def test_folded_block_written_beside_the_default(sized):
+    """bandgap.json: amp_topology stays follower, the folded pair is the default's, its fold sources the mirror unit;
+    predictions.json: the folded block's under "folded" at tt, ss_wcs and ff_bcs, its PM at every corner."""
+    lines, build = sized
+    params = bandgap_from_dict(json.loads((build / "sizing" / "bandgap.json").read_text()))
+    assert params.amp_topology == "follower"
+    assert params.folded.pair == params.amp.pair
+    assert (params.folded.fold.w_um, params.folded.fold.l_um) == (params.mirror.unit.w_um, params.mirror.unit.l_um)
+    folded = json.loads((build / "sizing" / "predictions.json").read_text())["folded"]
+    assert sorted(folded["corners"]) == ["ff_bcs", "ss_wcs", "tt"]
+    assert sorted(folded["loop"]) == sorted(LOOP_CORNERS)
+    for name in LOOP_CORNERS:
+        text = "\n".join(lines[lines.index(next(l for l in lines if l.startswith(f"folded loop at {name} "))):][:6])
+        assert number(text, r"PM (-?[0-9.]+) deg") == pytest.approx(folded["loop"][name]["pm_deg"], abs=0.05)
+    m = line_of(lines, r"^folded IQ at tt \(1\.2 V, 27 C\) = .* = (\S+) \+ (\S+) \+ (\S+) \+ (\S+) \+ (\S+) \+ (\S+) = "
+                       r"(\S+) uA against the limit 20 uA$")
+    assert sum(float(m[i]) for i in range(1, 7)) == pytest.approx(float(m[7]), abs=2e-3)
+    assert folded["corners"]["tt"]["iq_a"] * 1e6 == pytest.approx(float(m[7]), abs=5e-4)

@@ -4,14 +4,20 @@ Reads build/sizing/predictions.json (culwakeref size) and the tolerances of spec
 any run. Runs the project's own benches (benches/op.sp, benches/tempco.sp, and the loop bench's Tian probe,
 culwakeref.loopgain) on build/views through the runner, at each corner's own supply and temperature (tempco at
 both ends of the supply), with signoff's [spice] options from signoff/bandgap.toml. Every figure is printed beside
-its prediction and tolerance; a disagreement past its tolerance fails the step (exit 1).
+its prediction and tolerance; a disagreement past its tolerance fails the step (exit 1), a run without a figure
+(no operating point, a failed or stopped ngspice run) is a row of its own and fails it as a failed run (exit 2).
+
+--amp folded holds the folded amplifier's predictions (predictions.json "folded", issue 20) against a folded
+schematic (--views DIR, written by `culwakeref views --amp folded`); its runs go to build/predict_folded.
 """
 import argparse
 import json
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from culwakeref import loopgain, ngspice
+from culwakeref.bandgap.params import AMP_TOPOLOGIES
 from culwakeref.errors import InputError
 from culwakeref.spec import load as load_spec
 
@@ -56,28 +62,54 @@ def compare(name: str, predicted: float, simulated: float, tolerance: float, rel
                 f"tolerance {unit:>6s}  {'ok' if ok else 'PAST TOLERANCE'}")
 
 
-def run(spec_path: Path, build: Path) -> tuple[list[str], int]:
+# A port of cwr_amp that only one topology has: the views must be of the topology predicted.
+AMP_PORT = {"follower": "X", "folded": "FA"}
+
+
+def views_topology(views: Path) -> str:
+    """The amplifier topology of the views' cwr_amp, by its ports; an unknown one is an InputError."""
+    path = views / "cwr_amp.spice"
+    lines = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt cwr_amp")]
+    if len(lines) != 1:
+        raise InputError(f"{path}: not one '.subckt cwr_amp' line")
+    found = [amp for amp, port in AMP_PORT.items() if port in lines[0][2:]]
+    if len(found) != 1:
+        raise InputError(f"{path}: cwr_amp's ports {' '.join(lines[0][2:])} are of no one topology "
+                         f"({', '.join(AMP_TOPOLOGIES)})")
+    return found[0]
+
+
+def run(spec_path: Path, build: Path, amp: str = "follower", views: Path | None = None) -> tuple[list[str], int]:
     spec = load_spec(spec_path)
+    if amp not in AMP_TOPOLOGIES:
+        raise InputError(f"--amp {amp!r} is not one of {', '.join(AMP_TOPOLOGIES)}")
     path = build / "sizing" / "predictions.json"
     if not path.is_file():
         raise InputError(f"{path} is missing: run `make size` first")
     try:
         pred = json.loads(path.read_text())
+        if amp == "folded":
+            pred = pred["folded"]
         per_corner = pred["corners"]
         vref_sized = float(pred["vref_sized_v"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
         raise InputError(f"{path}: garbled predictions ({exc})") from None
+    where = "folded." if amp == "folded" else ""
     # Every prediction is read before any run: a garbled file fails at once, not after the simulations.
     pm_predicted = {}
     for name in CORNERS:
         try:
             pm_predicted[name] = float(pred["loop"][name]["pm_deg"])
         except (KeyError, TypeError, ValueError):
-            raise InputError(f"{path}: no phase-margin prediction at {name} (loop.{name}.pm_deg)") from None
-    views = build / "views"
+            raise InputError(f"{path}: no phase-margin prediction at {name} ({where}loop.{name}.pm_deg)") from None
+    views = views or build / "views"
     for cell in CELLS:
         if not (views / f"{cell}.spice").is_file():
             raise InputError(f"{views / (cell + '.spice')} is missing: run `make views` first")
+    if views_topology(views) != amp:
+        raise InputError(f"{views}: the views are of the {views_topology(views)} amplifier, not the {amp} one "
+                         f"(`culwakeref views --amp {amp}`)")
+    runs = build / ("predict" if amp == "follower" else f"predict_{amp}")
     by_name = {c.name: c for c in spec.corners}
     decks, expected = [], []
     for name in CORNERS:
@@ -91,42 +123,76 @@ def run(spec_path: Path, build: Path) -> tuple[list[str], int]:
             decks.append(ngspice.Deck(f"tempco_{name}_{vdd:g}", deck(BENCHES / "tempco.sp", views, c, vdd, vref_sized),
                                       figures=("tc_ppm",)))
             expected.append((name, "tempco", vdd, p))
-    results = ngspice.run_batch(decks, build / "predict")
-    lines, misses = [], 0
+    results = run_each(decks, runs)
+    lines, misses, failures = [], 0, []
+
+    def held(name: str, predicted: float, simulated, tolerance: float, relative: bool) -> None:
+        """One row: the figure against its prediction, or the run that gave none (a miss)."""
+        nonlocal misses
+        if isinstance(simulated, ngspice.SimulationError):
+            failures.append(simulated)
+            line = f"{name:32s} predicted {predicted:10.5g}  ngspice       none  NO FIGURE: {simulated}"
+            ok = False
+        else:
+            ok, line = compare(name, predicted, simulated, tolerance, relative)
+        lines.append(line)
+        misses += not ok
+
     netlist = "".join((views / f"{c}.spice").read_text() for c in CELLS)
     for name in CORNERS:
         c = by_name[name]
         head = "\n".join([f"* predict: loop at {name}", *header(c, c.vdd_v, vref_sized)]) + "\n"
-        loop = loopgain.measure(netlist, head, build / "predict" / f"loop_{name}")
-        ok, line = compare(f"PM at {name} (deg)", pm_predicted[name], loop["pm_deg"], spec.tol_pm_deg, False)
-        lines.append(line)
-        misses += not ok
+        try:
+            pm = loopgain.measure(netlist, head, runs / f"loop_{name}")["pm_deg"]
+        except ngspice.SimulationError as exc:
+            pm = exc
+        held(f"PM at {name} (deg)", pm_predicted[name], pm, spec.tol_pm_deg, False)
     for (name, bench, vdd, p), result in zip(expected, results):
-        f = result.figures
-        checks = []
+        figure = (lambda key: result) if isinstance(result, ngspice.SimulationError) else result.figures.get
         if bench == "op":
-            checks.append(compare(f"VREF at {name} (V)", p["vref_v"], f["vref"], spec.tol_vref_rel, True))
-            checks.append(compare(f"IQ at {name} (uA)", p["iq_a"] * 1e6, f["iq_ua"], spec.tol_iq_rel, True))
+            held(f"VREF at {name} (V)", p["vref_v"], figure("vref"), spec.tol_vref_rel, True)
+            held(f"IQ at {name} (uA)", p["iq_a"] * 1e6, figure("iq_ua"), spec.tol_iq_rel, True)
         else:
             predicted = p["tc_ppm_per_c"].get(str(vdd))
             if predicted is None:
-                raise InputError(f"{path}: no TC prediction at {name}, {vdd} V")
-            checks.append(compare(f"TC at {name}, {vdd:g} V (ppm/C)", predicted, f["tc_ppm"],
-                                  spec.tol_tc_ppm_per_c, False))
-        for ok, line in checks:
-            lines.append(line)
-            misses += not ok
-    return lines, misses
+                raise InputError(f"{path}: no TC prediction at {name}, {vdd} V ({where}corners.{name})")
+            held(f"TC at {name}, {vdd:g} V (ppm/C)", predicted, figure("tc_ppm"), spec.tol_tc_ppm_per_c, False)
+    return lines, misses, failures
+
+
+def run_each(decks: list, folder: Path) -> list:
+    """Every deck through the runner (ngspice.run_one), at most ngspice.jobs() at once: its Result, or the
+    SimulationError of a run that gave no figure, so that the other rows are still printed."""
+    with ThreadPoolExecutor(max_workers=min(ngspice.jobs(), max(len(decks), 1))) as pool:
+        futures = [pool.submit(ngspice.run_one, d, folder / d.name) for d in decks]
+    out = []
+    for f in futures:
+        exc = f.exception()
+        if exc is not None and not isinstance(exc, ngspice.SimulationError):
+            raise exc
+        out.append(exc if exc is not None else f.result())
+    return out
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--spec", type=Path, default=Path("specs/bandgap.toml"))
+    parser.add_argument("--amp", choices=AMP_TOPOLOGIES, default="follower",
+                        help="the amplifier whose predictions are held (default: follower)")
+    parser.add_argument("--views", type=Path, default=None, help="the schematic's SPICE views (default: BUILD/views)")
 
 
 def command(args) -> int:
-    lines, misses = run(args.spec, args.build)
-    print("culwakeref predict: the sizing's predictions against ngspice on the schematic (build/predict)")
+    lines, misses, failures = run(args.spec, args.build, args.amp, args.views)
+    if args.amp == "follower":
+        print("culwakeref predict: the sizing's predictions against ngspice on the schematic (build/predict)")
+    else:
+        print(f"culwakeref predict: the sizing's {args.amp} predictions against ngspice on the schematic in "
+              f"{args.views or args.build / 'views'} ({args.build / ('predict_' + args.amp)})")
     for line in lines:
         print(line)
     print(f"{misses} of {len(lines)} past tolerance")
+    if failures:
+        # A run that gave no figure is a failed ngspice run: exit 2 (culwakeref.cli), after the rows above.
+        more = f" (and {len(failures) - 1} more rows without a figure)" if len(failures) > 1 else ""
+        raise ngspice.SimulationError(f"{failures[0]}{more}")
     return 1 if misses else 0

@@ -18,6 +18,13 @@ The loop is broken at the mirror gates (net G), as the loop bench breaks it. Wit
       A(s) = (gm_I - s C_dg,I) / 2 (1 + M(s)) / Y_X.
 - Follower onto G, a_G(s) = (gm_F + s C_gs,F) / (gm_F + g_F + s (C_G + C_gs,F)), C_G the mirror's gates.
 
+The folded amplifier (FoldedAmpParams, issue 20) drives G itself: T(s) = K(s) A_F(s), with
+    A_F(s) = v_G / (v_B - v_A) = (gm_I - s C_dg,I) a_F(s) (1 + a_N(s)) / 2 / Y_G(s),
+    a_F = gm_CA / (gm_CA + s C_FA),   a_N = gm_MB / (gm_MB + s C_N),   Y_G = 1 / R_out + s C_G.
+Each input device's (gm_I - s C_dg,I) / 2 per volt of (v_B - v_A) reaches G through its cascode (the fold node's
+pole a_F); the B side's through the NMOS mirror as well (node N's pole a_N): (1 + a_N) / 2 is the mirror's
+pole-zero doublet, a pole at gm_MB / C_N and a zero at twice it.
+
 Each factor is a ratio of polynomials in s, so that its poles and zeros can be printed. Every element is checked:
 finite, conductances and capacitances not negative, each gm positive.
 """
@@ -98,6 +105,22 @@ class Follower:
     g_f: float        # gmb + gds of MF, gds of its sink
     c_gs_f: float
     c_g: float        # G: the mirror's gates, the sink's drain
+
+    def __post_init__(self):
+        _check(self)
+
+
+@dataclass(frozen=True)
+class FoldedOutput:
+    """The folded amplifier onto G (siemens, farads)."""
+    gm_i: float       # each input device, MIA and MIB
+    c_dg_i: float
+    gm_ca: float      # the PMOS cascode, MPCA (FA -> G) and MPCB (FB -> N)
+    c_fa: float       # FA (and FB): the fold source's and the pair's drains, the cascode's source
+    gm_mb: float      # MNMB, the NMOS mirror's diode side
+    c_n: float        # N: the mirror's gates, the drains of MPCB and MNCB
+    g_out: float      # 1 / R_out at G
+    c_g: float        # G: every gate on G and every drain on it
 
     def __post_init__(self):
         _check(self)
@@ -193,6 +216,18 @@ def follower(f: Follower) -> Rational:
 
 def loop(core: CoreNodes, amp: Amplifier, fol: Follower) -> Rational:
     return core_k(core) * amplifier(amp) * follower(fol)
+
+
+def folded_output(f: FoldedOutput) -> Rational:
+    """A_F(s) = (gm_I - s C_dg,I) a_F(s) (1 + a_N(s)) / 2 / Y_G(s); (1 + a_N) / 2 = (2 gm_MB + s C_N) / (2 gm_MB +
+    2 s C_N)."""
+    num = Polynomial([f.gm_i, -f.c_dg_i]) * f.gm_ca * Polynomial([2 * f.gm_mb, f.c_n])
+    den = Polynomial([f.gm_ca, f.c_fa]) * Polynomial([2 * f.gm_mb, 2 * f.c_n]) * Polynomial([f.g_out, f.c_g])
+    return Rational(num, den)
+
+
+def folded_loop(core: CoreNodes, out: FoldedOutput) -> Rational:
+    return core_k(core) * folded_output(out)
 
 
 def frequencies(per_decade: int = POINTS_PER_DECADE) -> np.ndarray:

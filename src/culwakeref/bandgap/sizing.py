@@ -13,6 +13,11 @@ I_LA, I_LB, I_LV the off current of the power-down switches on A, B and VREF whi
 table (build/leakage, culwakeref.leakage), in the predictions only: the sizing of R1/R0, R3 and the spread, the
 headroom, loop and start-up take the core without them.
 Mismatch terms are the same model's finite differences (design review DR5).
+
+The folded amplifier (FoldedAmpParams, issue 20) is sized in the same run, after the default: its lines begin with
+"folded", its parameters go to BandgapParams.folded (amp_topology is left as it is), its predictions under "folded"
+in predictions.json (culwakeref predict --amp folded). Its checks refuse only when amp_topology is "folded"; beside
+the drawn follower a miss is printed as NOT MET.
 """
 import argparse
 import json
@@ -21,12 +26,13 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, minimize_scalar
 
 from culwakeref import gmid, hbt, kit
 from culwakeref.bandgap import loop_model
-from culwakeref.bandgap.params import (AmpParams, BandgapParams, MirrorParams, Mos, NpnCcParams, PdParams,
-                                        RppdArrayParams, StartupParams, to_dict)
+from culwakeref.bandgap.params import (AmpParams, BandgapParams, FoldedAmpParams, MirrorParams, Mos, NpnCcParams,
+                                        PdParams, RppdArrayParams, StartupParams, to_dict)
 from culwakeref.errors import InputError
 from culwakeref.leakage import Leakage, load as load_leakage
 from culwakeref.spec import ReferenceSpec, load as load_spec
@@ -297,7 +303,8 @@ def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[st
         npn=NpnCcParams(k=k),
         rppd=RppdArrayParams(w_um=RPPD_W_UM, l_um=RPPD_L_UM, n_r0=n_r0, n_r1=n_r1, n_r3=n_r3),
         mirror=MirrorParams(unit=Mos(w_unit, L_MIRROR_UM, 1), m_core=M_CORE),
-        amp=amp, startup=StartupParams(), pd=pd, vref_v=round(sized["vref_typ_v"], 4))
+        amp=amp, startup=StartupParams(), pd=pd, vref_v=round(sized["vref_typ_v"], 4),
+        folded=folded_params(w_unit, sized["pair_w_um"]))
 
     core_for = lambda c: Core(data, c.hbt, c.res, k, n_r0, n_r1, n_r3, lam)
     _headroom(spec, params, core_for, tables, rep)
@@ -326,6 +333,7 @@ def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[st
     worst = worst_leakage({name: p["switch_leakage"]["i_total_a"] for name, p in predictions["corners"].items()})
     predictions["switch_leakage"] = _leakage_amp_nodes(params, core_for, switch_table, spec, worst,
                                                        predictions["corners"][worst], tables, rep)
+    predictions["folded"] = _folded(spec, params, core_for, switch_table, sized["spread"], mm, tables, rep)
     return params, predictions, rep.lines
 
 
@@ -619,12 +627,28 @@ def cmim_f(carea: tuple[float, float], w_um: float, l_um: float) -> float:
     return carea[0] * w_um * l_um + carea[1] * 2 * (w_um + l_um)
 
 
+def _core_nodes(core: Core, c, temp_c: float, state: CoreState, m1: MosPoint, mi: MosPoint, mt: MosPoint):
+    """Nodes A and B of the loop model: Q1 and Q2 from the characterisation, M1 and the pair from the tables."""
+    k = core.k
+    ru = core.r_unit(temp_c)
+    alpha_t = mi.gm / (mi.gm + mi.gmb + mt.gds / 2)
+    g_q1 = k * core.data.g_unit(c.hbt, temp_c, state.i_q1_a / k)
+    c_q1 = k * core.data.c_unit(c.hbt, temp_c, state.i_q1_a / k)
+    g_q2 = 8 * k * core.data.g_unit(c.hbt, temp_c, state.i_q2_a / (8 * k))
+    c_q2 = 8 * k * core.data.c_unit(c.hbt, temp_c, state.i_q2_a / (8 * k))
+    r1, r0 = core.n_r1 * ru, core.n_r0 * ru
+    c_gate_i = mi.cgg - alpha_t * mi.cgs
+    nodes = loop_model.CoreNodes(gm_m=m1.gm, c_dg_m=m1.cdg, g_a=1 / r1 + g_q1, c_a=c_q1 + m1.cdd + c_gate_i,
+                                 g_1=1 / r1, r0=r0, g_q2=g_q2, c_q2=c_q2, c_b=m1.cdd + c_gate_i,
+                                 c_ab=alpha_t * mi.cgs / 2)
+    return nodes, {"alpha_t": alpha_t, "g_q1": g_q1, "c_q1": c_q1, "g_q2": g_q2, "c_q2": c_q2, "r1": r1, "r0": r0}
+
+
 def _loop(spec, params, core_for, tables, rep):
     """DC loop gain and phase margin from the loop's small-signal model (culwakeref.bandgap.loop_model), at each
     corner's own supply and temperature. Every element from the gm/ID tables at the device's current and |V_DS|, the
     npn13G2 units' dI/dV_BE and C from the characterisation, the rppd unit and the kit's cmim."""
     amp, mir = params.amp, params.mirror
-    k = params.npn.k
     rep.eq("loop model: T(s) = K(s) A(s) a_G(s), broken at the mirror gates as the loop bench breaks it;")
     rep.eq("  K(s) = (gm_M - s C_dg,M) (Y_A - Y_B) / (Y_A Y_B + s C_AB (Y_A + Y_B)), Y_A = G_A + s C_A, "
            "Y_B = G_1 + y_Q2 / (1 + R0 y_Q2) + s C_B, y_Q2 = g_Q2 + s C_Q2,")
@@ -662,17 +686,10 @@ def _loop(spec, params, core_for, tables, rep):
         mf = mos_point(NMOS, c.process, t, amp.follower, 1, i_sink, vdd - v_g, tables)
         msink = mos_point(NMOS, c.process, t, amp.nmos_unit, amp.m_sink, i_sink, v_g, tables)
         mt = mos_point(NMOS, c.process, t, amp.nmos_unit, amp.m_tail, 2 * i_side, v_t, tables)
-        alpha_t = mi.gm / (mi.gm + mi.gmb + mt.gds / 2)
         # Core: Q1 and Q2 from the characterisation at their unit currents.
-        g_q1 = k * core.data.g_unit(c.hbt, t, s0.i_q1_a / k)
-        c_q1 = k * core.data.c_unit(c.hbt, t, s0.i_q1_a / k)
-        g_q2 = 8 * k * core.data.g_unit(c.hbt, t, s0.i_q2_a / (8 * k))
-        c_q2 = 8 * k * core.data.c_unit(c.hbt, t, s0.i_q2_a / (8 * k))
-        r1, r0 = core.n_r1 * ru, core.n_r0 * ru
-        c_gate_i = mi.cgg - alpha_t * mi.cgs
-        nodes = loop_model.CoreNodes(gm_m=m1.gm, c_dg_m=m1.cdg, g_a=1 / r1 + g_q1, c_a=c_q1 + m1.cdd + c_gate_i,
-                                     g_1=1 / r1, r0=r0, g_q2=g_q2, c_q2=c_q2, c_b=m1.cdd + c_gate_i,
-                                     c_ab=alpha_t * mi.cgs / 2)
+        nodes, q = _core_nodes(core, c, t, s0, m1, mi, mt)
+        alpha_t, g_q1, c_q1, g_q2, c_q2, r1, r0 = (q[name] for name in ("alpha_t", "g_q1", "c_q1", "g_q2", "c_q2",
+                                                                         "r1", "r0"))
         carea = kit_cmim(c.cap)
         c_x, c_d = cmim_f(carea, amp.cc_w_um, amp.cc_l_um), cmim_f(carea, amp.cd_w_um, amp.cd_l_um)
         g_f = mf.gmb + mf.gds + msink.gds
@@ -785,6 +802,750 @@ def _power_down(spec, params, tables, rep):
     rep.eq(f"power-down: off current at ff, 85 C (tables at |V_DS| 0.6 V; 1.32 V adds DIBL): {total * 1e9:.1f} nA "
            f"against the aim {spec.ipd_a * 1e6:.2f} uA")
     return total
+
+
+# --- the folded amplifier (issue 20): FoldedAmpParams sized beside the default, its own lines and predictions ---
+
+# Design choices of the folded amplifier (study e9), each a reason; the pair is the default's spread-budget pair and
+# the fold sources are the sized mirror unit, so the equations below size the rest:
+FOLD_NUNIT = Mos(2.0, 10.0, 1)      # MNB, MNT, MNCP: one NMOS unit, so that NB's copies match
+FOLD_M_BIAS, FOLD_M_NB = 1, 2       # M4, one mirror unit on G, into MNB (2 units): NB carries I1 / 4
+FOLD_M_TAIL = 6                     # I_T = 3 NB = 3 I1 / 4 < 2 I_F = I1: each cascode carries I1 / 8 at balance, and
+                                    # 2 I_F - I_T = I1 / 4 is left to slew G either way
+FOLD_M_CP_FEED = 1                  # MNCP: NB / 2 = I1 / 8 into MPCD
+FOLD_UNITS = 2                      # MPFA, MPFB: 2 mirror units each, I_F = I1 / 2
+FOLD_CN_FEED = Mos(1.5, 20.0, 1)    # MPCN: 1.5 / 5.75 of a mirror unit's current into MNCD, a copy by width (L 20)
+FOLD_PCAS = Mos(2.0, 4.0, 1)        # MPCA, MPCB: weak inversion at I1 / 8 (gm/ID 15 at tt, SZ-20)
+FOLD_CP_DIODE = Mos(0.3, 10.0, 1)   # MPCD: narrow and long, a large V_SG puts CP low and leaves the fold its V_SD
+FOLD_NCAS = Mos(2.0, 4.0, 1)        # MNCA, MNCB: weak inversion at I1 / 8 (gm/ID 22 at tt, SZ-20)
+FOLD_CN_DIODE = Mos(0.3, 20.0, 1)   # MNCD: narrow and long, a large V_GS puts CN high and leaves MNMA its V_DS
+FOLD_NMIRROR = Mos(2.0, 20.0, 1)    # MNMA, MNMB: L 20 um for r_o, the NMOS side of R_out
+FOLD_CG_SIDE_UM = 0.0               # no cmim on G: the gates on G (16 pF) hold the dominant pole
+# Limits of the fifth review (issue 20): the wake estimate (UR1), the leakage on G (UR2), the psrr estimate's aim
+# (UR4: 46 dB at 10 kHz, docs/benches.md "What holds the row"; printed, not refused).
+WAKE_LIMIT_S = 8e-6
+G_LEAK_LIMIT_V = 1e-3
+PSRR_ESTIMATE_AIM_DB, PSRR_F_HZ = 46.0, 1e4
+SETTLE_LN = math.log(100)           # settling to 1% of the step
+# The devices whose V_th mismatch the folded spread counts besides the core's (the pair, the fold sources, the NMOS
+# mirror); the sensitivity run of study e9 gives the cascodes 0.077 (MPCA) and 0.034 V/V (MNCA): left out.
+FOLDED_DROPPED_TERMS = ("amp_pair", "amp_load")
+
+
+def folded_params(w_unit_um: float, pair_w_um: float) -> FoldedAmpParams:
+    return FoldedAmpParams(nmos_unit=FOLD_NUNIT, m_nb=FOLD_M_NB, m_tail=FOLD_M_TAIL, m_cp_feed=FOLD_M_CP_FEED,
+                           pair=Mos(pair_w_um, L_PAIR_UM, 1), fold=Mos(w_unit_um, L_MIRROR_UM, FOLD_UNITS),
+                           cn_feed=FOLD_CN_FEED, m_bias=FOLD_M_BIAS, pcas=FOLD_PCAS, cp_diode=FOLD_CP_DIODE,
+                           ncas=FOLD_NCAS, cn_diode=FOLD_CN_DIODE, nmirror=FOLD_NMIRROR, cg_side_um=FOLD_CG_SIDE_UM)
+
+
+def vdsat(gm_id: float, temp_c: float) -> float:
+    """V_DS,sat = max(2 / (gm/ID), 4 V_T), as the default's headroom."""
+    return max(2 / gm_id, 4 * vt(temp_c))
+
+
+@dataclass(frozen=True)
+class FoldedBias:
+    """The folded amplifier's currents (A) and node voltages (V) at one point; every current a copy of the core's
+    branch current I1 (M1), with the copies' lambda (gds/I_D of the mirror unit and of the NMOS unit)."""
+    vdd_v: float
+    temp_c: float
+    i1_a: float
+    i_nb_a: float      # M4 into MNB
+    i_t_a: float       # MNT
+    i_f_a: float       # each fold source
+    i_c_a: float       # each cascode, I_F - I_T / 2; the NMOS mirror's too
+    i_cp_a: float      # MNCP into MPCD
+    i_cn_a: float      # MPCN into MNCD
+    v_a: float
+    v_g: float
+    v_nb: float
+    v_t: float
+    v_cp: float
+    v_fa: float        # FA = FB at balance
+    v_cn: float
+    v_n: float
+    v_ng: float        # NG = NN at balance
+    gm_id: dict        # gm/ID (/V) by device: M1, MNB, MI, MPF, MPCA, MPCD, MNCD, MNMA, MNCA
+
+    def vdsat(self, name: str) -> float:
+        return vdsat(self.gm_id[name], self.temp_c)
+
+
+def folded_bias(process: str, temp_c: float, vdd_v: float, state: CoreState, mir: MirrorParams,
+                f: FoldedAmpParams, tables: Path) -> FoldedBias:
+    """Each copy from the gm/ID tables at its device's current (V_GS at |V_DS| 0.3 V, as the default's loop); three
+    fixed-point passes for the copies' lambda."""
+    unit = mir.unit
+    for name, size in (("fold", f.fold), ("cn_feed", f.cn_feed)):
+        if size.l_um != unit.l_um:
+            raise InputError(f"FoldedAmpParams.{name}: L = {size.l_um:g} um is not the mirror unit's {unit.l_um:g} um:"
+                             f" the folded sizing takes its current as a copy by width")
+    at = lambda device, size, m, i: at_density(device, process, temp_c, size.l_um, 0.3, i / (size.w_um * m), tables)
+
+    def lifted(device: str, size: Mos, i: float, v_sb: float) -> tuple[float, float]:
+        """(gm/ID, |V_GS|) of a device whose source is v_sb off its bulk: V_th raised by (gmb/gm) V_SB (the tables
+        hold source and bulk together)."""
+        g, point = at(device, size, size.m, i)
+        gmb_gm = gmid.small_signal(device, process, temp_c, size.l_um, 0.3, g, tables).gmb_gm
+        return g, point.vgs_v + gmb_gm * v_sb
+
+    i_unit = state.i1_a / mir.m_core
+    g_m, m1 = at(PMOS, unit, 1, i_unit)
+    lam_p = gmid.small_signal(PMOS, process, temp_c, unit.l_um, 0.3, g_m, tables).gds_id
+    v_g = vdd_v - m1.vgs_v
+    # A PMOS copy on G at V_SD = V_DD - v_drain against M1 at V_DD - V_A.
+    copy_p = lambda units, v_drain: units * i_unit * (1 + lam_p * (state.v_a - v_drain))
+    n = f.nmos_unit
+    v_nb = v_t = v_cp = v_fa = v_cn = 0.0
+    i_nb = f.m_bias * i_unit
+    for _ in range(3):
+        g_nb, nb = at(NMOS, n, f.m_nb, i_nb)
+        v_nb = nb.vgs_v
+        i_nb = copy_p(f.m_bias, v_nb)
+    lam_n = gmid.small_signal(NMOS, process, temp_c, n.l_um, 0.3, g_nb, tables).gds_id
+    copy_n = lambda m, v_drain: i_nb * m / f.m_nb * (1 + lam_n * (v_drain - v_nb))
+    n_f = f.fold.w_um * f.fold.m / unit.w_um
+    i_t, i_cp, i_f = i_nb * f.m_tail / f.m_nb, i_nb * f.m_cp_feed / f.m_nb, n_f * i_unit
+    i_cn = f.cn_feed.w_um * f.cn_feed.m / unit.w_um * i_unit
+    for _ in range(3):
+        g_i, vgs_i = lifted(NMOS, f.pair, i_t / 2, v_t)
+        v_t = state.v_a - vgs_i
+        g_cpd, cpd = at(PMOS, f.cp_diode, f.cp_diode.m, i_cp)
+        v_cp = vdd_v - cpd.vgs_v
+        i_c = i_f - i_t / 2
+        if not i_c > 0:
+            raise InputError(f"folded amplifier at {process}, {vdd_v} V, {temp_c:g} C: each fold source carries "
+                             f"{i_f * 1e6:.3f} uA, the pair's side {i_t / 2 * 1e6:.3f} uA: nothing is left for the "
+                             f"cascodes")
+        g_ca, vsg_ca = lifted(PMOS, f.pcas, i_c, vdd_v - v_fa)
+        v_fa = v_cp + vsg_ca
+        g_cnd, cnd = at(NMOS, f.cn_diode, f.cn_diode.m, i_cn)
+        v_cn = cnd.vgs_v
+        i_t, i_cp = copy_n(f.m_tail, v_t), copy_n(f.m_cp_feed, v_cp)
+        i_f, i_cn = copy_p(n_f, v_fa), copy_p(f.cn_feed.w_um * f.cn_feed.m / unit.w_um, v_cn)
+    i_c = i_f - i_t / 2
+    g_f, _ = at(PMOS, f.fold, f.fold.m, i_f)
+    g_ca, vsg_ca = lifted(PMOS, f.pcas, i_c, vdd_v - v_fa)
+    g_mn, mn = at(NMOS, f.nmirror, f.nmirror.m, i_c)
+    v_ng = 0.0
+    for _ in range(3):
+        g_nc, vgs_nc = lifted(NMOS, f.ncas, i_c, v_ng)
+        v_ng = v_cn - vgs_nc
+    return FoldedBias(vdd_v, temp_c, state.i1_a, i_nb, i_t, i_f, i_c, i_cp, i_cn, state.v_a, v_g, v_nb, v_t, v_cp,
+                      v_cp + vsg_ca, v_cn, mn.vgs_v, v_ng,
+                      {"M1": g_m, "MNB": g_nb, "MI": g_i, "MPF": g_f, "MPCA": g_ca, "MPCD": g_cpd, "MNCD": g_cnd,
+                       "MNMA": g_mn, "MNCA": g_nc})
+
+
+def _at_vgs(device: str, process: str, temp_c: float, l_um: float, vgs_v: float, tables: Path) -> tuple[float, float]:
+    """(ID/W in A/um, C_dd/W in F/um) at |V_GS| and |V_DS| 0.6 V from the gm/ID tables (W 10 um): each length's row
+    log-interpolated in V_GS, then in log L between the table's lengths; for the devices that the default reads at
+    the nearest table length (_current_at_vgs)."""
+    lengths = list(gmid.LENGTHS_UM)
+    if not lengths[0] <= l_um <= lengths[-1]:
+        raise InputError(f"{device}: L = {l_um:g} um is outside the gm/ID tables ({lengths[0]:g} to "
+                         f"{lengths[-1]:g} um)")
+    table = gmid.read_table(tables / f"{device}_{process}_{int(temp_c)}.csv")
+    logs = []
+    for l_key, w in gmid.weights(lengths, l_um, log=True):
+        rows = table[np.isclose(table["l_um"], l_key) & np.isclose(table["vds_v"], 0.6)].sort_values("vgs_v")
+        if rows.empty or (rows[["id_a", "cdd_f"]] <= 0).to_numpy().any():
+            raise InputError(f"{device} {process} {temp_c:g} C: no positive rows at L = {l_key:g} um, |V_DS| 0.6 V in "
+                             f"the gm/ID table (make gmid)")
+        if not rows["vgs_v"].iloc[0] <= vgs_v <= rows["vgs_v"].iloc[-1]:
+            raise InputError(f"{device} {process} {temp_c:g} C: |V_GS| {vgs_v:g} V is outside the gm/ID table")
+        at = lambda column: np.interp(vgs_v, rows["vgs_v"], np.log(rows[column] / gmid.W_UM))
+        logs.append((w, at("id_a"), at("cdd_f")))
+    return math.exp(sum(w * i for w, i, _ in logs)), math.exp(sum(w * c for w, _, c in logs))
+
+
+def _vgs_at_current(device: str, process: str, temp_c: float, l_um: float, id_w: float, tables: Path) -> float:
+    """|V_GS| where ID/W (A/um) is id_w, from the table at |V_DS| 0.6 V (the inverse of _current_at_vgs)."""
+    table = gmid.read_table(tables / f"{device}_{process}_{int(temp_c)}.csv")
+    rows = table[np.isclose(table["l_um"], l_um) & np.isclose(table["vds_v"], 0.6)].sort_values("vgs_v")
+    log_i = np.log(rows["id_w"].to_numpy())
+    if rows.empty or not np.all(np.diff(log_i) > 0) or not log_i[0] <= math.log(id_w) <= log_i[-1]:
+        raise InputError(f"{device} {process} {temp_c:g} C, L = {l_um:g} um: ID/W = {id_w:.3g} A/um is outside the "
+                         f"table's rows at |V_DS| 0.6 V (make gmid)")
+    return float(np.interp(math.log(id_w), log_i, rows["vgs_v"].to_numpy()))
+
+
+@dataclass(frozen=True)
+class FoldedStage:
+    """One point of the folded block: the bias, every device's small-signal figures, the loop and its nodes."""
+    bias: FoldedBias
+    dev: dict          # MosPoint by device name
+    c_g_parts: dict    # F, every capacitance on G
+    c_fa_f: float
+    c_n_f: float
+    r_p_ohm: float     # R_out's PMOS side
+    r_n_ohm: float     # and its NMOS side
+    nodes: loop_model.CoreNodes
+    out: loop_model.FoldedOutput
+    k_s: loop_model.Rational
+    t_s: loop_model.Rational
+    fig: dict          # loop_model.margin of T(s)
+    r1_ohm: float
+    r3_ohm: float
+
+    @property
+    def c_g_f(self) -> float:
+        return sum(self.c_g_parts.values())
+
+    @property
+    def r_out_ohm(self) -> float:
+        return 1 / (1 / self.r_p_ohm + 1 / self.r_n_ohm)
+
+    @property
+    def loop_gain_db(self) -> float:
+        return 20 * math.log10(self.t_s.dc)
+
+
+def folded_stage(core: Core, c, temp_c: float, vdd_v: float, params: BandgapParams, tables: Path) -> FoldedStage:
+    """The folded block at one point: the core without the switches' leakage, as the default's loop."""
+    mir, f, su, pd = params.mirror, params.folded, params.startup, params.pd
+    s0 = core.solve(temp_c, vdd_v)
+    b = folded_bias(c.process, temp_c, vdd_v, s0, mir, f, tables)
+    mp = lambda device, size, m, i, vds: mos_point(device, c.process, temp_c, size, m, i, vds, tables)
+    i_side = b.i_t_a / 2
+    dev = {"M1": mp(PMOS, mir.unit, mir.m_core, b.i1_a, vdd_v - b.v_a),
+           "MI": mp(NMOS, f.pair, f.pair.m, i_side, b.v_fa - b.v_t),
+           "MNT": mp(NMOS, f.nmos_unit, f.m_tail, b.i_t_a, b.v_t),
+           "MPF": mp(PMOS, f.fold, f.fold.m, b.i_f_a, vdd_v - b.v_fa),
+           "MPCA": mp(PMOS, f.pcas, f.pcas.m, b.i_c_a, b.v_fa - b.v_g),
+           "MPCB": mp(PMOS, f.pcas, f.pcas.m, b.i_c_a, b.v_fa - b.v_n),
+           "MNCA": mp(NMOS, f.ncas, f.ncas.m, b.i_c_a, b.v_g - b.v_ng),
+           "MNCB": mp(NMOS, f.ncas, f.ncas.m, b.i_c_a, b.v_n - b.v_ng),
+           "MNMA": mp(NMOS, f.nmirror, f.nmirror.m, b.i_c_a, b.v_ng),
+           "MNMB": mp(NMOS, f.nmirror, f.nmirror.m, b.i_c_a, b.v_ng),
+           "M4": mp(PMOS, mir.unit, f.m_bias, b.i_nb_a, vdd_v - b.v_nb),
+           "MPCN": mp(PMOS, f.cn_feed, f.cn_feed.m, b.i_cn_a, vdd_v - b.v_cn)}
+    _, cdd_msg = _at_vgs(NMOS, c.process, temp_c, su.pulldown.l_um, 0.0, tables)
+    _, cdd_mpg = _at_vgs(PMOS, c.process, temp_c, pd.g_switch.l_um, 0.0, tables)
+    c_g_parts = {"M1..M3 C_gg": 3 * dev["M1"].cgg, "M4 C_gg": dev["M4"].cgg, "MPFA, MPFB C_gg": 2 * dev["MPF"].cgg,
+                 "MPCN C_gg": dev["MPCN"].cgg, "MPCA C_dd": dev["MPCA"].cdd, "MNCA C_dd": dev["MNCA"].cdd,
+                 "MSG0 C_dd (off)": cdd_msg * su.pulldown.w_um * su.pulldown.m,
+                 "MPG C_dd (off)": cdd_mpg * pd.g_switch.w_um * pd.g_switch.m}
+    if f.cg_side_um:
+        c_g_parts["C_G cmim"] = cmim_f(kit_cmim(c.cap), f.cg_side_um, f.cg_side_um)
+    d = dev
+    r_p = d["MPCA"].gm / d["MPCA"].gds / (d["MPF"].gds + d["MI"].gds)
+    r_n = d["MNCA"].gm / d["MNCA"].gds / d["MNMA"].gds
+    c_fa = d["MPF"].cdd + d["MI"].cdd + d["MPCA"].cgs
+    c_n = d["MNMA"].cgg + d["MNMB"].cgg + d["MPCB"].cdd + d["MNCB"].cdd
+    nodes, _ = _core_nodes(core, c, temp_c, s0, d["M1"], d["MI"], d["MNT"])
+    out = loop_model.FoldedOutput(gm_i=d["MI"].gm, c_dg_i=d["MI"].cdg, gm_ca=d["MPCA"].gm, c_fa=c_fa,
+                                  gm_mb=d["MNMB"].gm, c_n=c_n, g_out=1 / r_p + 1 / r_n, c_g=sum(c_g_parts.values()))
+    k_s = loop_model.core_k(nodes)
+    t_s = k_s * loop_model.folded_output(out)
+    ru = core.r_unit(temp_c)
+    return FoldedStage(b, dev, c_g_parts, c_fa, c_n, r_p, r_n, nodes, out, k_s, t_s, loop_model.margin(t_s),
+                       core.n_r1 * ru, core.n_r3 * ru)
+
+
+# The equations' checks, each on plain numbers (the tests call them with hand-made inputs).
+
+class Holds:
+    """Runs a check: its InputError refuses the sizing when refuse (amp_topology is folded: the folded block is the
+    one drawn); else the miss is printed as NOT MET and kept (the folded block sized beside the drawn follower)."""
+
+    def __init__(self, refuse: bool, rep):
+        self.refuse, self.rep, self.misses = refuse, rep, []
+
+    def __call__(self, check, *args) -> None:
+        try:
+            check(*args)
+        except InputError as exc:
+            if self.refuse:
+                raise
+            self.misses.append(str(exc))
+            self.rep.eq(f"folded NOT MET (refused when amp_topology is folded): {exc}")
+
+
+def least(rows: list[tuple[float, str]], what: str) -> tuple[float, str]:
+    """The least (value, name) of the rows, a tie to the first name in sorted order; none or a value that is not a
+    finite number is refused."""
+    if not rows or any(not isinstance(v, (int, float)) or not math.isfinite(v) for v, _ in rows):
+        raise InputError(f"{what}: {rows!r}: none, or not a finite number")
+    return min(rows, key=lambda row: (row[0], row[1]))
+
+
+def most(rows: list[tuple[float, str]], what: str) -> tuple[float, str]:
+    """The greatest (value, name) of the rows, a tie to the first name in sorted order; as least()."""
+    value, name = least([(-v, n) for v, n in rows], what)
+    return -value, name
+
+
+def hold_headroom(slack_v: float, margin_v: float, inequality: str, where: str) -> None:
+    if not (math.isfinite(slack_v) and math.isfinite(margin_v)):
+        raise InputError(f"folded headroom {inequality}: slack {slack_v!r}, margin {margin_v!r}: not a number")
+    if slack_v < margin_v:
+        raise InputError(f"folded headroom inequality {inequality} fails at {where}: slack {slack_v * 1e3:.1f} mV, "
+                         f"margin {margin_v * 1e3:.0f} mV")
+
+
+def folded_iq_parts(b: FoldedBias, stack_a: float) -> dict[str, float]:
+    """IQ = 3 I1 + NB (M4) + 2 I_F (the fold sources carry the tail and both cascodes) + I_CP + I_CN + the start-up
+    stack's static current."""
+    return {"3 I1": 3 * b.i1_a, "NB": b.i_nb_a, "2 I_F": 2 * b.i_f_a, "I_CP": b.i_cp_a, "I_CN": b.i_cn_a,
+            "stack": stack_a}
+
+
+def hold_iq(iq_by_corner: dict[str, float], limit_a: float) -> None:
+    if not iq_by_corner or any(not math.isfinite(v) or v <= 0 for v in iq_by_corner.values()):
+        raise InputError(f"folded IQ by corner {iq_by_corner}: none, or not a positive current")
+    over = {name: v for name, v in iq_by_corner.items() if v > limit_a}
+    if over:
+        name = max(sorted(over), key=over.get)
+        raise InputError(f"folded IQ {over[name] * 1e6:.3f} uA at {name} is above the iq limit {limit_a * 1e6:g} uA")
+
+
+def hold_wake(t_s: float, where: str, limit_s: float = WAKE_LIMIT_S) -> None:
+    if not math.isfinite(t_s) or t_s < 0:
+        raise InputError(f"folded wake estimate at {where}: {t_s!r} s is not a time")
+    if t_s > limit_s:
+        raise InputError(f"folded wake estimate {t_s * 1e6:.2f} us at {where} is over {limit_s * 1e6:g} us (UR1)")
+
+
+def hold_g_leakage(shift_v: float, where: str, limit_v: float = G_LEAK_LIMIT_V) -> None:
+    if not math.isfinite(shift_v):
+        raise InputError(f"folded leakage on G at {where}: VREF shift {shift_v!r} V is not a number")
+    if abs(shift_v) > limit_v:
+        raise InputError(f"folded leakage on G moves VREF {shift_v * 1e3:+.3f} mV at {where}: more than "
+                         f"{limit_v * 1e3:g} mV (UR2)")
+
+
+def psrr_estimate_db(gm_in_s: float, k0: float, c_s_f: float, gm_m_s: float, r3_ohm: float,
+                     f_hz: float = PSRR_F_HZ) -> float:
+    """psrr ~ G_L / (omega C_S gm_M R3), G_L = gm_in K(0): G's capacitance to VSS draws omega C_S per volt of VDD,
+    which the loop answers with a V_SG error of that over G_L, and M3 turns that into gm_M R3 of VREF."""
+    values = {"gm_in": gm_in_s, "K(0)": k0, "C_S": c_s_f, "gm_M": gm_m_s, "R3": r3_ohm, "f": f_hz}
+    for name, v in values.items():
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise InputError(f"psrr estimate: {name} = {v!r} is not a positive number")
+    return 20 * math.log10(gm_in_s * k0 / (2 * math.pi * f_hz * c_s_f * gm_m_s * r3_ohm))
+
+
+def release_fraction(sink_at, source_at, r_low: float) -> float:
+    """The core's fraction r of its final current where the replicas' sink(r) meets the stack's source(r): the
+    least r in [r_low, 1] with sink >= source; refused when the sink is under the source at the final current."""
+    gap = lambda r: sink_at(r) - source_at(r)
+    if not gap(1.0) > 0:
+        raise InputError(f"start-up: the replicas sink {sink_at(1.0) * 1e9:.3g} nA at the final current, the stack "
+                         f"sources {source_at(1.0) * 1e9:.3g} nA: the start-up device is never released")
+    if gap(r_low) >= 0:
+        return r_low
+    return brentq(gap, r_low, 1.0, xtol=1e-6)
+
+
+def wake_estimate(c_g_f: float, dv_v: float, i_slew_a: float, r: float, f_c_hz: float) -> dict:
+    """The wake after the release (s): dv_v = V_SG at the release - its final value. Below the final (dv_v <= 0, the
+    release case) the amplifier slews G with (2 I_F - I_T) r, r the core's fraction of I1 then; past it (the
+    overshoot case) with 2 I_F - I_T, the final current's (a bound: the copies carry more while the core is above
+    it). Then it settles in ln(100) / (2 pi f_c)."""
+    for name, v in (("C_G", c_g_f), ("2 I_F - I_T", i_slew_a), ("r", r), ("f_c", f_c_hz)):
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise InputError(f"wake estimate: {name} = {v!r} is not a positive number")
+    if not isinstance(dv_v, (int, float)) or not math.isfinite(dv_v):
+        raise InputError(f"wake estimate: V_SG at the release - its final value = {dv_v!r} V is not a number")
+    over = dv_v > 0
+    slew = c_g_f * abs(dv_v) / (i_slew_a * (1.0 if over else r))
+    settle = SETTLE_LN / (2 * math.pi * f_c_hz)
+    return {"case": "overshoot" if over else "release", "slew_s": slew, "settle_s": settle, "estimate_s": slew + settle}
+
+
+def _point_name(c, vdd_v: float, temp_c: float) -> str:
+    return f"{c.name}, {vdd_v:g} V, {temp_c:g} C"
+
+
+def _folded(spec, params, core_for, switch_table: Leakage, spread: dict, mm: dict, tables: Path, rep) -> dict:
+    """The folded amplifier's equations, every one printed ("folded ..." lines), and its predictions."""
+    f, mir = params.folded, params.mirror
+    stages: dict = {}
+
+    def stage(c, vdd_v: float, temp_c: float) -> FoldedStage:
+        key = (c.name, vdd_v, temp_c)
+        if key not in stages:
+            stages[key] = folded_stage(core_for(c), c, temp_c, vdd_v, params, tables)
+        return stages[key]
+
+    n_f = f.fold.w_um * f.fold.m / mir.unit.w_um
+    n_cn = f.cn_feed.w_um * f.cn_feed.m / mir.unit.w_um
+    rep.eq(f"folded amplifier (FoldedAmpParams, issue 20; amp_topology {params.amp_topology}): pair {f.pair.w_um:g} / "
+           f"{f.pair.l_um:g} um (the default's, from the spread budget), fold sources MPFA, MPFB {f.fold.w_um:g} / "
+           f"{f.fold.l_um:g} um x {f.fold.m} (the sized mirror unit), the rest the choices of study e9 (sizing.FOLD_*). "
+           f"Every current a copy of M1's I1: NB = {f.m_bias} / {mir.m_core} I1 (M4), I_T = {f.m_tail} / {f.m_nb} NB, "
+           f"I_F = {n_f:g} / {mir.m_core} I1, I_C = I_F - I_T / 2, I_CP = {f.m_cp_feed} / {f.m_nb} NB, "
+           f"I_CN = {n_cn:.4g} / {mir.m_core} I1; each with its lambda (gds/I_D of the mirror and NMOS units). Node "
+           f"voltages from the V_GS of each device at its current; the pair's and the cascodes' V_th raised by "
+           f"(gmb/gm) V_SB (the tables hold source and bulk together)")
+    hold = Holds(params.amp_topology == "folded", rep)
+    rep.eq("folded checks: " + ("a miss is refused (amp_topology is folded)" if hold.refuse else
+                                f"amp_topology is {params.amp_topology}: a miss is printed as NOT MET and kept in "
+                                f"predictions.json (folded.not_met), not refused"))
+    out = {"headroom": _folded_headroom(spec, stage, hold, rep)}
+    out["loop"] = _folded_loop(spec, stage, rep)
+    out["spread"] = _folded_spread(spec, stage, core_for, spread, mm, params, rep)
+    out["psrr"] = _folded_psrr(spec, stage, rep)
+    out["startup"] = _folded_startup(spec, stage, core_for, params, tables, hold, rep)
+    out["vref_sized_v"] = params.vref_v
+    out["corners"] = _folded_predictions(spec, stage, core_for, switch_table, params, tables, hold, rep)
+    out["not_met"] = hold.misses
+    return out
+
+
+def _folded_headroom(spec, stage, hold, rep) -> dict:
+    """Fold: V_DD - V_SD,sat,F - V_SD,sat,MPCA >= G + margin; NMOS mirror: G >= V_DS,sat,MNMA + V_DS,sat,MNCA + margin;
+    at every point of the iq row (DR8, RR3)."""
+    rows = {"fold": [], "mirror": []}
+    for point in spec.points("iq"):
+        b = stage(point.corner, point.vdd_v, point.temp_c).bias
+        name = _point_name(point.corner, point.vdd_v, point.temp_c)
+        rows["fold"].append((b.vdd_v - b.vdsat("MPF") - b.vdsat("MPCA") - b.v_g, name, b))
+        rows["mirror"].append((b.v_g - b.vdsat("MNMA") - b.vdsat("MNCA"), name, b))
+    out = {}
+    for which, inequality in (("fold", "V_DD - V_SD,sat,F - V_SD,sat,MPCA >= G + margin"),
+                              ("mirror", "G >= V_DS,sat,MNMA + V_DS,sat,MNCA + margin")):
+        slack, name = least([(s, n) for s, n, _ in rows[which]], f"folded headroom, {which}")
+        b = next(b for s, n, b in rows[which] if n == name)
+        span = f"{min(s for s, _, _ in rows[which]) * 1e3:.1f} to {max(s for s, _, _ in rows[which]) * 1e3:.1f} mV"
+        if which == "fold":
+            rep.eq(f"folded headroom, fold: worst at {name}: V_DD {b.vdd_v:g} - V_SD,sat,F {b.vdsat('MPF'):.3f} - "
+                   f"V_SD,sat,MPCA {b.vdsat('MPCA'):.3f} = {b.vdd_v - b.vdsat('MPF') - b.vdsat('MPCA'):.3f} V >= "
+                   f"G {b.v_g:.3f} V (V_DD - V_SG,M); slack {slack * 1e3:.1f} mV against the margin "
+                   f"{spec.headroom_margin_v * 1e3:.0f} mV ({span} at the {len(rows[which])} points); at the bias "
+                   f"V_SD,F = V_DD - FA {b.vdd_v - b.v_fa:.3f} V, V_SD,MPCA = FA - G {b.v_fa - b.v_g:.3f} V "
+                   f"(CP {b.v_cp:.3f}, FA {b.v_fa:.3f} V)")
+        else:
+            rep.eq(f"folded headroom, NMOS mirror: worst at {name}: G {b.v_g:.3f} >= V_DS,sat,MNMA "
+                   f"{b.vdsat('MNMA'):.3f} + V_DS,sat,MNCA {b.vdsat('MNCA'):.3f} = "
+                   f"{b.vdsat('MNMA') + b.vdsat('MNCA'):.3f} V; slack {slack * 1e3:.1f} mV against the margin "
+                   f"{spec.headroom_margin_v * 1e3:.0f} mV ({span} at the {len(rows[which])} points); at the bias "
+                   f"V_DS,MNMA = NG {b.v_ng:.3f} V, V_DS,MNCA = G - NG {b.v_g - b.v_ng:.3f} V (CN {b.v_cn:.3f} V)")
+        hold(hold_headroom, slack, spec.headroom_margin_v, inequality, name)
+        out[which] = {"worst": name, "slack_v": slack}
+    return out
+
+
+def _folded_loop(spec, stage, rep) -> dict:
+    rep.eq("folded loop model: T(s) = K(s) A_F(s), broken at G as the loop bench breaks it (every gate on G is in "
+           "cwr_mirror); K(s) the default's core model with the folded pair on A and B;")
+    rep.eq("  A_F(s) = (gm_I - s C_dg,I) a_F (1 + a_N) / 2 / Y_G, a_F = gm_MPCA / (gm_MPCA + s C_FA), a_N = gm_MNMB / "
+           "(gm_MNMB + s C_N), Y_G = 1 / R_out + s C_G;")
+    rep.eq("  R_out = R_p || R_n, R_p = r_o,MPCA gm_MPCA (r_o,F || r_o,I), R_n = r_o,MNCA gm_MNCA r_o,MNMA; "
+           "T(0) = K(0) gm_I R_out; PM as the default's (the least over the crossings, 1 Hz to 100 MHz)")
+    pole = lambda g, c_f: g / (2 * math.pi * c_f)
+    out = {}
+    for c in spec.corners:
+        st = stage(c, c.vdd_v, c.temp_c)
+        b, d, fig = st.bias, st.dev, st.fig
+        loop_db = st.loop_gain_db
+        f_g = 1 / (2 * math.pi * st.r_out_ohm * st.c_g_f)
+        f_n, f_fa = pole(d["MNMB"].gm, st.c_n_f), pole(d["MPCA"].gm, st.c_fa_f)
+        out[c.name] = {"loop_gain_db": loop_db, "pm_deg": fig["pm_deg"], "f_c_hz": fig["f_0db_hz"],
+                       "crossings": fig["crossings"], "k_dc": st.k_s.dc, "gm_in_s": d["MI"].gm,
+                       "r_out_ohm": st.r_out_ohm, "r_p_ohm": st.r_p_ohm, "r_n_ohm": st.r_n_ohm, "c_g_f": st.c_g_f,
+                       "c_fa_f": st.c_fa_f, "c_n_f": st.c_n_f, "f_g_hz": f_g, "f_n_hz": f_n, "f_fa_hz": f_fa,
+                       "poles_hz": [[z.real, z.imag] for z in st.t_s.poles_hz()],
+                       "zeros_hz": [[z.real, z.imag] for z in st.t_s.zeros_hz()]}
+        rep.eq(f"folded loop at {c.name} ({c.vdd_v} V, {c.temp_c:g} C): I1 {b.i1_a * 1e6:.3f} uA, NB "
+               f"{b.i_nb_a * 1e6:.3f}, I_T {b.i_t_a * 1e6:.3f}, I_F {b.i_f_a * 1e6:.3f}, I_C {b.i_c_a * 1e6:.3f} uA; "
+               f"G {b.v_g:.3f}, FA {b.v_fa:.3f}, CP {b.v_cp:.3f}, CN {b.v_cn:.3f}, N {b.v_n:.3f}, NG {b.v_ng:.3f}, "
+               f"NB {b.v_nb:.3f}, T {b.v_t:.3f} V; |V_DS| pair {d['MI'].vds_text()}, fold {d['MPF'].vds_text()}, MPCA "
+               f"{d['MPCA'].vds_text()}, MNCA {d['MNCA'].vds_text()}, MNMA {d['MNMA'].vds_text()} V")
+        r_o = lambda name: 1 / d[name].gds / 1e6
+        rep.eq(f"  R_out: R_p = r_o,MPCA {r_o('MPCA'):.1f} Mohm x gm_MPCA {d['MPCA'].gm * 1e6:.2f} uS x (r_o,F "
+               f"{r_o('MPF'):.1f} || r_o,I {r_o('MI'):.1f} Mohm) = {st.r_p_ohm / 1e6:.0f} Mohm; R_n = r_o,MNCA "
+               f"{r_o('MNCA'):.1f} Mohm x gm_MNCA {d['MNCA'].gm * 1e6:.2f} uS x r_o,MNMA {r_o('MNMA'):.1f} Mohm = "
+               f"{st.r_n_ohm / 1e6:.0f} Mohm; R_out {st.r_out_ohm / 1e6:.1f} Mohm")
+        rep.eq(f"  T(0) = K(0) {st.k_s.dc:.3f} x gm_I {d['MI'].gm * 1e6:.2f} uS x R_out {st.r_out_ohm / 1e6:.1f} Mohm = "
+               f"{st.t_s.dc:.0f}: DC loop gain {loop_db:.1f} dB (aim {spec.loop_gain_db:.0f} dB: "
+               f"{'met' if loop_db >= spec.loop_gain_db else 'NOT MET'})")
+        parts = " + ".join(f"{name} {v * 1e12:.3f}" for name, v in st.c_g_parts.items())
+        rep.eq(f"  C_G = {parts} = {st.c_g_f * 1e12:.3f} pF: pole at G 1 / (2 pi R_out C_G) {f_g:.0f} Hz")
+        rep.eq(f"  non-dominant: K(s) poles {loop_model.describe(st.k_s.poles_hz())}; node N gm_MNMB "
+               f"{d['MNMB'].gm * 1e6:.2f} uS / (2 pi C_N {st.c_n_f * 1e12:.3f} pF: C_gg of MNMA and MNMB, C_dd of MPCB "
+               f"and MNCB) {f_n / 1e6:.2f} MHz, its zero {2 * f_n / 1e6:.2f} MHz; nodes FA, FB gm_MPCA "
+               f"{d['MPCA'].gm * 1e6:.2f} uS / (2 pi C_FA {st.c_fa_f * 1e12:.3f} pF: C_dd,F + C_dd,I + C_gs,MPCA) "
+               f"{f_fa / 1e6:.2f} MHz; the pair's C_dg,I {d['MI'].cdg * 1e12:.3f} pF: RHP zero "
+               f"{pole(d['MI'].gm, d['MI'].cdg) / 1e3:.0f} kHz")
+        rep.eq(f"  T(s) poles {loop_model.describe(st.t_s.poles_hz())}; zeros {loop_model.describe(st.t_s.zeros_hz())}"
+               f": crossing {fig['f_0db_hz'] / 1e3:.0f} kHz, PM {fig['pm_deg']:.1f} deg ({fig['crossings']} "
+               f"crossing(s))")
+    return out
+
+
+def _folded_spread(spec, stage, core_for, spread: dict, mm: dict, params, rep) -> dict:
+    """The folded amplifier's offset terms at tt, 27 C through the core's dVREF/dV_os; the core's terms as sized."""
+    typ = next(c for c in spec.corners if c.name == "tt")
+    st, f = stage(typ, typ.vdd_v, typ.temp_c), params.folded
+    core = core_for(typ)
+    base = core.solve(typ.temp_c, typ.vdd_v).vref_v
+    a_vt_n, a_vt_p = mm[VT_MISMATCH[NMOS]], mm[VT_MISMATCH[PMOS]]
+    gm_in = st.dev["MI"].gm
+    sig = {"pair": a_vt_n / math.sqrt(f.pair.area_um2), "fold": a_vt_p / math.sqrt(f.fold.area_um2),
+           "nmirror": a_vt_n / math.sqrt(f.nmirror.area_um2)}
+    gain = {"pair": 1.0, "fold": st.dev["MPF"].gm / gm_in, "nmirror": st.dev["MNMA"].gm / gm_in}
+    terms, per_device = {}, {}
+    for name in sig:
+        sigma_os = math.sqrt(2) * sig[name] * gain[name]
+        try:
+            shifted = core.solve(typ.temp_c, typ.vdd_v, {"vos_v": sigma_os}).vref_v
+        except ValueError:
+            raise InputError(f"folded spread term {name}: sigma {sigma_os:.4g} V leaves the core model without a "
+                             "solution") from None
+        terms[f"amp_{name}"] = abs(shifted - base) / base
+        per_device[name] = terms[f"amp_{name}"] / math.sqrt(2)
+    sens = (core.solve(typ.temp_c, typ.vdd_v, {"vos_v": 1e-4}).vref_v - base) / 1e-4
+    core_terms = {k: v for k, v in spread.items() if k != "total" and k not in FOLDED_DROPPED_TERMS}
+    total = math.sqrt(sum(v * v for v in core_terms.values()) + sum(v * v for v in terms.values()))
+    rep.eq(f"folded spread at tt, 27 C (one sigma each, through dVREF/dV_os {sens:.2f} of the core model; V_th only, "
+           f"as the sensitivity run of study e9; the cascodes left out: 0.077 and 0.034 V/V there):")
+    labels = {"pair": ("the pair", "sqrt(2) sigma_Vt,I", "MIA"),
+              "fold": ("the fold sources", "sqrt(2) sigma_Vt,F gm_F / gm_I", "MPFA"),
+              "nmirror": ("the NMOS mirror", "sqrt(2) sigma_Vt,N gm_N / gm_I", "MNMA")}
+    for name, (what, formula, device) in labels.items():
+        rep.eq(f"  amp_{name:8s} {what}: {formula} = sqrt(2) x {sig[name] * 1e3:.4f} mV x {gain[name]:.3f} = "
+               f"{math.sqrt(2) * sig[name] * gain[name] * 1e3:.4f} mV -> {terms['amp_' + name] * 100:.4f}% "
+               f"({per_device[name] * 100:.4f}% each device; |dVREF/dV_th,{device}| {abs(sens) * gain[name]:.2f} V/V)")
+    rep.eq(f"  total (root-sum-square, the core's terms as sized) {total * 100:.4f}% beside the default's "
+           f"{spread['total'] * 100:.4f}%; the aim {spec.sigma_vref_rel * 100:.2f}%: "
+           f"{'met' if total <= spec.sigma_vref_rel else 'NOT MET'}, the limit "
+           f"{spec.limit('vref_spread') * 100:.4f}%: {'within' if total <= spec.limit('vref_spread') else 'PAST'}")
+    return {**core_terms, **terms, "total": total, "per_device": per_device, "dvref_dvos": sens}
+
+
+def psrr_at(st: FoldedStage) -> dict:
+    """The psrr estimate at one point: C_S term by term from the stage's devices."""
+    d = st.dev
+    c_s = {"M1..M3 C_gd": 3 * d["M1"].cgd, "M4 C_gd": d["M4"].cgd, "MPCN C_gd": d["MPCN"].cgd,
+           "MNCA C_dd": d["MNCA"].cdd, "MSG0 C_dd (off)": st.c_g_parts["MSG0 C_dd (off)"]}
+    c_s_f = sum(c_s.values())
+    return {"psrr_db": psrr_estimate_db(d["MI"].gm, st.k_s.dc, c_s_f, d["M1"].gm, st.r3_ohm), "c_s_f": c_s_f,
+            "c_s_parts_f": c_s, "gm_in_s": d["MI"].gm, "k0": st.k_s.dc, "gm_m_s": d["M1"].gm, "r3_ohm": st.r3_ohm}
+
+
+def _folded_psrr(spec, stage, rep) -> dict:
+    rep.eq("folded psrr estimate at 10 kHz (UR4): psrr ~ G_L / (omega C_S gm_M R3), G_L = gm_I K(0); C_S: G's "
+           "capacitance to nodes that do not follow VDD (M1..M3 C_gd to A, B, VREF; M4's to NB; MPCN's to CN; MNCA's "
+           "C_dd to CN, NG and VSS; the start-up stack's drain, off). Left out: MPFA and MPFB's C_gd to FA and FB, "
+           "MPCA's C_dd (FA and FB sit one V_SG,MPCA above CP, MPCD's diode from VDD: they follow VDD), MPG's C_dd "
+           "(gate PDB and bulk at VDD). No wiring on the schematic; the C_S path only")
+    out = {}
+    for c in spec.corners:
+        st = stage(c, c.vdd_v, c.temp_c)
+        d = st.dev
+        out[c.name] = psrr_at(st)
+        c_s, c_s_f, db = out[c.name]["c_s_parts_f"], out[c.name]["c_s_f"], out[c.name]["psrr_db"]
+        parts = " + ".join(f"{name} {v * 1e15:.1f}" for name, v in c_s.items())
+        rep.eq(f"folded psrr at {c.name} ({c.vdd_v} V, {c.temp_c:g} C): G_L = gm_I {d['MI'].gm * 1e6:.2f} uS x K(0) "
+               f"{st.k_s.dc:.3f} = {d['MI'].gm * st.k_s.dc * 1e6:.2f} uS; C_S = {parts} = {c_s_f * 1e15:.1f} fF; "
+               f"gm_M {d['M1'].gm * 1e6:.2f} uS, R3 {st.r3_ohm / 1e3:.1f} kohm: {db:.1f} dB against the aim "
+               f"{PSRR_ESTIMATE_AIM_DB:g} dB ({'met' if db >= PSRR_ESTIMATE_AIM_DB else 'NOT MET'})")
+    return out
+
+
+def release_ode(i_mirror, i_q1, c_a_f: float, r1_ohm: float, rate_v_per_s: float, v_sg0: float, v_a_release: float,
+                t_max_s: float = 30e-6) -> tuple[float, float]:
+    """A lags G: the start-up device pulls V_SG up at rate_v_per_s from v_sg0 (M1 off); M1's current i_mirror(V_SG)
+    charges C_A against R1a and Q1's i_q1(V_A):
+        C_A dV_A/dt = i_mirror(v_sg0 + rate t) - V_A / R1a - i_q1(V_A),   V_A(0) = 0.
+    Returns (t, V_SG) when V_A reaches v_a_release; (inf, inf) when it does not within t_max_s."""
+    for name, v in (("C_A", c_a_f), ("R1a", r1_ohm), ("rate", rate_v_per_s), ("V_A at the release", v_a_release)):
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise InputError(f"release model: {name} = {v!r} is not a positive number")
+    rhs = lambda t, y: [(i_mirror(v_sg0 + rate_v_per_s * t) - y[0] / r1_ohm - i_q1(y[0])) / c_a_f]
+    event = lambda t, y: y[0] - v_a_release
+    event.terminal, event.direction = True, 1
+    sol = solve_ivp(rhs, (0.0, t_max_s), [0.0], events=event, method="LSODA", max_step=5e-9, rtol=1e-6,
+                    atol=1e-9)
+    if not len(sol.t_events[0]):
+        return math.inf, math.inf
+    t = float(sol.t_events[0][0])
+    return t, v_sg0 + rate_v_per_s * t
+
+
+def wake_at(c, vdd: float, t: float, st: FoldedStage, core: Core, params, tables: Path) -> dict:
+    """The release and the wake estimate at one point (see _folded_startup)."""
+    su, mir = params.startup, params.mirror
+    stack_l = min(su.pullup.l_um * su.n_pullup, 40.0)
+    msg_l = su.pulldown.l_um * su.n_pulldown
+    b = st.bias
+    s = core.solve(t, vdd)
+    k = core.k
+    vbe = lambda i_unit: core.data.vbe(c.hbt, t, i_unit)
+    lo, hi = k * 1.01e-9, k * 0.99e-6
+
+    def i_q1(r: float) -> float:
+        g = lambda i: i + vbe(i / k) / st.r1_ohm - r * s.i1_a
+        return lo if g(lo) >= 0 else brentq(g, lo, hi, xtol=1e-15)
+
+    r_low = (lo + vbe(lo / k) / st.r1_ohm) / s.i1_a
+    sink = lambda r: su.n_replica * i_q1(r) / k
+    source = lambda r: _current_at_vgs(PMOS, c.process, t, stack_l, vdd - r * s.vref_v, tables) * su.pullup.w_um
+    r = release_fraction(sink, source, r_low)
+    v_a_rel = vbe(i_q1(r) / k)
+    w_m = mir.unit.w_um * mir.m_core
+    v_sg = lambda rr: _vgs_at_current(PMOS, c.process, t, mir.unit.l_um, rr * s.i1_a / w_m, tables)
+    v_final = v_sg(1.0)
+    # Q1's current at V_A: the characterisation's V_BE(I) inverted, exponential outside its currents.
+    grid = np.array(hbt.I_UNIT_A)
+    vbe_grid = np.array([vbe(i) for i in grid])
+    v_t = vt(t)
+
+    def i_q1_at(v: float) -> float:
+        if v < vbe_grid[0]:
+            return k * grid[0] * math.exp((v - vbe_grid[0]) / v_t)
+        if v > vbe_grid[-1]:
+            return k * grid[-1] * math.exp((v - vbe_grid[-1]) / v_t)
+        return k * math.exp(float(np.interp(v, vbe_grid, np.log(grid))))
+
+    table = gmid.read_table(tables / f"{PMOS}_{c.process}_{int(t)}.csv")
+    rows_m = table[np.isclose(table["l_um"], mir.unit.l_um) & np.isclose(table["vds_v"], 0.6)].sort_values("vgs_v")
+    vgs_m, log_id_m = rows_m["vgs_v"].to_numpy(), np.log(rows_m["id_w"].to_numpy() * w_m)
+    i_mirror = lambda v: math.exp(float(np.interp(v, vgs_m, log_id_m)))
+    i_msg = _at_vgs(NMOS, c.process, t, msg_l, min(vdd, 1.2), tables)[0] * su.pulldown.w_um * su.pulldown.m
+    t_rel, v_sg_rel = release_ode(i_mirror, i_q1_at, st.nodes.c_a, st.r1_ohm, i_msg / st.c_g_f, v_sg(1e-3), v_a_rel)
+    i_slew = 2 * b.i_f_a - b.i_t_a
+    if not i_slew > 0:
+        raise InputError(f"folded start-up at {_point_name(c, vdd, t)}: 2 I_F - I_T = {i_slew * 1e6:.3f} uA: the "
+                         f"amplifier cannot slew G")
+    f_c = st.fig["f_0db_hz"]
+    release = wake_estimate(st.c_g_f, v_sg(r) - v_final, i_slew, r, f_c)
+    if math.isfinite(t_rel):
+        r_at = i_mirror(v_sg_rel) / s.i1_a
+        modelled = wake_estimate(st.c_g_f, v_sg_rel - v_final, i_slew, min(r_at, 1.0), f_c)
+        total = t_rel + modelled["estimate_s"]
+    else:
+        r_at, modelled, total = math.inf, {"case": "never released", "slew_s": math.inf, "settle_s": math.inf,
+                                           "estimate_s": math.inf}, math.inf
+    return {"point": _point_name(c, vdd, t), "r": r, "sink_a": sink(r), "source_a": source(r),
+            "v_a_release_v": v_a_rel, "v_sg_final_v": v_final, "v_sg_release_v": v_sg(r), "release": release,
+            "i_msg_a": i_msg, "t_release_s": t_rel, "v_sg_at_release_v": v_sg_rel, "dv_over_v": v_sg_rel - v_final,
+            "r_at_release": r_at, "modelled": modelled, "i_slew_a": i_slew, "c_g_f": st.c_g_f,
+            "c_a_f": st.nodes.c_a, "f_c_hz": f_c, "total_s": total}
+
+
+def _folded_startup(spec, stage, core_for, params, tables, hold, rep) -> dict:
+    """The release point r and the wake estimate at every point of the startup row (wakes from power-down: G starts
+    at VDD, S at VSS)."""
+    su = params.startup
+    msg_l = su.pulldown.l_um * su.n_pulldown
+    rep.eq(f"folded start-up (UR1): the release r, a fraction of I1, where the replicas ({su.n_replica} units at V_BE = "
+           f"V_A) sink what the stack sources at V_SG = V_DD - r VREF; at r, I_Q1 + V_BE(I_Q1 / k) / R1a = r I1, and "
+           f"V_A,rel = V_BE(I_Q1 / k). The amplifier then slews G with (2 I_F - I_T) r over the V_SG still missing, "
+           f"V_SG(1) - V_SG(r) (the mirror's table), against C_G, and settles in ln(100) / (2 pi f_c).")
+    rep.eq(f"  That is not what the circuit does: G passes the final V_SG before the release and overshoots (a "
+           f"transient at three points, ST-20c in docs/sizing.md). Modelled too: MSG ({su.n_pulldown} x "
+           f"{su.pulldown.w_um:g} / {su.pulldown.l_um:g} um in series, taken as one of L {msg_l:g} um at V_GS = V_DD, "
+           f"at most the tables' 1.2 V) pulls V_SG up at I_MSG / C_G while M1 charges A: C_A dV_A/dt = I_M1(V_SG) - "
+           f"V_A / R1a - I_Q1(V_A) from V_A = 0 until V_A,rel. If V_SG is then past its final value, the amplifier slews "
+           f"it back with 2 I_F - I_T (the final current's, a bound) and settles; else the release case holds with r "
+           f"from V_SG. The estimate: the time to the release + the slew + the settling. Not modelled: S's fall and the "
+           f"amplifier's own pull after the release, the smaller gate capacitance while M1 is off, the wake from the "
+           f"VDD ramp")
+    rows = [wake_at(p.corner, p.vdd_v, p.temp_c, stage(p.corner, p.vdd_v, p.temp_c), core_for(p.corner), params,
+                    tables) for p in spec.points("startup")]
+    for w in rows:
+        rel, mod = w["release"], w["modelled"]
+        rep.eq(f"folded wake at {w['point']}: r {w['r']:.3f} (sink {w['sink_a'] * 1e9:.1f} nA = source "
+               f"{w['source_a'] * 1e9:.1f} nA, V_A,rel {w['v_a_release_v']:.3f} V); release case: V_SG "
+               f"{w['v_sg_release_v']:.3f} -> {w['v_sg_final_v']:.3f} V, C_G {w['c_g_f'] * 1e12:.2f} pF, 2 I_F - I_T "
+               f"{w['i_slew_a'] * 1e6:.3f} uA: {rel['slew_s'] * 1e6:.2f} + settle {rel['settle_s'] * 1e6:.2f} (f_c "
+               f"{w['f_c_hz'] / 1e3:.0f} kHz) = {rel['estimate_s'] * 1e6:.2f} us; modelled: I_MSG "
+               f"{w['i_msg_a'] * 1e6:.2f} uA, C_A {w['c_a_f'] * 1e12:.3f} pF: released at {w['t_release_s'] * 1e6:.2f} "
+               f"us, V_SG {w['v_sg_at_release_v']:.3f} V ({w['dv_over_v'] * 1e3:+.0f} mV past the final, "
+               f"{w['r_at_release']:.2f} x I1): {mod['case']} case {w['t_release_s'] * 1e6:.2f} + "
+               f"{mod['slew_s'] * 1e6:.2f} + {mod['settle_s'] * 1e6:.2f} = {w['total_s'] * 1e6:.2f} us")
+    _, name = most([(w["total_s"], w["point"]) for w in rows], "folded wake estimates")
+    worst = next(w for w in rows if w["point"] == name)
+    over = sum(w["total_s"] > WAKE_LIMIT_S for w in rows)
+    rep.eq(f"folded wake estimate: worst {worst['total_s'] * 1e6:.2f} us at {worst['point']} "
+           f"({worst['modelled']['case']} case), the least {min(w['total_s'] for w in rows) * 1e6:.2f} us; {over} of "
+           f"{len(rows)} points over {WAKE_LIMIT_S * 1e6:g} us (UR1)")
+    hold(hold_wake, worst["total_s"], worst["point"])
+    return {"worst": worst["point"], "estimate_s": worst["total_s"], "points": rows}
+
+
+def _g_leak_curve(c, vdd_v: float, core: Core, params, switch_table: Leakage, tables: Path):
+    """V_os(T) = (I_MPG - I_MSG) / gm_I: the net off current into G over the amplifier's transconductance. At the gm/ID
+    tables' temperatures (-40, 27, 85 C): G, gm_I and I_MSG; between them G and gm_I linear in T, log I_MSG linear
+    in T; I_MPG from the switches' table at each T."""
+    f, su, mir = params.folded, params.startup, params.mirror
+    at_t = {}
+    for t in gmid.TEMPS_C:
+        state = core.solve(t, vdd_v)
+        b = folded_bias(c.process, t, vdd_v, state, mir, f, tables)
+        gm_in = mos_point(NMOS, c.process, t, f.pair, f.pair.m, b.i_t_a / 2, b.v_fa - b.v_t, tables).gm
+        i_msg = _at_vgs(NMOS, c.process, t, su.pulldown.l_um * su.n_pulldown, 0.0, tables)[0] * su.pulldown.w_um
+        at_t[t] = (b.v_g, gm_in, math.log(i_msg))
+    temps = list(at_t)
+
+    def parts(temp_c: float) -> dict:
+        v_g, gm_in, log_msg = (float(np.interp(temp_c, temps, [at_t[t][j] for t in temps])) for j in range(3))
+        i_mpg = switch_table.current("MPG", c.process, temp_c, vdd_v - v_g)
+        i_msg = math.exp(log_msg)
+        return {"v_g": v_g, "gm_in_s": gm_in, "i_mpg_a": i_mpg, "i_msg_a": i_msg, "i_net_a": i_mpg - i_msg,
+                "vos_v": (i_mpg - i_msg) / gm_in}
+    return parts
+
+
+def _folded_predictions(spec, stage, core_for, switch_table: Leakage, params, tables, hold, rep) -> dict:
+    """VREF, TC and IQ of the folded block at tt, ss_wcs and ff_bcs: the core with the switches' leakage on A and B
+    (RR4) and the leakage on G as an offset (UR2)."""
+    f, su, mir = params.folded, params.startup, params.mirror
+    vdds = (spec.vdd_min_v, spec.vdd_max_v)
+    rep.eq(f"folded leakage on G (RR4, UR2): the off devices on G while active: MPG ({PMOS} "
+           f"{params.pd.g_switch.w_um:g} / {params.pd.g_switch.l_um:g} um, the switches' table {switch_table.path}) "
+           f"sources I_MPG at V_SD = V_DD - G; the start-up stack MSG ({su.n_pulldown} x {NMOS} {su.pulldown.w_um:g} / "
+           f"{su.pulldown.l_um:g} um in series, not in the switches' table: taken as one device of L "
+           f"{su.pulldown.l_um * su.n_pulldown:g} um from the gm/ID tables at V_GS = 0, |V_DS| 0.6 V; those are W = 10 um "
+           f"devices, and a narrow one leaks more a um: 2.6 times at 0.15 um, culwakeref.leakage) sinks I_MSG. "
+           f"V_os = (I_MPG - I_MSG) / gm_I into the core (V_A - V_B), in the VREF and TC predictions; refused past "
+           f"{G_LEAK_LIMIT_V * 1e3:g} mV on VREF. Not counted: the tunnelling current of the gates on G (the gm/ID "
+           f"tables hold no gate current; docs/sizing.md, issue 20) and the offset (G - N) / (R_out gm_I) of the "
+           f"cascodes' unequal drains")
+    out, iq_by = {}, {}
+    for c in spec.corners:
+        if c.name not in ("tt", "ss_wcs", "ff_bcs"):
+            continue
+        core = replace(core_for(c), leak=core_leakage(switch_table, c.process))
+        state = core.solve(c.temp_c, c.vdd_v)
+        b = folded_bias(c.process, c.temp_c, c.vdd_v, state, mir, f, tables)
+        static = _current_at_vgs(PMOS, c.process, c.temp_c, min(su.pullup.l_um * su.n_pullup, 40.0),
+                                 c.vdd_v - state.vref_v, tables) * su.pullup.w_um
+        iq_parts = folded_iq_parts(b, static)
+        iq = sum(iq_parts.values())
+        iq_by[c.name] = iq
+        curves = {v: _g_leak_curve(c, v, core, params, switch_table, tables) for v in sorted({c.vdd_v, *vdds})}
+        here = curves[c.vdd_v](c.temp_c)
+        vref = core.solve(c.temp_c, c.vdd_v, {"vos_v": here["vos_v"]}).vref_v
+        shift = vref - state.vref_v
+        tc, tc_without = {}, {}
+        for v in vdds:
+            curve = np.array([core.solve(t, v, {"vos_v": curves[v](t)["vos_v"]}).vref_v for t in TEMPS_C])
+            tc[str(v)] = box_tc_ppm(curve)
+            tc_without[str(v)] = box_tc_ppm(core.vref_curve(v))
+        out[c.name] = {"vdd_v": c.vdd_v, "temp_c": c.temp_c, "vref_v": vref, "iq_a": iq, "iq_parts_a": iq_parts,
+                       "tc_ppm_per_c": tc, "g_leakage": {**here, "vref_shift_v": shift, "vref_without_v": state.vref_v,
+                                                         "tc_without_ppm_per_c": tc_without}}
+        rep.eq(f"folded IQ at {c.name} ({c.vdd_v} V, {c.temp_c:g} C) = 3 I1 + NB + 2 I_F + I_CP + I_CN + the stack's = "
+               + " + ".join(f"{v * 1e6:.3f}" for v in iq_parts.values())
+               + f" = {iq * 1e6:.3f} uA against the limit {spec.limit('iq') * 1e6:g} uA")
+        tc_text = " / ".join(f"{tc_without[str(v)]:.2f} -> {tc[str(v)]:.2f}" for v in vdds)
+        rep.eq(f"folded leakage on G at {c.name} ({c.vdd_v} V, {c.temp_c:g} C): I_MPG {here['i_mpg_a'] * 1e9:.4g} nA at "
+               f"V_SD {c.vdd_v - here['v_g']:.3f} V, I_MSG {here['i_msg_a'] * 1e9:.4g} nA at G {here['v_g']:.3f} V: net "
+               f"{here['i_net_a'] * 1e9:+.4g} nA into G / gm_I {here['gm_in_s'] * 1e6:.2f} uS = V_os "
+               f"{here['vos_v'] * 1e6:+.2f} uV: VREF {state.vref_v:.5f} -> {vref:.5f} V ({shift * 1e3:+.3f} mV), TC "
+               f"{tc_text} ppm/C at {' / '.join(f'{v:g}' for v in vdds)} V")
+        rep.eq(f"folded predicted at {c.name} ({c.vdd_v} V, {c.temp_c:g} C): VREF {vref:.4f} V, IQ {iq * 1e6:.3f} uA, TC "
+               f"{tc[str(spec.vdd_min_v)]:.1f} / {tc[str(spec.vdd_max_v)]:.1f} ppm/C at {spec.vdd_min_v} / "
+               f"{spec.vdd_max_v} V")
+    for name, p in out.items():
+        hold(hold_g_leakage, p["g_leakage"]["vref_shift_v"], f"{name} ({p['vdd_v']} V, {p['temp_c']:g} C)")
+    hold(hold_iq, iq_by, spec.limit("iq"))
+    return out
 
 
 # --- the step ---

@@ -362,6 +362,21 @@ refused since ac33e82, so the run gives no figure).
 - `make psrr-paths` on the folded block (2c4083b's folded views, ss_wcs, 1.08 V, 85 C, `--views`): 47.667 dB, the groups'
   sum equal to the plain run; the mirror group (-16.80 dB) and the fold group (-16.49 dB) nearly cancel, the worst
   group is the fold.
+- **PS-20**: `culwakeref psrr-paths --corner sf_mixed --vdd 1.08 --temp 85 --views /tmp/fb/views` on SCH-20c's views,
+  the worst point of the psrr row: VREF per volt of VDD at 10 kHz (and 100 Hz):
+
+  | group | devices | 10 kHz | 10 kHz (dB) | 100 Hz (dB) |
+  |---|---|---|---|---|
+  | mirror | M1, M2, M3, dummies | +0.01223 +0.14427j | -16.79 | -51.25 |
+  | bias | M4, MPCN, MPCD | +0.01360 +0.02988j | -29.68 | -43.60 |
+  | fold | MPFA, MPFB | -0.02202 -0.17275j | -15.18 | -54.73 |
+  | cascodes | MPCA, MPCB | -0.00020 -0.00020j | -70.96 | -75.44 |
+  | startup | MSP1 to MSP4, MSPD | +0.00018 +0.00060j | -64.06 | -75.63 |
+  | power_down | MPI, MPG, MPCP, MPFA, MPFB (cwr_pd) | under 1e-5 | -102.20 | -114.99 |
+  | sum = plain run | | +0.00379 +0.00179j | -47.55 | -48.61 |
+
+  The mirror's and the fold's quadrature terms (both on G) cancel; what is left is nearly real and the same at 100 Hz
+  (-48.61 dB): a DC term, as the analysis below finds, not the UR4 term at 10 kHz.
 - SCH-20a (N on one short switch): no value at 1 or 2 of 30 points in each row and at 2 of 10 tc points, every one
   at ss_wcs (-40 C at both supplies, 27 C at 1.08 V, or the tc sweeps), and in 3 of 40 start-up samples; vref_spread
   0.768%. Its run folders were overwritten by SCH-20b and c; only its printed rows were kept.
@@ -394,7 +409,11 @@ refused since ac33e82, so the run gives no figure).
   rshunt 1e11) and 55.57 and 43.10 (SCH-20c, rshunt 1e12); the NN and NG switches (their leakage cancels through the mirror) and the start-up stack moved it
   under 7 ppm/C. What is left is an offset that grows with temperature at the hbt bcs corners: A - B +196 uV at -40 C
   to +404 uV at 85 C (ff_bcs, 1.08 V), where the follower's goes -188 to -465 uV and partly cancels the core's own
-  slope; not traced to a device.
+  slope. Its likely source (ST-20b, docs/sizing.md, issue 20): the gates on G (17 mirror units, M4, MPCN) draw a gate
+  current of 3.01 nA at tt and 7.99 nA at ff_bcs, 1.32 V, 85 C, which the loop cancels with an input offset of
+  about 0.64 mV there (about -3.8 mV on VREF); with the follower G was driven from a low impedance. The same current
+  holds the bench's DC loop gain at 52.2 dB at tt (71.8 dB without it). The gm/ID tables hold no gate current, so
+  the sizing does not count it.
 - **Operating points at ss_wcs, -40 C.** In SD-20 and SCH-20a to c, ngspice's dynamic and true gmin stepping and
   source stepping failed there ("Too many iterations", or NaN on every node), while a transient from zero settles to
   VREF 0.585 V at the same point: the operating point exists. More gmin or source steps (the optran words), itl1 400,

@@ -62,8 +62,8 @@ SCH-20c.
 
 | ID | finding | covering test or run | state |
 |---|---|---|---|
-| UR1 | With the amplifier's bias from the core, the wake becomes a trickle unless the start-up lets go at a large fraction of the final current. | The sizing's release fraction and wake estimate at every point, refused over 8 us (sizing.py, tests/test_sizing_folded.py); the startup and startup_mc rows on the folded schematic. | Folded block: the start-up pulls G itself (MSG) and lets go past the final current, the amplifier slewing G back at 2 I_F - I_T; startup 6.11 to 9.86 us at 28 of 30 points, startup_mc 7.28 to 9.45 us at 38 of 40 (SCH-20c): the 10 us limit met where measured, the 8 us aim missed at 20 points. The sizing's estimate: docs/sizing.md (issue 20). |
-| UR2 | Leakage into a high-impedance G moves VREF through the loop's offset. | The sizing's G leakage budget (net off-current on G at ff_bcs, 1.32 V, 85 C over g_m,in times dVREF/dV_os), refused over 1 mV; the tc row at ff_bcs. | Folded block: MSG is two NMOS in series (the single 0.3 / 1 um device cost 4.4 dB of psrr at ff_bcs, 85 C). The leakage that moved tc most was not on G but on N, the NMOS mirror's gate: one 0.15 / 1 um switch there moved tc at ff_bcs, 1.08 V from 54.1 to 86.4 ppm/C (TC-20); N now goes down through two 0.15 / 10 um switches in series; tc 55.57 ppm/C at ff_bcs, 1.08 V is still over 50 (SCH-20c, docs/benches.md). |
+| UR1 | With the amplifier's bias from the core, the wake becomes a trickle unless the start-up lets go at a large fraction of the final current. | The sizing's release fraction and wake estimate at every point, refused over 8 us (sizing.py, tests/test_sizing_folded.py); the startup and startup_mc rows on the folded schematic. | Folded block: the start-up pulls G itself (MSG) and lets go past the final current, the amplifier slewing G back at 2 I_F - I_T; startup 6.11 to 9.86 us at 28 of 30 points, startup_mc 7.28 to 9.45 us at 38 of 40 (SCH-20c): the 10 us limit met where measured, the 8 us aim missed at 20 points. The sizing's estimate (SZ-20, docs/sizing.md): 7.32 to 12.70 us, over 8 us at 25 of 30 points; printed as folded NOT MET beside the drawn follower, refused when the block is sized as folded (tests/test_sizing_folded.py). |
+| UR2 | Leakage into a high-impedance G moves VREF through the loop's offset. | The sizing's G leakage budget (net off-current on G at ff_bcs, 1.32 V, 85 C over g_m,in times dVREF/dV_os), refused over 1 mV; the tc row at ff_bcs. | Folded block: MSG is two NMOS in series (the single 0.3 / 1 um device cost 4.4 dB of psrr at ff_bcs, 85 C). The leakage that moved tc most was not on G but on N, the NMOS mirror's gate: one 0.15 / 1 um switch there moved tc at ff_bcs, 1.08 V from 54.1 to 86.4 ppm/C (TC-20); N now goes down through two 0.15 / 10 um switches in series; tc 55.57 ppm/C at ff_bcs, 1.08 V is still over 50 (SCH-20c, docs/benches.md). The sizing's budget on G (SZ-20): MPG 0.146 nA and MSG 1.048 nA at ff_bcs, 1.32 V, 85 C, +0.426 mV on VREF, within 1 mV; it does not count the gate current of the gates on G, 3.01 nA at tt and 7.99 nA at ff_bcs, 85 C (ST-20b), about -3.8 mV on VREF there: over the 1 mV that UR2 sets, and not refused, since the tables hold no gate current. |
 | UR3 | A MIM over the resistor array couples VDD into VREF. | Not held (checked by hand in the review: -98 dB). | No change. The extracted netlist carries any such coupling. |
 | UR4 | At 10 kHz V_SG is held by G_L against C_S, not by the capacitance to VDD; the planned psrr fault cannot be caught. | The sizing's psrr estimate G_L / (omega C_S g_m,M R3) with C_S term by term; the psrr fault that moves G's capacitance to VDD onto VSS lands with psrr's pending row dropped (issue 21). | Folded block on the schematic: psrr 47.55 to 57.80 dB at 28 of 30 points (SCH-20c). The first cut's figure was a DC term, not UR4's: G's conductance to VSS against g_m,in (docs/benches.md, "What holds each miss"). The fault: not built (issue 21). |
 | UR5 | The model check cannot fail, and CI has no time for it. | model-check on held-out points, reading signoff's report; a planted model error. | Not built (issue 22). Pending: culwakeref:views:verilog_a. |

@@ -194,6 +194,129 @@ and the switch leakage (PR-13L) were merged (commit 415fef1's tree). 2 of 15 pas
 - IQ at ff_bcs: 14.39 against 16.04 uA (+11.5%, miss); tt and ss_wcs within.
 - Pending: culwakeref:prediction:pm and culwakeref:prediction:switch_leakage dropped; tc and iq stay, narrowed.
 
+## Issue 20: the folded amplifier's equations
+
+Runs, on the working tree of b560934 with this change (CWR_JOBS=2; build/gmid, build/hbt, build/leakage linked):
+- SZ-20: `PYTHONPATH=src build/venv/bin/python -m culwakeref.cli size --build /tmp/h3/build`. The default's lines
+  and build/sizing/bandgap.json are byte for byte those of the run before the change (the sized FoldedAmpParams
+  equal its defaults); every key of predictions.json but `folded` holds the same values.
+- PR-20: `culwakeref views --amp folded --build /tmp/h3/fb --params /tmp/h3/build/sizing/bandgap.json` (the folded
+  cells of 46a3547: N through two 0.15 / 10 um switches), then `culwakeref predict --amp folded --views
+  /tmp/h3/fb/views --build /tmp/h3/build`. PR-20a: the same on 2c4083b's cells (N on one 0.15 / 1 um switch); its
+  tempco at ss_wcs, 1.32 V hung in gmin stepping and was stopped by hand after 4.7 min.
+- ST-20a: predict's op deck on PR-20's views with node voltages and PSP figures printed: tt 1.2 V 27 C; ff_bcs
+  1.32 V at 85 and -40 C. Scratch, not committed.
+- ST-20b: PR-20's loop deck (net G broken) with the gate side held by a DC source at G's operating point: R_out of
+  the driving side (1 A AC into it), the gate side's current per volt, the voltage loop gain; the gate side's DC
+  current at tt, ff_bcs and ss_wcs. Scratch.
+- ST-20c: benches/startup.sp on PR-20's views with G, S, VREF, A and B written: tt 1.2 V 27 C, fs_mixed 1.32 V
+  -40 C, ss_wcs 1.08 V 85 C. Scratch.
+
+What `culwakeref size` adds (lines "folded ...", after the default's; predictions.json "folded"):
+- Parameters: the pair is the default's spread-budget pair (19.5 / 40 um), the fold sources the sized mirror unit
+  (5.75 / 20 um x 2); the rest are named choices (sizing.FOLD_*), each with its reason. amp_topology stays follower.
+- Bias: every current a copy of I1 with its lambda: NB = I1/4, I_T = 3 NB, I_F = I1/2, I_C = I_F - I_T/2,
+  I_CP = NB/2, I_CN = 0.26 I1/4. Node voltages from each device's V_GS; the pair's and cascodes' V_th raised by
+  (gmb/gm) V_SB.
+- Headroom at the 30 points of the iq row: fold V_DD - V_SD,sat,F - V_SD,sat,MPCA >= G + margin; NMOS mirror
+  G >= V_DS,sat,MNMA + V_DS,sat,MNCA + margin.
+- Loop (loop_model.folded_output): T(s) = K(s) (gm_I - s C_dg,I) a_F (1 + a_N)/2 / Y_G; R_out = R_p || R_n,
+  R_p = r_o,MPCA gm_MPCA (r_o,F || r_o,I), R_n = r_o,MNCA gm_MNCA r_o,MNMA; C_G term by term; the poles at G, N,
+  FA and K(s)'s.
+- IQ = 3 I1 + NB + 2 I_F + I_CP + I_CN + the stack's, at tt, ss_wcs, ff_bcs.
+- Spread: the pair, the fold sources (sqrt(2) sigma_Vt,F gm_F/gm_I) and the NMOS mirror (sqrt(2) sigma_Vt,N
+  gm_N/gm_I) through the core model's dVREF/dV_os, V_th only; the core's terms as sized; the default's load term out.
+- psrr at 10 kHz ~ gm_I K(0) / (omega C_S gm_M R3), C_S term by term; FA and FB follow VDD (CP is MPCD's diode from
+  VDD), so MPFA's, MPFB's and MPCA's capacitances to them are left out.
+- Wake: the release r (replicas against the stack, I_Q1 + V_BE(I_Q1/k)/R1a = r I1), slew with (2 I_F - I_T) r,
+  ln(100)/(2 pi f_c); and the overshoot case (below).
+- Leakage on G: (I_MPG - I_MSG)/gm_I as an offset in the VREF and TC predictions; MSG from the gm/ID tables as one
+  device of 2 x 6 um.
+- Checks refuse (InputError) only when amp_topology is folded. Beside the drawn follower a miss prints as
+  "folded NOT MET" and is kept in predictions.json (folded.not_met): SZ-20's wake estimate is over 8 us at 25 of 30
+  points, and a refusal would stop the default's sizing with it.
+
+SZ-20:
+
+| equation | figures | against |
+|---|---|---|
+| headroom, fold | worst ff_bcs, 1.08 V, 85 C: 1.08 - 0.274 - 0.153 = 0.653 V >= G 0.573 V; slack 79.7 mV (79.7 to 295.5) | margin 50 mV: met |
+| headroom, NMOS mirror | worst ss_wcs, 1.08 V, 85 C: G 0.496 >= 0.171 + 0.123 V; slack 201.4 mV | met |
+| DC loop gain | tt 57.5, ss_wcs 64.2, ff_bcs 44.6, sf_mixed 40.0, fs_mixed 69.7 dB | 60 dB: NOT MET at 3 (DR8) |
+| R_out, C_G at tt | R_p 115, R_n 156, R_out 66.1 Mohm; C_G 16.24 pF (mirror 11.28, fold sources 3.77, M4 0.94) | |
+| poles at tt | G 148 Hz; K(s) 676 kHz, 3.77, 9.97 MHz; N 0.87 MHz (zero 1.73 MHz); FA 6.66 MHz | |
+| PM, crossing | tt 67.5 deg 110 kHz; ss_wcs 60.2, 152; ff_bcs 71.9, 85; sf_mixed 72.6, 85; fs_mixed 59.4, 155 | |
+| IQ | tt 10.206, ss_wcs 9.394, ff_bcs 11.147 uA | limit 20 uA |
+| spread | pair 0.1991%, fold 0.1428%, NMOS mirror 0.1973%; total 0.6291% (default 0.5876%) | aim 0.5% NOT MET; limit 0.6667% within |
+| psrr at 10 kHz | tt 59.3, ss_wcs 59.2, ff_bcs 58.3, sf_mixed 57.1, fs_mixed 61.0 dB; C_S 40 to 48 fF | 46 dB |
+| wake | 7.32 to 12.70 us (worst sf_mixed, 1.08 V, 85 C); 25 of 30 points over 8 us | UR1: NOT MET |
+| leakage on G | ff_bcs: I_MPG 0.146 nA, I_MSG 1.048 nA: V_os -72.6 uV, VREF +0.426 mV | 1 mV (UR2) |
+
+PR-20, `culwakeref predict --amp folded` (tolerances of specs/bandgap.toml): 7 of 15 past tolerance, 3 of them rows
+without a figure (exit 2):
+
+| figure | predicted | ngspice | error | tolerance | verdict |
+|---|---|---|---|---|---|
+| PM tt / ss_wcs / ff_bcs | 67.52 / 60.20 / 71.91 deg | 67.38 / 60.06 / 72.05 deg | -0.14 / -0.14 / +0.13 | 10 deg | ok |
+| VREF tt | 0.58247 V | 0.58106 V | -1.41 mV | 2% | ok |
+| VREF ff_bcs | 0.58005 V | 0.57685 V | -3.20 mV | 2% | ok |
+| IQ tt / ff_bcs | 10.206 / 11.147 uA | 10.214 / 11.186 uA | +0.07% / +0.35% | 10% | ok |
+| TC tt, 1.08 / 1.32 V | 10.18 / 10.18 | 34.74 / 23.42 ppm/C | +24.6 / +13.2 | 10 ppm/C | PAST |
+| TC ss_wcs, 1.08 V | 9.60 | 15.11 ppm/C | +5.5 | 10 ppm/C | ok |
+| TC ff_bcs, 1.08 / 1.32 V | 13.41 / 13.42 | 55.57 / 43.10 ppm/C | +42.2 / +29.7 | 10 ppm/C | PAST |
+| VREF, IQ at ss_wcs; TC ss_wcs, 1.32 V | 0.58484 V, 9.394 uA; 9.60 ppm/C | none | | | no operating point |
+
+- PR-20a (N on one short switch): PM and IQ as PR-20; VREF at ff_bcs 0.57489 V (-5.16 mV); TC at tt 37.69 / 26.35,
+  at ff_bcs 82.85 / 70.15 ppm/C; no figure at ss_wcs in all four rows. TC at ff_bcs is SCH-20c's (55.57 and 43.10)
+  in PR-20, TC-20's (86.4) in PR-20a (docs/benches.md).
+
+Beside the benches:
+- Loop bench (PR-20's runs): DC gain 52.2, 61.8, 41.8 dB at tt, ss_wcs, ff_bcs (model 57.5, 64.2, 44.6); crossing
+  102, 141, 79 kHz (model 110, 152, 85). tt is study e9's point: 52.2 dB, 67.4 deg, 102 kHz there too.
+- Offsets against e9's sensitivity run, each device: pair 0.1408% (0.141%), fold source 0.1010% (0.101%), NMOS
+  mirror 0.1395% (0.163%): the model's gm_N/gm_I is 0.224, e9's 1.54/5.86 = 0.263.
+- Bias at tt, model (ST-20a): G 0.638 (0.642), FA 0.818 (0.905), CP 0.314 (0.421), CN 0.401 (0.438), N 0.264
+  (0.302), NG 0.177 (0.184), NB 0.242 (0.271) V; I_T 1.789 (1.755), I_F 1.133 (1.139), I_C 0.239 (0.260) uA. The
+  0.3 um diodes MPCD and MNCD differ most: the tables are of W = 10 um devices. At ff_bcs, 1.32 V, 85 C the model
+  leaves MPCA 0.01 V of V_SD (triode, R_p 20 Mohm); ST-20a has FA - G = 0.166 V.
+- R_out at tt: ST-20b 354 Mohm with the gates held, the model 66 Mohm. gds between the tables' |V_DS| of 0.1, 0.3
+  and 0.6 V is read high: MNMA at 0.18 V 210 nS in the model, 89 nS in ST-20a.
+- psrr: study e9 measured 47.5 to 57.8 dB at seven points; the estimate's 57 to 61 dB is the C_S path alone.
+
+Findings, for the review (not changed here):
+1. UR1. ST-20c, second and first wake: tt 1.2 V 27 C 8.77 and 8.99 us; fs_mixed 1.32 V -40 C 9.57 and 9.75 us;
+   ss_wcs 1.08 V 85 C 7.65 and 7.96 us. The folded block misses 8 us on the schematic at two of three points
+   (SCH-20c: at 20 of 30).
+   - G passes its final V_SG before the start-up releases, by 96, 161 and 41 mV (ST-20c); M1 charges A and the
+     replicas see Q1 late. The model of that (C_A dV_A/dt = I_M1 - V_A/R1a - I_Q1 while MSG pulls G) gives +21,
+     +76 and -25 mV: S's fall and the amplifier's own pull after the release are not in it.
+   - The slew back at tt: 96 mV in 3.1 us on 16.2 pF, 0.51 uA; 2 I_F - I_T is 0.52 uA in ST-20a.
+   - Settling after the slew: 3.5 us at tt against ln(100)/(2 pi f_c) = 6.7 us: the slew leaves about 9%, not
+     100%. At 85 C the settling term alone is 8.6 to 8.9 us (f_c 82 to 85 kHz).
+   - Estimate at the same points: 8.91, 8.88 and 12.34 us.
+2. UR2. The gates on G draw a tunnelling current that the sizing cannot see (the gm/ID tables hold no gate
+   current): ST-20b's gate side takes 3.01 nA at tt, 7.99 nA at ff_bcs 85 C, 1.17 nA at ss_wcs -40 C from G, and
+   24.0 nS per volt at 1 Hz at tt.
+   - At ff_bcs, 85 C that alone is +0.64 mV of V_os (about -3.8 mV on VREF), against -0.073 mV (+0.43 mV on VREF)
+     of the off current that the sizing counts. ST-20a: V_A - V_B = +0.41 mV at ff_bcs 85 C, +0.17 mV at -40 C,
+     +0.15 mV at tt; the other sign is the cascodes' (item 3). It grows with temperature, as the offset that
+     docs/benches.md leaves untraced at ff_bcs (+196 to +404 uV): PR-20's TC at ff_bcs is 55.6 and 43.1 ppm/C, past
+     the 50 ppm/C row at 1.08 V.
+   - It holds the DC loop gain: 41.7 Mohm of gate load against R_out 354 Mohm. ST-20b: G_m 10.94 uS x (354 ||
+     41.7 Mohm) = 408, 52.2 dB, the bench's figure; without the gate load 71.8 dB.
+   - To count it, the gm/ID tables need PSP's gate current (culwakeref gmid).
+3. The cascodes' unequal drains (G and N) give an offset -(G - N)/(R_out gm_I): 0.34 V/(354 Mohm x 13.8 uS) =
+   -0.07 mV at tt with ST-20b's R_out, against the gate current's +0.22 mV (sum +0.15 mV; ST-20a +0.15 mV). Not in
+   the model: its R_out is 5 times low at tt. The leakage of the switches on N, NN, NG and the other amplifier
+   nodes is not in it either (N's moved tc by 32 ppm/C, TC-20).
+4. ss_wcs, 1.08 V, -40 C: no operating point for op (both PR-20 runs) and tempco at 1.32 V (PR-20a: also at
+   1.08 V; hung once); the loop deck converged there (PM 60.06 deg). docs/benches.md has the same at SCH-20a to c.
+
+Tests: tests/test_sizing_folded.py (each refusal just past and inside, worst points in both orders, the psrr
+estimate against a hand calculation at tt, the offset shares against e9 within 30%, the release model and wake
+estimate by hand, predict's refusals before a run); tests/test_sizing.py (the folded block written beside the
+default).
+
 # Issue 7's circuit (history)
 
 Runs named here, all on the schematic, at the commit that added this file (issue 7):
