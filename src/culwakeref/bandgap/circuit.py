@@ -371,13 +371,9 @@ def _instance(name: str, cell: dict, nets: dict[str, str]) -> dict:
             "params": {}}
 
 
-def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
-    """Every cell's device list, the top's last: its devices are instances of the others."""
-    if p.amp_topology == "folded":
-        return folded_bandgap_devices(p)
-    cells = {NPN_CC: npn_cc_devices(p.npn), RPPD_ARRAY: rppd_array_devices(p.rppd),
-             MIRROR: mirror_devices(p.mirror), AMP: amp_devices(p.amp),
-             STARTUP: startup_devices(p.startup), PD: pd_devices(p.pd)}
+def _top_cell(p: BandgapParams, cells: dict[str, dict]) -> dict:
+    """cwr_bandgap's device list: one instance of each cell, every port on the net of its own name but the core's
+    resistor and HBT terminals; no layout (the caller adds it)."""
     top = [_instance("MIR", cells[MIRROR], {}),
            _instance("Q", cells[NPN_CC], {"QA": "A", "QB": "QB"}),
            _instance("R", cells[RPPD_ARRAY], {"R0_1": "B", "R0_2": "QB", "R1A_1": "A", "R1A_2": "VSS",
@@ -385,8 +381,19 @@ def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
            _instance("AMP", cells[AMP], {}),
            _instance("SU", cells[STARTUP], {}),
            _instance("PD", cells[PD], {})]
-    cells[TOP] = _cell(TOP, p.npn.kit, ["VDD", "VSS", "PD", "VREF"], top)
-    cells[TOP]["vref_v"] = p.vref_v
+    cell = _cell(TOP, p.npn.kit, ["VDD", "VSS", "PD", "VREF"], top)
+    cell["vref_v"] = p.vref_v
+    return cell
+
+
+def bandgap_devices(p: BandgapParams) -> dict[str, dict]:
+    """Every cell's device list, the top's last: its devices are instances of the others."""
+    if p.amp_topology == "folded":
+        return folded_bandgap_devices(p)
+    cells = {NPN_CC: npn_cc_devices(p.npn), RPPD_ARRAY: rppd_array_devices(p.rppd),
+             MIRROR: mirror_devices(p.mirror), AMP: amp_devices(p.amp),
+             STARTUP: startup_devices(p.startup), PD: pd_devices(p.pd)}
+    cells[TOP] = _top_cell(p, cells)
     cells[TOP]["layout"] = {"style": "top", **TOP_PLACEMENT,
                             "cells": {c: cells[c] for c in (NPN_CC, RPPD_ARRAY, MIRROR, AMP, STARTUP, PD)}}
     return cells
@@ -505,15 +512,7 @@ def folded_bandgap_devices(p: BandgapParams) -> dict[str, dict]:
              MIRROR: folded_mirror_devices(p.mirror, p.folded), AMP: folded_amp_devices(p.folded),
              STARTUP: folded_startup_devices(p.startup), PD: folded_pd_devices(p.pd)}
     cells[STARTUP]["layout"] = {"style": "none"}
-    top = [_instance("MIR", cells[MIRROR], {}),
-           _instance("Q", cells[NPN_CC], {"QA": "A", "QB": "QB"}),
-           _instance("R", cells[RPPD_ARRAY], {"R0_1": "B", "R0_2": "QB", "R1A_1": "A", "R1A_2": "VSS",
-                                               "R1B_1": "B", "R1B_2": "VSS", "R3_1": "VREF", "R3_2": "VSS"}),
-           _instance("AMP", cells[AMP], {}),
-           _instance("SU", cells[STARTUP], {}),
-           _instance("PD", cells[PD], {})]
-    cells[TOP] = _cell(TOP, p.npn.kit, ["VDD", "VSS", "PD", "VREF"], top)
-    cells[TOP]["vref_v"] = p.vref_v
+    cells[TOP] = _top_cell(p, cells)
     cells[TOP]["about"] = "current-mode (Banba) bandgap, folded amplifier whose output is G (no layout yet)"
     return cells
 
