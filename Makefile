@@ -40,8 +40,9 @@ table6: venv
 	$(PYTHON) specs/table6_from_paper.py $(PAPER) --out specs/sun_option4_table6.csv
 
 # Specification + tables -> sized parameters (build/sizing), printed with every equation and prediction.
+# AMP=folded (command line only, as for views): the folded amplifier's equations too (about a minute more).
 size: venv
-	$(RUN) -m culwakeref.cli size
+	$(RUN) -m culwakeref.cli size $(if $(filter folded,$(AMP_ARG:--amp %=%)),--folded)
 
 # Predicted VREF, TC and IQ against ngspice on the schematic; a disagreement past its tolerance fails.
 predict: venv

@@ -32,10 +32,10 @@ SPEC = ROOT / "specs" / "bandgap.toml"
 TABLES = ("gmid", "hbt", "leakage")     # the sizing's own data under build/
 
 
-def run_size(build: Path, spec: Path = SPEC) -> subprocess.CompletedProcess:
+def run_size(build: Path, spec: Path = SPEC, folded: bool = False) -> subprocess.CompletedProcess:
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    return subprocess.run([sys.executable, "-m", "culwakeref.cli", "size", "--spec", str(spec), "--build", str(build)],
-                          capture_output=True, text=True, env=env, cwd=build.parent)
+    return subprocess.run([sys.executable, "-m", "culwakeref.cli", "size", "--spec", str(spec), "--build", str(build)]
+                          + (["--folded"] if folded else []), capture_output=True, text=True, env=env, cwd=build.parent)
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +47,7 @@ def sized(tmp_path_factory):
     build.mkdir()
     for needed in TABLES:
         (build / needed).symlink_to(BUILD / needed)
-    run = run_size(build)
+    run = run_size(build, folded=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout.splitlines(), build
 

@@ -89,6 +89,8 @@ def run(spec_path: Path, build: Path, amp: str = "follower", views: Path | None 
     try:
         pred = json.loads(path.read_text())
         if amp == "folded":
+            if "folded" not in pred:
+                raise InputError(f"{path} holds no folded block: run `culwakeref size --folded` (make size AMP=folded)")
             pred = pred["folded"]
         per_corner = pred["corners"]
         vref_sized = float(pred["vref_sized_v"])

@@ -251,7 +251,9 @@ class Report:
         self.lines.append(text)
 
 
-def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[str]]:
+def size(spec: ReferenceSpec, build: Path, folded: bool = False) -> tuple[BandgapParams, dict, list[str]]:
+    """folded: also the folded amplifier's equations (issue 20; `size --folded`, `make size AMP=folded`): about a
+    minute more a run, which CI's eight builds (the fault copies') do not need for the drawn follower."""
     tables = build / "gmid"
     data = hbt.load(build)
     # The power-down cell is not sized: its switches' off current is read first, against its parameters.
@@ -333,7 +335,8 @@ def size(spec: ReferenceSpec, build: Path) -> tuple[BandgapParams, dict, list[st
     worst = worst_leakage({name: p["switch_leakage"]["i_total_a"] for name, p in predictions["corners"].items()})
     predictions["switch_leakage"] = _leakage_amp_nodes(params, core_for, switch_table, spec, worst,
                                                        predictions["corners"][worst], tables, rep)
-    predictions["folded"] = _folded(spec, params, core_for, switch_table, sized["spread"], mm, tables, rep)
+    if folded:
+        predictions["folded"] = _folded(spec, params, core_for, switch_table, sized["spread"], mm, tables, rep)
     return params, predictions, rep.lines
 
 
@@ -1552,6 +1555,8 @@ def _folded_predictions(spec, stage, core_for, switch_table: Leakage, params, ta
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--spec", type=Path, default=Path("specs/bandgap.toml"))
+    parser.add_argument("--folded", action="store_true",
+                        help="also the folded amplifier's equations and predictions (issue 20)")
 
 
 def command(args) -> int:
@@ -1560,7 +1565,7 @@ def command(args) -> int:
                          (args.build / "leakage", "make leakage")):
         if not needed.is_dir():
             raise InputError(f"{needed} is missing: run `{step}` first")
-    params, predictions, lines = size(spec, args.build)
+    params, predictions, lines = size(spec, args.build, folded=args.folded)
     out = args.build / "sizing"
     out.mkdir(parents=True, exist_ok=True)
     (out / "bandgap.json").write_text(json.dumps(to_dict(params), indent=1) + "\n")

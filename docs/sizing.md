@@ -197,7 +197,8 @@ and the switch leakage (PR-13L) were merged (commit 415fef1's tree). 2 of 15 pas
 ## Issue 20: the folded amplifier's equations
 
 Runs, on the working tree of b560934 with this change (CWR_JOBS=2; build/gmid, build/hbt, build/leakage linked):
-- SZ-20: `PYTHONPATH=src build/venv/bin/python -m culwakeref.cli size --build /tmp/h3/build`. The default's lines
+- SZ-20: `PYTHONPATH=src build/venv/bin/python -m culwakeref.cli size --build /tmp/h3/build` (the folded equations
+  ran in every size run then; since 58de83a's child they need `--folded`). The default's lines
   and build/sizing/bandgap.json are byte for byte those of the run before the change (the sized FoldedAmpParams
   equal its defaults); every key of predictions.json but `folded` holds the same values.
 - PR-20: `culwakeref views --amp folded --build /tmp/h3/fb --params /tmp/h3/build/sizing/bandgap.json` (the folded
@@ -212,7 +213,10 @@ Runs, on the working tree of b560934 with this change (CWR_JOBS=2; build/gmid, b
 - ST-20c: benches/startup.sp on PR-20's views with G, S, VREF, A and B written: tt 1.2 V 27 C, fs_mixed 1.32 V
   -40 C, ss_wcs 1.08 V 85 C. Scratch.
 
-What `culwakeref size` adds (lines "folded ...", after the default's; predictions.json "folded"):
+What `culwakeref size --folded` adds (`make size AMP=folded`, and so `make views AMP=folded`; lines "folded ...", after
+the default's; predictions.json "folded"). Without --folded the run sizes the folded parameters (bandgap.json's
+`folded`) but prints none of its equations: they took 134 of 205 s of one run on the machine loaded by a CI run
+(58de83a), and CI sizes eight times (the build and each fault copy's).
 - Parameters: the pair is the default's spread-budget pair (19.5 / 40 um), the fold sources the sized mirror unit
   (5.75 / 20 um x 2); the rest are named choices (sizing.FOLD_*), each with its reason. amp_topology stays follower.
 - Bias: every current a copy of I1 with its lambda: NB = I1/4, I_T = 3 NB, I_F = I1/2, I_C = I_F - I_T/2,
