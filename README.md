@@ -23,7 +23,7 @@ Other targets:
   and temperature at the five MOS corners (build/leakage, 5 ngspice runs); the VREF and TC predictions count the
   switches on A and B (third review, RR4). `make data` runs it after the three above.
 - `make size`: specs/bandgap.toml + the tables -> the sized block (build/sizing/bandgap.json), every equation,
-  spread term and prediction printed (docs/sizing.md).
+  spread term and prediction printed (docs/sizing.md). `make size AMP=folded` prints the folded amplifier's equations too (issue 20).
 - `make predict`: the predicted VREF, TC, IQ and phase margin against ngspice on the schematic at tt, ss_wcs and
   ff_bcs, each beside its tolerance; a disagreement past it exits 1 (make test prints it as a listed miss).
 - `make mc [RUNS=1000] [STARTUP_RUNS=100] [SEED=7]`: more Monte Carlo samples than CI through `signoff sim`: VREF
