@@ -17,7 +17,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from culwakeref import loopgain, ngspice
-from culwakeref.bandgap.params import AMP_TOPOLOGIES
+from culwakeref.loopgain import logical_lines, subckts
+from culwakeref.bandgap import circuit
+from culwakeref.bandgap.params import AMP_TOPOLOGIES, AmpParams
 from culwakeref.errors import InputError
 from culwakeref.spec import load as load_spec
 
@@ -62,21 +64,35 @@ def compare(name: str, predicted: float, simulated: float, tolerance: float, rel
                 f"tolerance {unit:>6s}  {'ok' if ok else 'PAST TOLERANCE'}")
 
 
-# A port of cwr_amp that only one topology has: the views must be of the topology predicted.
-AMP_PORT = {"follower": "X", "folded": "FA"}
+# Each amplifier topology (params.AMP_TOPOLOGIES): cwr_amp's ports as the generator writes them, which tell the two
+# blocks apart.
+AMP_PORTS = {"follower": tuple(circuit.amp_devices(AmpParams())["ports"]), "folded": tuple(circuit.FOLDED_AMP_PORTS)}
+
+
+def topology(netlist_text: str) -> str:
+    """The amplifier topology of the netlists, "follower" or "folded": the one whose port list (AMP_PORTS, in order,
+    case aside) the netlists' cwr_amp has (psrr_paths picks its VDD groups by it, run() checks the views by it). No
+    cwr_amp, or any other port list, is an InputError."""
+    amp = subckts(logical_lines(netlist_text)).get(circuit.AMP)
+    if amp is None:
+        raise InputError(f"the netlists define no subcircuit {circuit.AMP}: the amplifier's topology is unknown")
+    ports = tuple(p.upper() for p in amp.ports)
+    for name, known in AMP_PORTS.items():
+        if ports == tuple(p.upper() for p in known):
+            return name
+    raise InputError(f"{circuit.AMP} has ports {' '.join(amp.ports)}: neither the follower amplifier's nor the "
+                     f"folded one's: the amplifier's topology is unknown")
 
 
 def views_topology(views: Path) -> str:
-    """The amplifier topology of the views' cwr_amp, by its ports; an unknown one is an InputError."""
+    """The amplifier topology of the views' cwr_amp (topology); a missing file is an InputError."""
     path = views / "cwr_amp.spice"
-    lines = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt cwr_amp")]
-    if len(lines) != 1:
-        raise InputError(f"{path}: not one '.subckt cwr_amp' line")
-    found = [amp for amp, port in AMP_PORT.items() if port in lines[0][2:]]
-    if len(found) != 1:
-        raise InputError(f"{path}: cwr_amp's ports {' '.join(lines[0][2:])} are of no one topology "
-                         f"({', '.join(AMP_TOPOLOGIES)})")
-    return found[0]
+    if not path.is_file():
+        raise InputError(f"{path} is missing: run `make views` first")
+    try:
+        return topology(path.read_text())
+    except InputError as exc:
+        raise InputError(f"{path}: {exc}; its ports are of no one topology ({', '.join(AMP_TOPOLOGIES)})") from None
 
 
 def run(spec_path: Path, build: Path, amp: str = "follower", views: Path | None = None) -> tuple[list[str], int]:

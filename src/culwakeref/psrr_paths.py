@@ -2,8 +2,8 @@
 
 Reads VIEWS/*.spice (the cells, predict.CELLS; --views, default build/views), VIEWS/cwr_bandgap_sized.spice
 (vref_sized_v), the corners of specs/bandgap.toml and the VDD groups of the block read: circuit.FOLDED_VDD_GROUPS
-when cwr_amp is the folded amplifier, circuit.VDD_GROUPS when it is the follower one (topology()). Runs through the
-runner into build/psrr_paths/CORNER_VDD_TEMP/ and prints (and writes there as split.txt) the split:
+when cwr_amp is the folded amplifier, circuit.VDD_GROUPS when it is the follower one (culwakeref.predict.topology). Runs through the
+runner into build/psrr_paths/CORNER_VDD_TEMP/ (CORNER_VDD_TEMP_folded for the folded block) and prints (and writes there as split.txt) the split:
 
 - Flat netlist: cwr_bandgap expanded down to kit devices (an X line whose subcircuit the netlists do not define),
   each named by its path (instance names without 'X' joined by '/', e.g. AMP/MPB), inner nets by path-prefixed
@@ -25,9 +25,9 @@ from pathlib import Path
 
 from culwakeref import ngspice, predict
 from culwakeref.bandgap import circuit
-from culwakeref.bandgap.params import AmpParams
 from culwakeref.errors import InputError
 from culwakeref.loopgain import MAX_DEPTH, Subckt, instance, logical_lines, subckts, tokens
+from culwakeref.predict import topology
 from culwakeref.spec import load as load_spec
 
 CELL = circuit.TOP
@@ -40,9 +40,7 @@ PLAIN = "plain"                                          # the run with ac 1 on 
 SWEEP = "ac dec 10 10 10meg"
 POINTS = (("10k", "10k"), ("100", "100"))                # figure suffix, ngspice frequency
 FIGURES = tuple(f"vref_{part}_{suffix}" for suffix, _ in POINTS for part in ("re", "im"))
-# Each amplifier topology (params.AMP_TOPOLOGIES): cwr_amp's ports as the generator writes them, which tell the two
-# blocks apart, and the block's VDD groups.
-AMP_PORTS = {"follower": tuple(circuit.amp_devices(AmpParams())["ports"]), "folded": tuple(circuit.FOLDED_AMP_PORTS)}
+# Each amplifier topology's VDD groups (the topology itself: culwakeref.predict.topology, by cwr_amp's ports).
 VDD_GROUPS = {"follower": circuit.VDD_GROUPS, "folded": circuit.FOLDED_VDD_GROUPS}
 
 
@@ -105,20 +103,6 @@ def _expand(cells: dict[str, Subckt], cell: Subckt, nets: dict[str, str], prefix
             raise InputError(f"{name} in {cell.name} passes parameters to {sub.name}: not flattened by psrr-paths")
         inner = {port.upper(): flat(node) for port, node in zip(sub.ports, nodes)}
         _expand(cells, sub, inner, f"{path}/", out, depth + 1)
-
-
-def topology(netlist_text: str) -> str:
-    """The amplifier topology of the netlists, "follower" or "folded": the one whose port list (AMP_PORTS, in order,
-    case aside) the netlists' cwr_amp has. No cwr_amp, or any other port list, is an InputError: no VDD groups fit."""
-    amp = subckts(logical_lines(netlist_text)).get(circuit.AMP)
-    if amp is None:
-        raise InputError(f"the netlists define no subcircuit {circuit.AMP}: the amplifier's topology is unknown")
-    ports = tuple(p.upper() for p in amp.ports)
-    for name, known in AMP_PORTS.items():
-        if ports == tuple(p.upper() for p in known):
-            return name
-    raise InputError(f"{circuit.AMP} has ports {' '.join(amp.ports)}: neither the follower amplifier's nor the "
-                     f"folded one's, so no VDD groups fit it")
 
 
 def check_groups(devices: list[Device], groups: dict[str, tuple[str, ...]]) -> dict[str, str]:
@@ -319,7 +303,8 @@ def command(args) -> int:
     netlist_text, vref_sized_v = read_views(views)
     amp = topology(netlist_text)
     point = replace(corner, vdd_v=vdd_v, temp_c=temp_c)
-    folder = args.build / "psrr_paths" / f"{corner.name}_{vdd_v:g}_{temp_c:g}"
+    # The folded block's split beside the follower's, not over it.
+    folder = args.build / "psrr_paths" / f"{corner.name}_{vdd_v:g}_{temp_c:g}{'' if amp == 'follower' else '_' + amp}"
     split = measure(netlist_text, predict.header(point, vdd_v, vref_sized_v), VDD_GROUPS[amp], folder)
     lines = [f"culwakeref psrr-paths: VREF per volt of VDD by group of VDD connections, {corner.name}, "
              f"{vdd_v:g} V, {temp_c:g} C ({folder})",
