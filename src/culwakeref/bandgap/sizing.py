@@ -778,12 +778,18 @@ def _startup(spec, params, core_for, tables, rep):
     return {"sink_over_pullup": ratio, "static_a": static}
 
 
-def _current_at_vgs(device, process, temp_c, l_um, vgs_v, tables) -> float:
-    """ID/W (A/um) at |V_GS| from the table at |V_DS| 0.6 V, interpolated in log."""
+def _rows_at_vds_06(device, process, temp_c, l_um, tables):
+    """The gm/ID table's rows of one length at |V_DS| 0.6 V, by V_GS; none is an InputError."""
     table = gmid.read_table(tables / f"{device}_{process}_{int(temp_c)}.csv")
     rows = table[np.isclose(table["l_um"], l_um) & np.isclose(table["vds_v"], 0.6)].sort_values("vgs_v")
     if rows.empty:
         raise InputError(f"{device} {process} {temp_c:g} C: no L = {l_um:g} um rows in the gm/ID table (make gmid)")
+    return rows
+
+
+def _current_at_vgs(device, process, temp_c, l_um, vgs_v, tables) -> float:
+    """ID/W (A/um) at |V_GS| from the table at |V_DS| 0.6 V, interpolated in log."""
+    rows = _rows_at_vds_06(device, process, temp_c, l_um, tables)
     return float(math.exp(np.interp(vgs_v, rows["vgs_v"], np.log(rows["id_w"]))))
 
 
@@ -965,10 +971,9 @@ def _at_vgs(device: str, process: str, temp_c: float, l_um: float, vgs_v: float,
 
 def _vgs_at_current(device: str, process: str, temp_c: float, l_um: float, id_w: float, tables: Path) -> float:
     """|V_GS| where ID/W (A/um) is id_w, from the table at |V_DS| 0.6 V (the inverse of _current_at_vgs)."""
-    table = gmid.read_table(tables / f"{device}_{process}_{int(temp_c)}.csv")
-    rows = table[np.isclose(table["l_um"], l_um) & np.isclose(table["vds_v"], 0.6)].sort_values("vgs_v")
+    rows = _rows_at_vds_06(device, process, temp_c, l_um, tables)
     log_i = np.log(rows["id_w"].to_numpy())
-    if rows.empty or not np.all(np.diff(log_i) > 0) or not log_i[0] <= math.log(id_w) <= log_i[-1]:
+    if not np.all(np.diff(log_i) > 0) or not log_i[0] <= math.log(id_w) <= log_i[-1]:
         raise InputError(f"{device} {process} {temp_c:g} C, L = {l_um:g} um: ID/W = {id_w:.3g} A/um is outside the "
                          f"table's rows at |V_DS| 0.6 V (make gmid)")
     return float(np.interp(math.log(id_w), log_i, rows["vgs_v"].to_numpy()))
