@@ -2,7 +2,9 @@
 
 A Python sizing tool: a reference specification in, a sized, laid-out, extracted block out, on IHP SG13G2
 1.2 V CMOS. First block: a sub-1 V current-mode (Banba) bandgap for a metering radio that sleeps almost
-always and must wake, settle within 10 us and power down cleanly on every burst. Next release: a sub-uA
+always and must wake, settle within 10 us and power down cleanly on every burst. The 10 us wake holds after PD
+has been high for at least 10 us, the startup bench's sleep (docs/cells.md, cwr_bandgap's PD port); after a
+shorter power-down the wake takes longer and can fail the 10 us row. Next release: a sub-uA
 PTAT current reference with bias distribution.
 
 ## Set-up and use

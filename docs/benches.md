@@ -27,7 +27,8 @@ Start-up (DR1, SR1, SR2, RR5):
   10 ns edge 4 in 400 (MC-8b), in the HBTs or at node A within 110 ns of the start. The deck also sets
   `reltol=1e-4` (ngspice's default is 1e-3); the four failed samples of MC-8b ran with either change, one sample 13 s
   either way.
-- Second wake: active, PD high from 20 us for 10 us, released at 30 us.
+- Second wake: active, PD high from 20 us for 10 us, released at 30 us. This 10 us is the block's least
+  power-down (docs/cells.md, cwr_bandgap's PD port): the start-up rows hold after it, not after a shorter one.
 - Each wake: the last entry into +-1% of the final VREF within 20 us of its event, interpolated between the last
   sample outside and the next. A wake that never leaves the band prints 0. t_start_us is the later wake.
 - PD edges are 10 ns.

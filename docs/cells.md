@@ -311,6 +311,13 @@ the same layout by their own modules, so the top holds exactly the cells that si
   a lane on its left, its R3_2 (upper edge, VSS) goes round over it to a lane on its right.
 - Ports VDD, VSS, PD, VREF: each its track carried on Metal2 to the block's left edge; the last 0.6 um is the pin,
   labelled in the top cell. One VSS net taps the substrate (every cell's p+ rings are on it).
+- PD high powers the block down. Least power-down before a wake: 10 us, the startup bench's sleep (PD high from 20
+  to 30 us). The startup, startup_mc and startup_ramp rows hold from that sleep only; no bench runs a shorter one.
+  - Why: after a shorter power-down C_X (4.4 pF) is not yet back at VDD through its 0.15 / 10 um switch and R_X,
+    and VREF still sits at 0.15 to 0.35 V, so the wake overshoots and settles slower.
+  - Measured in issue 28's report, not re-run here: on the extracted block at ss_wcs, 1.08 V, 85 C, the wake
+    after 1 us of power-down took 10.57 us, after 10 us 8.95 us (PD from sg13g2_buf_1 on a logic supply equal
+    to VDD, 2 pF on VREF).
 - Metal1 to Metal3 only at this level; Metal4, Metal5 and TopMetal1 are cwr_amp's MIM plates alone (TR1;
   tests/test_layout_top.py reads the top cell's own shapes).
 

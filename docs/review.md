@@ -68,3 +68,8 @@ SCH-20c.
 | UR4 | At 10 kHz V_SG is held by G_L against C_S, not by the capacitance to VDD; the planned psrr fault cannot be caught. | The sizing's psrr estimate G_L / (omega C_S g_m,M R3) with C_S term by term; the psrr fault that moves G's capacitance to VDD onto VSS lands with psrr's pending row dropped (issue 21). | Folded block on the schematic: psrr 47.55 to 57.80 dB at 28 of 30 points (SCH-20c). The first cut's figure was a DC term, not UR4's: G's conductance to VSS against g_m,in (docs/benches.md, "What holds each miss"). The fault: not built (issue 21). |
 | UR5 | The model check cannot fail, and CI has no time for it. | model-check on held-out points, reading signoff's report; a planted model error. | Not built (issue 22). Pending: culwakeref:views:verilog_a. |
 
+## Findings from the issues
+
+| ID | finding | covering test or run | state |
+|---|---|---|---|
+| IS28 | No document said how long PD must be high before a wake; after 1 us of power-down the wake took 10.57 us. | The startup bench's 10 us sleep. | Documented: least power-down 10 us (docs/cells.md, cwr_bandgap's PD port). |
