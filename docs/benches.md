@@ -61,7 +61,7 @@ commit; the circuit faults were added to the configuration after it). Margin: to
 
 | row | figure | worst at | margin | state |
 |---|---|---|---|---|
-| vref_spread | sigma/mean 0.607% (40 seeds, tt) | tt, 1.2 V, 27 C | 0.060% under 0.667% | met |
+| vref_spread | sigma/mean 0.607% (40 seeds, tt) | tt, 1.2 V, 27 C, the only temperature run then | 0.060% under 0.667% | met at 27 C |
 | tc | 2.95 to 42.32 ppm/C | sf_mixed, 1.32 V | 7.7 ppm/C | met |
 | iq | 10.60 to 16.04 uA | ff_bcs, 1.32 V, 85 C | 3.96 uA | met |
 | startup | 5.09 to 9.57 us | ss_wcs, 1.08 V, 85 C | 0.43 us | met |
@@ -477,7 +477,7 @@ Extracted: EX-15b (C_D 20 um, the design of d3c84dd). Schematic: the same circui
 
 | row | limit | schematic | extracted | worst at (extracted) | margin | state |
 |---|---|---|---|---|---|---|
-| vref_spread | sigma/mean <= 0.667% | 0.6295% (40 seeds, CI-21) | 0.6618% (40 seeds); 0.5887% over 1000 (MC-15) | tt, 1.2 V, 27 C | 0.005% | met |
+| vref_spread | sigma/mean <= 0.667% at -40, 27, 85 C | 0.6295% (40 seeds, 27 C, CI-21) | 0.5806%, 0.6618%, 0.7403% at -40, 27, 85 C (40 seeds, EX-27a) | tt, 1.2 V, 85 C | -0.074% | MISSED at 85 C (pending) |
 | tc | <= 50 ppm/C | 42.32 (CI-21) | 3.89 to 42.51 | sf_mixed, 1.32 V | 7.5 ppm/C | met |
 | iq | <= 20 uA | 16.04 (CI-21) | 10.60 to 16.04 | ff_bcs, 1.32 V, 85 C | 3.96 uA | met |
 | startup | <= 10 us | 999 at ff_bcs, 1.32 V, -40 C (SCH-15b); 9.58 with C_D 24 um (CI-21) | 5.82 to 9.30 | ss_wcs, 1.08 V, -40 C | 0.70 us | met |
@@ -641,6 +641,27 @@ EX-15a's tree held 290 run folders under spec/ (line 15, loop 30, noise 5, op 70
   outside), pd_load_gate_grounded by spec:ipd (10.44 to 33.80 uA); the four layout faults by layoutcheck's texts.
 
 ## Monte Carlo beyond CI (`make mc`)
+
+### The spread at each temperature of the row (issue 27)
+
+The locked vref_spread row holds at -40, 27 and 85 C (40 fixed seeds at tt, 1.2 V at each). `make mc` runs RUNS
+samples at each of the row's points and reports each point alone. The rows below stay as the record.
+
+| run | circuit | netlist | samples | -40 C | 27 C | 85 C | limit 0.6667% |
+|---|---|---|---|---|---|---|---|
+| MC-27a | k = 32 (839bb33) | schematic | 1000 a point, SEED 7 | 0.5247% | 0.6032% | 0.6821% | MISSED at 85 C |
+| EX-27a | k = 32 (839bb33) | extracted | signoff's seeds 1 to 40 | 0.5806% | 0.6618% | 0.7403% | MISSED at 85 C |
+
+- MC-27a: `make mc RUNS=1000 STARTUP_RUNS=2` (CWR_JOBS=5, beside other runs, about 41 min) in a scratch copy of
+  839bb33 with the lock's row and the mc step that runs each temperature (the next commit's src/culwakeref/mc.py).
+  The sizing's budget at each temperature (the next commit's sizing.py, k held at 32) predicted 0.5289%, 0.5912%
+  and 0.6585%: measured / predicted 0.992, 1.020 and 1.036. The 2 start-up samples a point ran on the schematic,
+  whose D has no wiring: 11.46 us at ff_bcs, 1.08 V, -40 C in both (the known schematic miss, EX-15b).
+- EX-27a: `signoff sim signoff/bandgap.toml op --corner tt --samples 40 --at vdd=1.2 --at temp=-40,27,85` on the
+  same copy (signoff extracts cwr_bandgap itself).
+- Cause: the HBT-area terms and M2:M1 reach VREF as V_T times a ratio error, so they grow by 358 / 300 from 27 to
+  85 C. The sizing held its budget at 27 C alone, and so did every Monte Carlo run before (the row named no
+  temperature).
 
 MC-8a: `make mc` (RUNS 1000, STARTUP_RUNS 100, SEED 7; samples 70001 on), CWR_JOBS=6, on this circuit.
 - op, tt, 1.2 V, 27 C: 1000 samples, none failed. Mean VREF 0.58421 V, sigma 3.304 mV, sigma/mean 0.5655%
