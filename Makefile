@@ -48,7 +48,8 @@ size: venv
 predict: venv
 	$(RUN) -m culwakeref.cli predict
 
-# More Monte Carlo samples than CI, through `signoff sim` (docs/benches.md): op at tt, start-up at ss_wcs and ff_bcs.
+# More Monte Carlo samples than CI, through `signoff sim` (docs/benches.md): op at tt at each temperature of row
+# vref_spread (-40, 27, 85 C), start-up at ss_wcs and ff_bcs.
 RUNS ?= 1000
 STARTUP_RUNS ?= 100
 SEED ?= 7

@@ -10,8 +10,10 @@ committed as run_log.txt):
   (ff_bcs -40), 3.4, 999 (ff_bcs 85, sample 70002). Over 10 us: 10.01 and 999; 10.0 is at the limit.
 - startup_failed: startup_ok with an ngspice error in ss_wcs -40 sample 70001; values.csv lists no startup_mc.
 - values_*.csv: an empty file, a wrong header, a value that is not a number, a line of 3 fields.
+- The op cases hold one point of row vref_spread (27 C); mc reads each of its points (-40, 27, 85 C) alike.
 """
 import argparse
+import json
 import math
 import shutil
 import tempfile
@@ -33,6 +35,7 @@ shutil.copytree(CASES_SOURCE, CASES)
 for _log in CASES.rglob("run_log.txt"):
     _log.rename(_log.with_name("run.log"))
 OP_POINT = "tt temp=27.0 vdd=1.2"
+OP_POINTS = [f"tt temp={t} vdd=1.2" for t in ("-40.0", "27.0", "85.0")]
 STARTUP_POINTS = [f"{c} temp={t} vdd=1.08" for c in ("ss_wcs", "ff_bcs") for t in ("-40.0", "85.0")]
 LIMIT = 0.0066666
 
@@ -59,7 +62,7 @@ def startup_case(name: str):
 def test_points_of_the_rows():
     from culwakeref.spec import load
     spec = load(ROOT / "specs" / "bandgap.toml")
-    assert mc.row_points(spec, "vref_spread") == ("op", "vref", ["tt"], [1.2], [27.0], [OP_POINT])
+    assert mc.row_points(spec, "vref_spread") == ("op", "vref", ["tt"], [1.2], [-40.0, 27.0, 85.0], OP_POINTS)
     bench, figure, corners, vdds, temps, names = mc.row_points(spec, "startup_mc")
     assert (bench, figure, corners) == ("startup", "t_start_us", ["ss_wcs", "ff_bcs"])
     assert (vdds, temps) == ([1.08], [-40.0, 85.0])
@@ -254,17 +257,87 @@ def test_text_histogram_counts():
 
 # --- the step's own inputs ---
 
-def test_prediction(tmp_path):
+TEMPS = [-40.0, 27.0, 85.0]
+BY_TEMP = {"-40": {"r0": 0.0012, "total": 0.004686}, "27": {"r0": 0.0016, "total": 0.005061},
+           "85": {"r0": 0.0019, "total": 0.005504}}
+
+
+def write_prediction(path: Path, by_temp) -> Path:
+    path.write_text(json.dumps({"spread": {"total": 0.005504, "temp_c": 85.0, "by_temp": by_temp}}))
+    return path
+
+
+def test_prediction_at_each_temperature(tmp_path):
+    path = write_prediction(tmp_path / "predictions.json", BY_TEMP)
+    assert mc.read_prediction(path, TEMPS) == {-40.0: 0.004686, 27.0: 0.005061, 85.0: 0.005504}
+    assert mc.read_prediction(path, [85.0, -40.0]) == {85.0: 0.005504, -40.0: 0.004686}
+
+
+@pytest.mark.parametrize("by_temp, says", [
+    ({k: v for k, v in BY_TEMP.items() if k != "85"}, "no spread.by_temp total at each of -40, 27, 85 C"),
+    ({**BY_TEMP, "85": {"r0": 0.0019}}, "no spread.by_temp total at each of -40, 27, 85 C"),
+    ({**BY_TEMP, "85": {"total": "x"}}, "no spread.by_temp total at each of -40, 27, 85 C"),
+    ({**BY_TEMP, "27": {"total": 0.0}}, "spread.by_temp 27 total 0.0 is not a positive number"),
+    ({**BY_TEMP, "-40": {"total": -0.004686}}, "spread.by_temp -40 total -0.004686 is not a positive number"),
+    ({**BY_TEMP, "85": {"total": math.nan}}, "spread.by_temp 85 total nan is not a positive number"),
+    ({"-40.0": BY_TEMP["-40"], "27.0": BY_TEMP["27"], "85.0": BY_TEMP["85"]}, "no spread.by_temp total"),  # not %g
+])
+def test_prediction_missing_or_bad_temperature_refused(tmp_path, by_temp, says):
+    path = write_prediction(tmp_path / "predictions.json", by_temp)
+    with pytest.raises(InputError) as exc:
+        mc.read_prediction(path, TEMPS)
+    assert says in one_line(exc)
+
+
+@pytest.mark.parametrize("text", [
+    '{"spread": {"total": 0.00589}}',          # a sizing of one temperature: no by_temp
+    '{"spread": {"by_temp": {"-40": {"total": 0.0047}, ',
+    "",
+    '["spread"]',
+])
+def test_prediction_garbled_refused(tmp_path, text):
     path = tmp_path / "predictions.json"
-    path.write_text('{"spread": {"total": 0.00589}}')
-    assert mc.read_prediction(path) == 0.00589
-    path.write_text('{"spread": {}}')
+    path.write_text(text)
     with pytest.raises(InputError) as exc:
-        mc.read_prediction(path)
-    assert "no spread.total" in one_line(exc)
+        mc.read_prediction(path, TEMPS)
+    assert "no spread.by_temp total" in one_line(exc)
+
+
+def test_prediction_missing_refused(tmp_path):
     with pytest.raises(InputError) as exc:
-        mc.read_prediction(tmp_path / "none.json")
-    assert "is missing" in one_line(exc)
+        mc.read_prediction(tmp_path / "none.json", TEMPS)
+    assert "is missing: run `make size` first" in one_line(exc)
+
+
+# --- the widest point of the op row ---
+
+def spread_of(rel: float) -> mc.Spread:
+    return mc.Spread(40, 0.56, rel * 0.56, rel)
+
+
+@pytest.mark.parametrize("spreads, point", [
+    ({OP_POINTS[0]: spread_of(0.0047), OP_POINTS[1]: spread_of(0.0051), OP_POINTS[2]: spread_of(0.0055)},
+     OP_POINTS[2]),
+    ({OP_POINTS[0]: spread_of(0.0060), OP_POINTS[1]: spread_of(0.0051), OP_POINTS[2]: spread_of(0.0055)},
+     OP_POINTS[0]),
+    ({OP_POINTS[0]: spread_of(0.0047), OP_POINTS[1]: spread_of(0.0058), OP_POINTS[2]: spread_of(0.0055)},
+     OP_POINTS[1]),
+])
+def test_widest_in_both_orders(spreads, point):
+    assert mc.widest(spreads) == point
+    assert mc.widest(dict(reversed(list(spreads.items())))) == point
+
+
+def test_widest_of_equals_is_the_first():
+    spreads = {OP_POINTS[1]: spread_of(0.005), OP_POINTS[2]: spread_of(0.005)}
+    assert mc.widest(spreads) == OP_POINTS[1]
+    assert mc.widest(dict(reversed(list(spreads.items())))) == OP_POINTS[2]
+
+
+def test_widest_of_no_point_refused():
+    with pytest.raises(InputError) as exc:
+        mc.widest({})
+    assert "no point gave a statistic" in one_line(exc)
 
 
 @pytest.mark.parametrize("runs, startup_runs, seed, says", [
@@ -287,3 +360,17 @@ def test_command_refuses_a_config_without_the_bench(tmp_path):
         mc.command(args)
     assert "no [[bench]] startup for row startup_mc (benches: op)" in one_line(exc)
     assert not (tmp_path / "build").exists()
+
+
+def test_command_refuses_a_prediction_without_every_temperature(tmp_path, monkeypatch):
+    """predictions.json of a sizing at 27 C alone (spread.total, no by_temp): refused before signoff runs."""
+    monkeypatch.setattr(mc, "run_signoff", lambda *a, **k: pytest.fail("signoff ran"))
+    build = tmp_path / "build"
+    (build / "sizing").mkdir(parents=True)
+    (build / "sizing" / "predictions.json").write_text('{"spread": {"total": 0.00589}}')
+    args = argparse.Namespace(runs=10, startup_runs=2, seed=7, spec=ROOT / "specs" / "bandgap.toml",
+                              config=ROOT / "signoff" / "bandgap.toml", build=build)
+    with pytest.raises(InputError) as exc:
+        mc.command(args)
+    assert "no spread.by_temp total at each of -40, 27, 85 C" in one_line(exc)
+    assert not (build / "mc").exists()

@@ -1,8 +1,9 @@
-"""The sizing (culwakeref.bandgap.sizing, `culwakeref size`): k's choice, the printed equations against a hand
-calculation, the headroom inequality at its edge, a unit count that rounds to zero, the loop model's printed
-figures and its kit and table input, missing input, the box TC.
+"""The sizing (culwakeref.bandgap.sizing, `culwakeref size`): k's choice against the aim and the sampling bound,
+R3's count, the worst temperature of the spread, the printed equations against a hand calculation (the spread at
+each temperature of row vref_spread: -40, 27, 85 C), the headroom inequality at its edge, a unit count that rounds
+to zero, the loop model's printed figures and its kit and table input, missing input, the box TC.
 
-One full run (about 70 s) in a module fixture writes into a temporary build folder whose gmid, hbt and leakage are
+One full run (about 2 min) in a module fixture writes into a temporary build folder whose gmid, hbt and leakage are
 links to the project's build/gmid, build/hbt and build/leakage (make gmid, make hbt, make leakage); every other test
 calls the functions directly. Section 7: the power-down switches' leakage in the core's predictions (RR4).
 """
@@ -68,47 +69,118 @@ def data():
     return hbt.load(BUILD)
 
 
-# --- 1. pick_k ---
+# --- 1. pick_k, the sampling bound, R3's count, the worst temperature ---
 
-AIM, LIMIT = 0.005, 0.006          # 0.95 x LIMIT = 0.0057
+AIM, BOUND = 0.005, 0.0057         # BOUND stands for sampling_bound(limit, samples)
 
 
 def reversed_dict(totals: dict) -> dict:
     return dict(reversed(list(totals.items())))
 
 
-@pytest.mark.parametrize("totals, k", [
-    ({16: 0.007, 32: 0.0045, 48: 0.004, 64: 0.0035}, 32),       # the smallest k meeting the aim
-    ({16: 0.0058, 32: 0.0056, 48: 0.0052, 64: 0.0051}, 32),     # none meets the aim: the smallest within 0.95 x limit
-    ({16: AIM, 32: 0.004}, 16),                                  # exactly at the aim: accepted
-    ({16: AIM + 1e-9, 32: AIM}, 32),                             # 1e-9 above the aim: not
-    ({16: 0.95 * LIMIT, 32: 0.95 * LIMIT * (1 - 1e-9)}, 16),     # exactly at 0.95 x limit: accepted
+@pytest.mark.parametrize("totals, k, verdict", [
+    ({16: 0.007, 32: 0.0045, 48: 0.004, 64: 0.0035}, 32, "aim"),     # the smallest k meeting the aim
+    ({16: 0.0058, 32: 0.0056, 48: 0.0052, 64: 0.0051}, 32, "bound"),  # none meets the aim: the smallest within the bound
+    ({16: AIM, 32: 0.004}, 16, "aim"),                                 # exactly at the aim: accepted
+    ({16: AIM + 1e-9, 32: AIM}, 32, "aim"),                            # 1e-9 above the aim: not
+    ({16: BOUND, 32: BOUND * (1 - 1e-9)}, 16, "bound"),                # exactly at the bound: accepted
+    ({16: BOUND + 1e-9, 32: BOUND}, 32, "bound"),                      # 1e-9 above the bound: not
+    ({16: 0.0059, 32: 0.0058, 48: BOUND + 1e-9, 64: 0.006}, 48, "not met"),  # none within: the least spread
+    ({16: 0.0080, 32: 0.0067}, 32, "not met"),                         # the drawn block of issue 27 (k = 32)
 ])
-def test_pick_k_both_orders(totals, k):
-    assert sizing.pick_k(totals, AIM, LIMIT) == k
-    assert sizing.pick_k(reversed_dict(totals), AIM, LIMIT) == k
+def test_pick_k_both_orders(totals, k, verdict):
+    assert sizing.pick_k(totals, AIM, BOUND) == (k, verdict)
+    assert sizing.pick_k(reversed_dict(totals), AIM, BOUND) == (k, verdict)
 
 
-def test_pick_k_all_just_above_095_limit_refused():
-    totals = {k: 0.95 * LIMIT * (1 + 1e-9) for k in (16, 32, 48, 64)}
+def test_pick_k_all_just_above_the_bound_takes_the_smallest_of_equals():
+    totals = {k: BOUND + 1e-9 for k in (16, 32, 48, 64)}
     for order in (totals, reversed_dict(totals)):
-        with pytest.raises(InputError, match="above 95% of the limit"):
-            sizing.pick_k(order, AIM, LIMIT)
+        assert sizing.pick_k(order, AIM, BOUND) == (16, "not met")
 
 
 def test_pick_k_all_nan_refused():
     with pytest.raises(InputError):
-        sizing.pick_k({16: math.nan, 32: math.nan}, AIM, LIMIT)
+        sizing.pick_k({16: math.nan, 32: math.nan}, AIM, BOUND)
 
 
 def test_pick_k_one_nan_refused():
     with pytest.raises(InputError):
-        sizing.pick_k({16: math.nan, 32: 0.004}, AIM, LIMIT)
+        sizing.pick_k({16: math.nan, 32: 0.004}, AIM, BOUND)
 
 
 def test_pick_k_no_totals_refused():
     with pytest.raises(InputError):
-        sizing.pick_k({}, AIM, LIMIT)
+        sizing.pick_k({}, AIM, BOUND)
+
+
+def test_sampling_bound_by_hand():
+    """Limit 0.0066666, 40 samples: chi2.ppf(0.95, 39) = 54.572; sqrt(39 / 54.572) = 0.84537;
+    bound 0.0066666 x 0.84537 = 0.0056357 (0.5636%)."""
+    assert sizing.sampling_bound(0.0066666, 40) == pytest.approx(0.0066666 * math.sqrt(39 / 54.572), rel=1e-4)
+    assert sizing.sampling_bound(0.0066666, 40) == pytest.approx(0.0056357, rel=1e-4)
+
+
+def test_sampling_bound_grows_with_the_samples():
+    """More samples, a tighter estimate: the bound nears the limit from below."""
+    few, many = sizing.sampling_bound(0.0066666, 40), sizing.sampling_bound(0.0066666, 1000)
+    assert few < many < 0.0066666
+
+
+def test_sampling_bound_of_two_samples_accepted():
+    """chi2.ppf(0.95, 1) = 3.8415: bound = limit x sqrt(1 / 3.8415) = 0.51021 limit."""
+    assert sizing.sampling_bound(0.0066666, 2) == pytest.approx(0.0066666 * 0.51021, rel=1e-4)
+
+
+@pytest.mark.parametrize("limit, samples, confidence", [
+    (0.0066666, 1, 0.95), (0.0066666, 0, 0.95),                           # fewer than 2 samples
+    (0.0066666, 40, 0.0), (0.0066666, 40, 1.0), (0.0066666, 40, -0.05),   # confidence outside (0, 1)
+    (0.0066666, 40, 1.05), (0.0066666, 40, math.nan),
+    (0.0, 40, 0.95), (-0.0066666, 40, 0.95), (math.nan, 40, 0.95), (math.inf, 40, 0.95),   # limit
+])
+def test_sampling_bound_refused(limit, samples, confidence):
+    with pytest.raises(InputError, match="sampling bound"):
+        sizing.sampling_bound(limit, samples, confidence)
+
+
+@pytest.mark.parametrize("units, n_r0, n_r3", [
+    (14.4, 4, 14), (14.6, 4, 15), (0.3, 4, 1),               # R0 even: the nearest count, at least 1
+    (15.0, 5, 14),                                           # R0 odd: a tie between 14 and 16 goes to 14
+    (15.0 + 1e-9, 5, 16),                                    # just past the tie
+    (15.2, 5, 16), (14.9, 5, 14), (1.2, 5, 2),               # R0 odd: the nearest even count, at least 2
+])
+def test_r3_count(units, n_r0, n_r3):
+    assert sizing.r3_count(units, n_r0) == n_r3
+
+
+@pytest.mark.parametrize("units, n_r0", [(0.0, 4), (-3.0, 5), (math.nan, 4), (math.inf, 5), (14.4, 0), (14.4, -1)])
+def test_r3_count_refused(units, n_r0):
+    with pytest.raises(InputError, match="R3"):
+        sizing.r3_count(units, n_r0)
+
+
+@pytest.mark.parametrize("by_temp, worst", [
+    ({-40.0: {"total": 0.0047}, 27.0: {"total": 0.0051}, 85.0: {"total": 0.0055}}, 85.0),
+    ({-40.0: {"total": 0.0060}, 27.0: {"total": 0.0051}, 85.0: {"total": 0.0055}}, -40.0),
+    ({-40.0: {"total": 0.0047}, 27.0: {"total": 0.0058}, 85.0: {"total": 0.0055}}, 27.0),
+])
+def test_worst_temp_in_both_orders(by_temp, worst):
+    assert sizing.worst_temp(by_temp) == worst
+    assert sizing.worst_temp(reversed_dict(by_temp)) == worst
+
+
+def test_worst_temp_of_equals_is_the_first():
+    by_temp = {27.0: {"total": 0.005}, 85.0: {"total": 0.005}}
+    assert sizing.worst_temp(by_temp) == 27.0
+    assert sizing.worst_temp(reversed_dict(by_temp)) == 85.0
+
+
+@pytest.mark.parametrize("by_temp", [{}, {27.0: {"total": math.nan}, 85.0: {"total": 0.005}},
+                                     {27.0: {"total": 0.005}, 85.0: {"total": math.inf}},
+                                     {27.0: {"total": -1e-4}, 85.0: {"total": 0.005}}])
+def test_worst_temp_of_no_or_bad_totals_refused(by_temp):
+    with pytest.raises(InputError):
+        sizing.worst_temp(by_temp)
 
 
 # --- 2. hand checks of the printed equations ---
@@ -121,22 +193,87 @@ def test_r0_hand_check(sized):
     assert r0_ohm == pytest.approx(float(m[5]) * 1e3, rel=1e-3)
 
 
-def test_spread_total_is_root_sum_square(sized):
-    lines, _ = sized
-    start = [i for i, line in enumerate(lines) if re.match(r"^spread at k = \d+ \(one sigma each", line)]
-    assert len(start) == 1
-    terms = []
-    for line in lines[start[0] + 1:]:
-        total = re.match(r"^  total \(root-sum-square\) (\S+)% ", line)
-        if total:
-            break
-        term = re.match(r"^  (\w+)\s+sigma \S+ -> (\S+)%$", line)
-        assert term, f"unparsed spread line {line!r}"
-        terms.append(float(term[2]))
-    else:
-        pytest.fail("no spread total line")
+SPREAD_BLOCK = r"^spread at k = (\d+), tt, (\S+) V, (\S+) C \(one sigma each, sigma\(VREF\)/VREF; mirror gm/ID \S+\):$"
+
+
+def spread_blocks(lines: list[str]) -> dict[float, tuple[dict[str, float], float]]:
+    """{temperature: ({term: %}, printed total %)} of the printed spread blocks, in printed order."""
+    blocks = {}
+    for i, line in enumerate(lines):
+        head = re.match(SPREAD_BLOCK, line)
+        if not head:
+            continue
+        terms = {}
+        for row in lines[i + 1:]:
+            total = re.match(r"^  total \(root-sum-square\) (\S+)% ", row)
+            if total:
+                break
+            term = re.match(r"^  (\w+)\s+sigma \S+ -> (\S+)%$", row)
+            assert term, f"unparsed spread line {row!r}"
+            terms[term[1]] = float(term[2])
+        else:
+            pytest.fail(f"no spread total line after {line!r}")
+        blocks[float(head[3])] = (terms, float(total[1]))
+    return blocks
+
+
+def test_spread_printed_at_each_temperature_of_the_row(sized, spec):
+    blocks = spread_blocks(sized[0])
+    assert list(blocks) == list(sizing.spread_temps(spec)) == [-40.0, 27.0, 85.0]
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 27.0, 85.0])
+def test_spread_total_is_root_sum_square(sized, temp_c):
+    terms, total = spread_blocks(sized[0])[temp_c]
     assert len(terms) >= 2
-    assert float(total[1]) == pytest.approx(math.sqrt(sum(t * t for t in terms)), abs=0.01)
+    assert total == pytest.approx(math.sqrt(sum(t * t for t in terms.values())), abs=0.01)
+
+
+def test_spread_worst_line_names_the_largest_block(sized):
+    """The worst line's temperature is the block of the greatest total; its figures are the blocks' totals;
+    predictions.json's spread is that block's terms, its by_temp every block's."""
+    lines, build = sized
+    blocks = spread_blocks(lines)
+    m = line_of(lines, r"^spread at k = \d+: worst at (\S+) C, (\S+)% \((.*)\)$")
+    largest = max(blocks, key=lambda t: blocks[t][1])
+    assert float(m[1]) == largest
+    assert float(m[2]) == blocks[largest][1]
+    listed = {float(t): float(v) for t, v in re.findall(r"(\S+) C (\S+)%", m[3])}
+    assert listed == {t: total for t, (_, total) in blocks.items()}
+    spread = json.loads((build / "sizing" / "predictions.json").read_text())["spread"]
+    assert spread["temp_c"] == largest
+    assert spread["total"] * 100 == pytest.approx(blocks[largest][1], abs=5e-5)
+    assert sorted(spread["by_temp"]) == sorted(f"{t:g}" for t in blocks)
+    for t, (terms, total) in blocks.items():
+        assert spread["by_temp"][f"{t:g}"]["total"] * 100 == pytest.approx(total, abs=5e-5)
+
+
+def test_spread_at_85_c_above_27_c(sized):
+    """The HBT-area terms reach VREF as V_T times a ratio error: in proportion to T in kelvin (358.15 / 300.15 =
+    1.1932 from 27 to 85 C, 233.15 / 300.15 = 0.7768 from 27 to -40 C)."""
+    blocks = spread_blocks(sized[0])
+    assert blocks[85.0][1] > blocks[27.0][1]
+    for name in ("hbt_q1_area", "hbt_q2_area"):
+        at_27 = blocks[27.0][0][name]
+        assert blocks[85.0][0][name] / at_27 == pytest.approx(358.15 / 300.15, rel=0.01), name
+        assert blocks[-40.0][0][name] / at_27 == pytest.approx(233.15 / 300.15, rel=0.01), name
+
+
+def test_k_drawn_only_from_the_drawable_values(sized):
+    """k = 48 and 64 are printed but not drawn (K_DRAWN, issue 27); a drawn k over the sampling bound is printed
+    SPREAD NOT MET."""
+    lines, out = sized
+    totals = {int(m[1]): float(m[2]) for m in (re.match(r"^k = (\d+): sigma\(VREF\)/VREF (\S+)%, the worst", line)
+                                                 for line in lines) if m}
+    assert sorted(totals) == list(sizing.K_CHOICES)
+    picked = [line for line in lines if re.match(r"^k = \d+ of the drawable ", line)]
+    assert len(picked) == 1
+    k = int(re.match(r"^k = (\d+) ", picked[0])[1])
+    assert k in sizing.K_DRAWN
+    bound = float(line_of(lines, r"^sampling bound: .* = (\S+)%$")[1])
+    within = [n for n in sorted(sizing.K_DRAWN) if totals[n] <= bound]
+    assert k == (within[0] if within else min(sorted(sizing.K_DRAWN), key=totals.get))
+    assert ("SPREAD NOT MET" in picked[0]) == (not within)
 
 
 # --- 3. headroom ---
@@ -220,8 +357,9 @@ def test_r0_under_half_a_unit_refused(spec, data, headroom_case):
 
     i_half = brentq(lambda i: r0_units(i) - 0.5, 5e-6, 40e-6, xtol=1e-15)
     with pytest.raises(InputError, match="rounds to zero"):
-        sizing._size_core(spec, data, typ, k, i_half * 1.001, lam, r27, mm, w_unit, None)
-    assert sizing._size_core(spec, data, typ, k, i_half * 0.999, lam, r27, mm, w_unit, None)["n_r0"] == 1
+        sizing._size_core(spec, data, typ, k, i_half * 1.001, lam, r27, mm, w_unit, BUILD / "gmid", None)
+    assert sizing._size_core(spec, data, typ, k, i_half * 0.999, lam, r27, mm, w_unit, BUILD / "gmid",
+                             None)["n_r0"] == 1
 
 
 # --- 5. missing input through the command line ---

@@ -292,12 +292,30 @@ def test_offset_shares_against_the_sensitivity_run(spec, at_tt):
     params, core_for, st = at_tt
     rep = sizing.Report([])
     stage = lambda c, vdd, t: st
-    out = sizing._folded_spread(spec, stage, core_for, {"total": 0.005}, sizing.kit_mismatch(), params, rep)
+    spread = {"total": 0.005, "temp_c": 27.0, "by_temp": {"27": {"total": 0.005}}}
+    out = sizing._folded_spread(spec, stage, core_for, spread, sizing.kit_mismatch(), params, rep)
     for name, share in SENSITIVITY_RUN.items():
         assert out["per_device"][name] == pytest.approx(share, rel=0.3), name
         assert out[f"amp_{name}"] == pytest.approx(math.sqrt(2) * out["per_device"][name], rel=1e-9)
     # The core's terms given here are none (only a total): the folded total is the three amplifier terms'.
     assert out["total"] == pytest.approx(math.sqrt(sum(out[f"amp_{n}"] ** 2 for n in SENSITIVITY_RUN)), rel=1e-9)
+
+
+def test_folded_spread_takes_the_core_terms_at_27_c(spec, at_tt):
+    """The core's worst temperature is 85 C here (r0 0.2%, total 0.55%); the folded study's one point is 27 C: its
+    r0 0.15% is taken, not the top-level (worst) one; the core's amp_pair and amp_load give way to the folded
+    block's amp_pair, amp_fold, amp_nmirror."""
+    params, core_for, st = at_tt
+    at_27 = {"r0": 0.0015, "amp_pair": 0.002, "amp_load": 0.001, "total": 0.0051}
+    at_85 = {"r0": 0.002, "amp_pair": 0.002, "amp_load": 0.001, "total": 0.0055}
+    spread = {**at_85, "temp_c": 85.0, "by_temp": {"-40": {**at_27, "total": 0.0047}, "27": at_27, "85": at_85}}
+    out = sizing._folded_spread(spec, lambda c, vdd, t: st, core_for, spread, sizing.kit_mismatch(), params,
+                                sizing.Report([]))
+    assert out["r0"] == 0.0015
+    assert "amp_load" not in out
+    assert out["amp_pair"] == pytest.approx(math.sqrt(2) * out["per_device"]["pair"], rel=1e-9)
+    amp = sum(out[f"amp_{n}"] ** 2 for n in SENSITIVITY_RUN)
+    assert out["total"] == pytest.approx(math.sqrt(0.0015 ** 2 + amp), rel=1e-9)
 
 
 # --- inputs ---

@@ -1,8 +1,10 @@
 """Monte Carlo beyond CI: VREF spread and start-up time under mismatch, through `signoff sim` on the schematic.
 
-- op: RUNS samples of row vref_spread's figure (op.vref) at its one point (tt, 1.2 V, 27 C). Prints the samples,
-  mean, sigma, sigma/mean, 3 sigma, the row's limit, the sizing's predicted sigma/mean (BUILD/sizing/
-  predictions.json, spread.total) and a histogram; draws BUILD/mc/op_hist.png.
+- op: RUNS samples of row vref_spread's figure (op.vref) at each of its points (tt, 1.2 V, at -40, 27 and 85 C:
+  the row holds at every temperature of the range). Prints, point by point, the samples, mean, sigma, sigma/mean,
+  3 sigma, the row's limit, the sizing's predicted sigma/mean at that temperature (BUILD/sizing/predictions.json,
+  spread.by_temp) and a histogram; draws BUILD/mc/op_hist_TEMP.png for each; names the point of the largest
+  sigma/mean.
 - startup: STARTUP_RUNS samples of row startup_mc's figure (startup.t_start_us) at each of its points (ss_wcs and
   ff_bcs, 1.08 V, -40 and 85 C). Prints the samples, the slowest with its corner, temperature and sample, the count
   over the row's 10 us and a histogram. The bench's 999 (a wake that ends outside the band) is a figure, over 10 us.
@@ -279,7 +281,7 @@ def report_startup(samples: list[Sample], points: list[str], limit: float) -> tu
     return lines + failed_lines(samples), met
 
 
-def draw_op(values_v: list[float], sp: Spread, limit: float, path: Path) -> None:
+def draw_op(values_v: list[float], sp: Spread, limit: float, point: str, path: Path) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -291,7 +293,7 @@ def draw_op(values_v: list[float], sp: Spread, limit: float, path: Path) -> None
         ax.axvline(sp.mean * (1 + k * limit) * 1e3, color="r", linestyle=":")
     ax.set_xlabel("VREF (mV)")
     ax.set_ylabel("samples")
-    ax.set_title(f"VREF at tt, {sp.n} samples: sigma/mean {sp.rel * 100:.3f} % "
+    ax.set_title(f"VREF at {point}, {sp.n} samples: sigma/mean {sp.rel * 100:.3f} % "
                  f"(blue: 3 sigma; red: the limit's 3 sigma, {3 * limit * 100:.2f} %)", fontsize=8)
     fig.tight_layout()
     fig.savefig(path, metadata={"Description": "written by culwakeref mc"})
@@ -348,16 +350,27 @@ def config_benches(config: Path) -> set[str]:
     return names
 
 
-def read_prediction(path: Path) -> float:
+def read_prediction(path: Path, temps: list[float]) -> dict[float, float]:
+    """The sizing's predicted sigma/mean at each temperature (spread.by_temp, keyed as the sizing writes "%g")."""
     if not path.is_file():
         raise InputError(f"{path} is missing: run `make size` first")
     try:
-        value = float(json.loads(path.read_text())["spread"]["total"])
+        by_temp = json.loads(path.read_text())["spread"]["by_temp"]
+        out = {t: float(by_temp[f"{t:g}"]["total"]) for t in temps}
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
-        raise InputError(f"{path}: no spread.total ({exc})") from None
-    if not math.isfinite(value) or value <= 0:
-        raise InputError(f"{path}: spread.total {value!r} is not a positive number")
-    return value
+        raise InputError(f"{path}: no spread.by_temp total at each of {', '.join(f'{t:g}' for t in temps)} C "
+                         f"({exc!r})") from None
+    for t, value in out.items():
+        if not math.isfinite(value) or value <= 0:
+            raise InputError(f"{path}: spread.by_temp {t:g} total {value!r} is not a positive number")
+    return out
+
+
+def widest(spreads: dict[str, Spread]) -> str:
+    """The point whose sigma/mean is greatest (the first of equals)."""
+    if not spreads:
+        raise InputError("no point gave a statistic")
+    return max(spreads, key=lambda point: spreads[point].rel)
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
@@ -383,27 +396,39 @@ def command(args) -> int:
             raise InputError(f"{args.config}: no [[bench]] {bench} for row {row} "
                              f"(benches: {', '.join(sorted(benches))})")
     prediction_path = args.build / "sizing" / "predictions.json"
-    predicted = read_prediction(prediction_path)
     mc = args.build / "mc"
     all_met = True
 
     bench, figure, corners, vdds, temps, points = row_points(spec, SPREAD_ROW)
+    predicted = read_prediction(prediction_path, temps)
     out = mc / "op"
-    print(f"op: {args.runs} samples of {bench}.{figure} at {', '.join(points)} (seed {args.seed}), runs in {out}/spec")
+    print(f"op: {args.runs} samples of {bench}.{figure} at each of {', '.join(points)} (seed {args.seed}), runs in "
+          f"{out}/spec")
     run_signoff(args.config, bench, corners, vdds, temps, args.runs, args.seed, out, mc / "op.log")
     samples = read_samples(out / "spec" / bench, figure, points, args.runs)
     values_path = out / "spec" / "values.csv"
     listed = read_values(values_path)
-    valued = [s.value for s in samples if s.value is not None]
-    sp = spread(valued) if len(valued) >= 2 else None
-    listed_rel = check_spread_listed(listed, SPREAD_ROW, points[0], samples, sp, values_path)
-    lines, met, sp = report_op(samples, listed_rel, spec.row(SPREAD_ROW).max, predicted,
-                               f"{prediction_path}, spread.total")
-    print("\n".join(lines))
-    if sp is not None:
-        draw_op(valued, sp, spec.row(SPREAD_ROW).max, mc / "op_hist.png")
-        print(f"  histogram -> {mc / 'op_hist.png'}")
-    all_met &= met
+    limit = spec.row(SPREAD_ROW).max
+    spreads = {}
+    for point in points:
+        here = [s for s in samples if s.point == point]
+        temp_c = float(re.search(r"temp=(\S+)", point).group(1))
+        valued = [s.value for s in here if s.value is not None]
+        sp = spread(valued) if len(valued) >= 2 else None
+        listed_rel = check_spread_listed(listed, SPREAD_ROW, point, here, sp, values_path)
+        lines, met, sp = report_op(here, listed_rel, limit, predicted[temp_c],
+                                   f"{prediction_path}, spread.by_temp {temp_c:g}")
+        print(f"  at {point}:")
+        print("\n".join("  " + line for line in lines))
+        if sp is not None:
+            spreads[point] = sp
+            hist = mc / f"op_hist_{temp_c:g}C.png"
+            draw_op(valued, sp, limit, point, hist)
+            print(f"    histogram -> {hist}")
+        all_met &= met
+    if spreads:
+        worst = widest(spreads)
+        print(f"  widest: sigma/mean {spreads[worst].rel * 100:.4f} % at {worst} (limit {limit * 100:.4f} %)")
 
     bench, figure, corners, vdds, temps, points = row_points(spec, STARTUP_ROW)
     out = mc / "startup"

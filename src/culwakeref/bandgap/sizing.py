@@ -28,6 +28,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, minimize_scalar
+from scipy.stats import chi2
 
 from culwakeref import gmid, hbt, kit
 from culwakeref.bandgap import loop_model
@@ -44,6 +45,14 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 # Design choices, each a reason (the equations below size the rest):
 K_CHOICES = (16, 32, 48, 64)   # HBT units a site; the spread budget picks the smallest that meets the aim
+# A k that misses the aim is taken only if its worst-temperature spread keeps the row's 40-seed figure within the
+# limit 95 times in 100 (issue 27: at k = 32 the 40 seeds gave 0.740% at 85 C against 0.667%).
+SAMPLING_CONFIDENCE = 0.95
+# The k the block may be drawn with. R0 is about 3.5 rppd units at the branch current for every k, and R1 must be
+# even, so R0's count moves R1/R0 or the current: k = 64 draws R0 3 units, R1/R0 8.667 against 8.764 and the current
+# 15% over its aim, and missed tc on the extracted block (56.0 ppm/C at fs_mixed, 1.08 V; EX-27b, docs/benches.md);
+# k = 48 draws R0 5 units, the current 30% under its aim. A finer rppd unit is the next step (issue 27).
+K_DRAWN = (16, 32)
 IQ_TYPICAL_SHARE = 0.8           # typical IQ at most 80% of the aim: ff and res bcs add about 12%
 M_CORE = 4                       # mirror units: M1..M3 4 each
 M_DIODE, M_TAIL, M_SINK = 3, 2, 8
@@ -289,12 +298,22 @@ def size(spec: ReferenceSpec, build: Path, folded: bool = False) -> tuple[Bandga
     # k from the spread budget, R1/R0 from the box TC, R0 from the branch current, R3 from VREF.
     totals = {}
     for k in K_CHOICES:
-        totals[k] = _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, None)["spread"]["total"]
-        rep.eq(f"k = {k}: sigma(VREF)/VREF {totals[k] * 100:.3f}% (first-order R1/R0)")
-    k = pick_k(totals, spec.sigma_vref_rel, spec.limit("vref_spread"))
-    rep.eq(f"k = {k}: {'meets the aim' if totals[k] <= spec.sigma_vref_rel else 'AIM NOT MET, within 95% of the limit'}"
-           f" ({totals[k] * 100:.3f}% against the aim {spec.sigma_vref_rel * 100:.2f}%)")
-    sized = _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, rep)
+        totals[k] = _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, tables, None)["spread"]["total"]
+        rep.eq(f"k = {k}: sigma(VREF)/VREF {totals[k] * 100:.3f}%, the worst of "
+               f"{', '.join(f'{t:g}' for t in spread_temps(spec))} C (first-order R1/R0)")
+    n_seeds = spec.row("vref_spread").samples
+    bound = sampling_bound(spec.limit("vref_spread"), n_seeds)
+    rep.eq(f"sampling bound: a {n_seeds}-seed sigma/mean stays within the limit {spec.limit('vref_spread') * 100:.4f}% "
+           f"{SAMPLING_CONFIDENCE * 100:g} times in 100 while sigma/mean <= limit x sqrt({n_seeds - 1} / "
+           f"chi2({SAMPLING_CONFIDENCE:g}, {n_seeds - 1})) = {bound * 100:.4f}%")
+    drawn = {k: v for k, v in totals.items() if k in K_DRAWN}
+    k, verdict = pick_k(drawn, spec.sigma_vref_rel, bound)
+    rep.eq(f"k = {k} of the drawable {', '.join(map(str, K_DRAWN))}: " + {
+        "aim": "meets the aim", "bound": "AIM NOT MET, within the sampling bound",
+        "not met": "SPREAD NOT MET: over the sampling bound (pending row bandgap:spec:vref_spread)"}[verdict]
+           + f" ({totals[k] * 100:.3f}% against the aim {spec.sigma_vref_rel * 100:.2f}% and the bound "
+           f"{bound * 100:.4f}%)")
+    sized = _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, tables, rep)
     n_r0, n_r1, n_r3 = sized["n_r0"], sized["n_r1"], sized["n_r3"]
 
     amp = AmpParams(nmos_unit=Mos(W_NUNIT_UM, L_NUNIT_UM, 1), m_diode=M_DIODE, m_tail=M_TAIL, m_sink=M_SINK,
@@ -407,21 +426,28 @@ def _leakage_amp_nodes(params, core_for, table: Leakage, spec, worst: str, at: d
     return {"worst_corner": worst, "amp_nodes": out}
 
 
-def pick_k(totals: dict[int, float], aim: float, limit: float) -> int:
-    """The smallest k whose predicted spread meets the aim; else the smallest within 95% of the locked limit
-    (reported as a miss of the aim); else refused."""
+def sampling_bound(limit: float, samples: int, confidence: float = SAMPLING_CONFIDENCE) -> float:
+    """The largest sigma/mean whose n-sample estimate stays within the limit with the given confidence:
+    (n - 1) s^2 / sigma^2 is chi-square with n - 1 degrees of freedom, so sigma <= limit sqrt((n - 1) / chi2_q)."""
+    if samples < 2 or not 0 < confidence < 1 or not math.isfinite(limit) or limit <= 0:
+        raise InputError(f"sampling bound: {samples} samples, confidence {confidence}, limit {limit}: needs at least "
+                         f"2 samples, a confidence between 0 and 1 and a positive limit")
+    return limit * math.sqrt((samples - 1) / chi2.ppf(confidence, samples - 1))
+
+
+def pick_k(totals: dict[int, float], aim: float, bound: float) -> tuple[int, str]:
+    """(k, verdict): the smallest k whose predicted spread meets the aim ("aim"); else the smallest within the sampling
+    bound ("bound"); else the k of the least spread, the smallest of equals ("not met": the pending row holds it)."""
     if not totals or any(not math.isfinite(v) or v < 0 for v in totals.values()):
         raise InputError(f"sigma(VREF)/VREF totals {totals}: none, or not a finite number")
-    for bound in (aim, 0.95 * limit):
-        meeting = [k for k in sorted(totals) if totals[k] <= bound]
+    for b, verdict in ((aim, "aim"), (bound, "bound")):
+        meeting = [k for k in sorted(totals) if totals[k] <= b]
         if meeting:
-            return meeting[0]
-    k = min(totals, key=totals.get)
-    raise InputError(f"sigma(VREF)/VREF: {totals[k] * 100:.3f}% predicted at best (k = {k}) is above 95% of the limit "
-                     f"{limit * 100:.4f}%")
+            return meeting[0], verdict
+    return min(sorted(totals), key=totals.get), "not met"
 
 
-def _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, rep):
+def _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, tables, rep):
     """R0, R1/R0, R3 and the spread at one k; prints only when rep is given, and only then seeks the least TC
     (the spread hardly moves with R1/R0: the k loop uses the first-order ratio)."""
     say = rep.eq if rep else (lambda text: None)
@@ -458,23 +484,23 @@ def _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, rep):
             f"({tc_for(n_r1 / n_r0, n_r0):.2f} ppm/C after rounding)")
     core = Core(data, "hbt_typ", "res_typ", k, n_r0, n_r1, 1, lam)
     state = core.solve(T0_C, typ.vdd_v)
-    n_r3 = max(1, round(spec.vref_v / (state.i3_a * r27)))
+    n_r3 = r3_count(spec.vref_v / (state.i3_a * r27), n_r0)
     core = replace(core, n_r3=n_r3)
     state = core.solve(T0_C, typ.vdd_v)
     say(f"R3 = VREF aim {spec.vref_v:.3f} V / I3 {state.i3_a * 1e6:.3f} uA = {spec.vref_v / state.i3_a / 1e3:.1f} kohm "
-        f"-> {n_r3} units: VREF {state.vref_v:.4f} V at tt, 27 C; Q1 {state.i_q1_a / k * 1e9:.1f} nA a unit")
+        f"-> {n_r3} units{' (even: R0 is odd)' if n_r0 % 2 else ''}: VREF {state.vref_v:.4f} V at tt, 27 C; "
+        f"Q1 {state.i_q1_a / k * 1e9:.1f} nA a unit")
 
-    # Spread: every term a finite difference of the model, at one sigma each (DR5).
-    v_t = vt(T0_C)
+    # Spread: every term a finite difference of the model, at one sigma each (DR5), at every temperature of the
+    # row (issue 27): the HBT-area and M2:M1 terms reach VREF as V_T times a ratio error and grow with T.
     # The kit: delvto = agauss(0, A / sqrt(W L in um2)): A in V um; factuo likewise, relative.
     a_vt_p, a_vt_n = mm[VT_MISMATCH[PMOS]], mm[VT_MISMATCH[NMOS]]
     a_uo_p = mm[UO_MISMATCH[PMOS]]
     unit_area = w_unit * L_MIRROR_UM
     sig_vt_core = a_vt_p / math.sqrt(unit_area * M_CORE)
-    e_mirror = math.sqrt((GM_ID_MIRROR * sig_vt_core) ** 2 + (a_uo_p / math.sqrt(unit_area * M_CORE)) ** 2)
     r_unit_sigma = math.sqrt((mm["smm_rsh"] / 100) ** 2 / (RPPD_W_UM * RPPD_L_UM)
                              + (mm["smm_w"] / RPPD_W_UM) ** 2 / RPPD_L_UM + (mm["smm_l"] / RPPD_L_UM) ** 2 / RPPD_W_UM)
-    # The pair: area for its share of the spread; its offset reaches VREF through dVREF/dV_os.
+    # The pair: area for its share of the spread at 27 C; its offset reaches VREF through dVREF/dV_os.
     base = state.vref_v
     sens_vos = (core.solve(T0_C, typ.vdd_v, {"vos_v": 1e-4}).vref_v - base) / 1e-4
     sig_os_target = AMP_OFFSET_SHARE * base / abs(sens_vos)
@@ -485,37 +511,79 @@ def _size_core(spec, data, typ, k, i_branch, lam, r27, mm, w_unit, rep):
     sig_os = math.sqrt(2) * a_vt_n / math.sqrt(pair_w * L_PAIR_UM)
     # The load's V_th mismatch referred to the input: sigma_vt,p x gm_p / gm_n (gm/ID 10 against the pair's 20).
     sig_os_load = math.sqrt(2) * a_vt_p / math.sqrt(max(load_w, 0.15) * L_LOAD_UM) * GM_ID_MIRROR / 20.0
-    terms = {}
-    deltas = {
-        "hbt_q1_area": ("area1", mm["qarea_sigma"] / math.sqrt(k)),
-        "hbt_q2_area": ("area2", mm["qarea_sigma"] / math.sqrt(8 * k)),
-        "m2_to_m1": ("e2", e_mirror * math.sqrt(2)),
-        "m3_to_m1": ("e3", e_mirror * math.sqrt(2)),
-        "r1a": ("r1a", r_unit_sigma / math.sqrt(n_r1)),
-        "r1b": ("r1b", r_unit_sigma / math.sqrt(n_r1)),
-        "r3": ("r3", r_unit_sigma / math.sqrt(n_r3)),
-        "r0": ("r0", r_unit_sigma / math.sqrt(n_r0)),
-        "amp_pair": ("vos_v", sig_os),
-        "amp_load": ("vos_v", sig_os_load),
-    }
-    for name, (key, sigma) in deltas.items():
-        try:
-            shifted = core.solve(T0_C, typ.vdd_v, {key: sigma}).vref_v
-        except ValueError:
-            raise InputError(f"spread term {name}: sigma {sigma:.4g} leaves the core model without a solution") from None
-        terms[name] = abs(shifted - base) / base
-    total = math.sqrt(sum(v * v for v in terms.values()))
-    say(f"spread at k = {k} (one sigma each, sigma(VREF)/VREF):")
-    for name, value in terms.items():
-        say(f"  {name:12s} sigma {deltas[name][1]:.4g} -> {value * 100:.4f}%")
-    say(f"  total (root-sum-square) {total * 100:.4f}% against the aim {spec.sigma_vref_rel * 100:.2f}% and the "
-        f"limit {spec.limit('vref_spread') * 100:.4f}%")
+    by_temp = {}
+    for temp_c in spread_temps(spec):
+        # The mirror's gm/ID at this temperature, at its current density there (the table's tt).
+        at_t = core.solve(temp_c, typ.vdd_v)
+        gm_id = at_density(PMOS, "tt", temp_c, L_MIRROR_UM, 0.6, at_t.i1_a / (M_CORE * w_unit), tables)[0]
+        e_mirror = math.sqrt((gm_id * sig_vt_core) ** 2 + (a_uo_p / math.sqrt(unit_area * M_CORE)) ** 2)
+        deltas = {
+            "hbt_q1_area": ("area1", mm["qarea_sigma"] / math.sqrt(k)),
+            "hbt_q2_area": ("area2", mm["qarea_sigma"] / math.sqrt(8 * k)),
+            "m2_to_m1": ("e2", e_mirror * math.sqrt(2)),
+            "m3_to_m1": ("e3", e_mirror * math.sqrt(2)),
+            "r1a": ("r1a", r_unit_sigma / math.sqrt(n_r1)),
+            "r1b": ("r1b", r_unit_sigma / math.sqrt(n_r1)),
+            "r3": ("r3", r_unit_sigma / math.sqrt(n_r3)),
+            "r0": ("r0", r_unit_sigma / math.sqrt(n_r0)),
+            "amp_pair": ("vos_v", sig_os),
+            "amp_load": ("vos_v", sig_os_load),
+        }
+        terms = {}
+        for name, (key, sigma) in deltas.items():
+            try:
+                shifted = core.solve(temp_c, typ.vdd_v, {key: sigma}).vref_v
+            except ValueError:
+                raise InputError(f"spread term {name} at {temp_c:g} C: sigma {sigma:.4g} leaves the core model "
+                                 f"without a solution") from None
+            terms[name] = abs(shifted - at_t.vref_v) / at_t.vref_v
+        total = math.sqrt(sum(v * v for v in terms.values()))
+        by_temp[temp_c] = {**terms, "total": total}
+        say(f"spread at k = {k}, tt, {typ.vdd_v} V, {temp_c:g} C (one sigma each, sigma(VREF)/VREF; mirror gm/ID "
+            f"{gm_id:.2f}):")
+        for name, value in terms.items():
+            say(f"  {name:12s} sigma {deltas[name][1]:.4g} -> {value * 100:.4f}%")
+        say(f"  total (root-sum-square) {total * 100:.4f}% against the aim {spec.sigma_vref_rel * 100:.2f}% and the "
+            f"limit {spec.limit('vref_spread') * 100:.4f}%")
+    worst_t = worst_temp(by_temp)
+    say(f"spread at k = {k}: worst at {worst_t:g} C, {by_temp[worst_t]['total'] * 100:.4f}% ("
+        + ", ".join(f"{t:g} C {v['total'] * 100:.4f}%" for t, v in by_temp.items()) + ")")
     say(f"pair: sigma(V_os) for {AMP_OFFSET_SHARE * 100:.2f}% = {sig_os_target * 1e3:.3f} mV "
         f"(dVREF/dV_os = {sens_vos:.2f}): W L = 2 (A_VT {a_vt_n * 1e3:.2f} mV um / sigma)^2 = {pair_area:.0f} um2 "
         f"-> W {pair_w:g} um at L {L_PAIR_UM:g} um")
     say(f"load: the mirror unit's density (G and M match), W = {load_w:g} um at L {L_LOAD_UM:g} um")
-    return {"n_r0": n_r0, "n_r1": n_r1, "n_r3": n_r3, "vref_typ_v": state.vref_v, "spread": {**terms, "total": total},
+    spread = {**by_temp[worst_t], "temp_c": worst_t,
+              "by_temp": {f"{t:g}": v for t, v in by_temp.items()}}
+    return {"n_r0": n_r0, "n_r1": n_r1, "n_r3": n_r3, "vref_typ_v": state.vref_v, "spread": spread,
             "pair_w_um": pair_w, "load_w_um": load_w}
+
+
+def r3_count(units: float, n_r0: int) -> int:
+    """R3's unit count nearest the ideal (at least 1). The array's mirror-symmetric order takes one odd count at most
+    and R1a, R1b are even, so with R0 odd R3 is the nearest even count; a tie goes to the smaller (M3's headroom)."""
+    if not math.isfinite(units) or units <= 0 or n_r0 < 1:
+        raise InputError(f"R3: {units!r} units with R0 = {n_r0}: needs a positive ideal count and R0 of 1 or more")
+    if n_r0 % 2 == 0:
+        return max(1, round(units))
+    low = max(2, 2 * math.floor(units / 2))
+    high = low + 2
+    return low if units - low <= high - units else high
+
+
+def spread_temps(spec: ReferenceSpec) -> tuple[float, ...]:
+    """The temperatures of row vref_spread's points (its at), in order; the spread budget is held at each."""
+    temps = tuple(dict.fromkeys(p.temp_c for p in spec.points("vref_spread")))
+    if not temps:
+        raise InputError(f"{spec.limits_path}: row vref_spread has no point")
+    return temps
+
+
+def worst_temp(by_temp: dict[float, dict]) -> float:
+    """The temperature whose total spread is greatest (the first of equals); a total that is not a finite,
+    non-negative number is refused."""
+    if not by_temp or any(not math.isfinite(v["total"]) or v["total"] < 0 for v in by_temp.values()):
+        raise InputError(f"spread by temperature {by_temp}: none, or a total that is not a finite number")
+    return max(by_temp, key=lambda t: by_temp[t]["total"])
 
 
 def _headroom(spec, params, core_for, tables, rep):
@@ -1306,7 +1374,9 @@ def _folded_spread(spec, stage, core_for, spread: dict, mm: dict, params, rep) -
         terms[f"amp_{name}"] = abs(shifted - base) / base
         per_device[name] = terms[f"amp_{name}"] / math.sqrt(2)
     sens = (core.solve(typ.temp_c, typ.vdd_v, {"vos_v": 1e-4}).vref_v - base) / 1e-4
-    core_terms = {k: v for k, v in spread.items() if k != "total" and k not in FOLDED_DROPPED_TERMS}
+    # The core's terms at 27 C, the folded study's one temperature (the default's budget holds every temperature).
+    at_27 = spread["by_temp"][f"{typ.temp_c:g}"]
+    core_terms = {k: v for k, v in at_27.items() if k != "total" and k not in FOLDED_DROPPED_TERMS}
     total = math.sqrt(sum(v * v for v in core_terms.values()) + sum(v * v for v in terms.values()))
     rep.eq(f"folded spread at tt, 27 C (one sigma each, through dVREF/dV_os {sens:.2f} of the core model; V_th only, "
            f"as the sensitivity run of study e9; the cascodes left out: 0.077 and 0.034 V/V there):")
@@ -1318,7 +1388,7 @@ def _folded_spread(spec, stage, core_for, spread: dict, mm: dict, params, rep) -
                f"{math.sqrt(2) * sig[name] * gain[name] * 1e3:.4f} mV -> {terms['amp_' + name] * 100:.4f}% "
                f"({per_device[name] * 100:.4f}% each device; |dVREF/dV_th,{device}| {abs(sens) * gain[name]:.2f} V/V)")
     rep.eq(f"  total (root-sum-square, the core's terms as sized) {total * 100:.4f}% beside the default's "
-           f"{spread['total'] * 100:.4f}%; the aim {spec.sigma_vref_rel * 100:.2f}%: "
+           f"{at_27['total'] * 100:.4f}% at 27 C; the aim {spec.sigma_vref_rel * 100:.2f}%: "
            f"{'met' if total <= spec.sigma_vref_rel else 'NOT MET'}, the limit "
            f"{spec.limit('vref_spread') * 100:.4f}%: {'within' if total <= spec.limit('vref_spread') else 'PAST'}")
     return {**core_terms, **terms, "total": total, "per_device": per_device, "dvref_dvos": sens}

@@ -29,7 +29,8 @@ Other targets:
 - `make predict`: the predicted VREF, TC, IQ and phase margin against ngspice on the schematic at tt, ss_wcs and
   ff_bcs, each beside its tolerance; a disagreement past it exits 1 (make test prints it as a listed miss).
 - `make mc [RUNS=1000] [STARTUP_RUNS=100] [SEED=7]`: more Monte Carlo samples than CI through `signoff sim`: VREF
-  at tt (sigma/mean, histogram in build/mc) and start-up at ss_wcs and ff_bcs (the slowest sample); docs/benches.md.
+  at tt at -40, 27 and 85 C (sigma/mean at each, histograms in build/mc) and start-up at ss_wcs and ff_bcs (the
+  slowest sample); RUNS samples at each temperature; docs/benches.md.
 - `make psrr-paths [CORNER=ss_wcs] [VDD=1.08] [TEMP=85] [VIEWS=DIR]` (after `make views`): VREF's response to VDD split by
   group of VDD connections (circuit.VDD_GROUPS, or FOLDED_VDD_GROUPS for the folded amplifier), one `.ac` run a group and one with all; each group's 10 kHz phasor,
   their sum against the plain run, the worst group; build/psrr_paths.

@@ -663,6 +663,43 @@ samples at each of the row's points and reports each point alone. The rows below
   85 C. The sizing held its budget at 27 C alone, and so did every Monte Carlo run before (the row named no
   temperature).
 
+The mend, three attempts on the extracted block; none landed. The drawn block is still k = 32, and the row stays
+on signoff/pending.
+
+| run | change | vref_spread, 40 seeds at -40 / 27 / 85 C | what else moved | landed |
+|---|---|---|---|---|
+| EX-27b | k = 64 as the sizing picked it against the sampling bound: R0 3, R1 26, R3 14 units, sized VREF 0.5605 V | 0.4784% / 0.5463% / 0.6141% over 39; sample 26 at 85 C gave no operating point, so the row is unmeasured | tc 56.01 ppm/C at fs_mixed, 1.08 V (limit 50; 37.80 at 1.32 V); startup_ramp 10.15 and 10.03 us at ss_wcs, 1.08 V, -40 and 27 C (stretch, 10 us; met before); psrr at ss_wcs, 85 C, 1.08 V hung 30 min (no value) | no: tc |
+| PR-27 | EX-27b with C_X 50 and 52 um a side (54 drawn), for the wake | DC unchanged | probes: ramp at ss_wcs, 1.08 V, -40 C 9.63 and 9.94 us; startup at ss_wcs, 1.08 V, 85 C 9.82 and 9.70 us (9.05 at 54 um); pm at ff_bcs, 1.32 V, -40 C 53.6 and 58.8 deg (63.6 at 54 um) | no |
+| EX-27c | EX-27b with the followers 20 um wide (15 drawn), for tc at 1.08 V | DC of the core unchanged | tc 56.13 ppm/C at fs_mixed, 1.08 V | no |
+
+What EX-27b met, beside the misses above: iq 12.48 to 18.26 uA; startup 6.04 to 9.86 us (ss_wcs, 1.08 V, 27 C;
+9.30 us worst on the drawn block); startup_mc 7.04 to 9.88 us; ipd at most 0.379 uA; pm 63.6 to 83.4 deg (48.4
+worst on the drawn block); psrr 23.71 dB worst of the 29 measured points (21.95 dB on the drawn block).
+
+What holds the row:
+- Only k lowers the largest terms (Q1's and Q2's area: the kit draws each npn13G2's area with sigma 10% whatever its
+  size).
+- R0 is about 3.5 rppd units (26 um) at the branch current for every k, and R1 must be even.
+- k = 64 therefore has R0 3 (R1/R0 8.667 against the least-TC 8.764, current +15%) or R0 4 (8.5 or 9.0, current
+  -13%). The core model gives a box TC of 105 and 52.8 ppm/C at the hbt / res corners for 8.5 and 9.0.
+- k = 48 rounds R0 to 5 (current -30%).
+- At EX-27b's +15% the TC at 1.08 V is 18 to 20 ppm/C above that at 1.32 V at tt and fs_mixed (EX-27c: not the
+  followers).
+- Next: a finer rppd unit for the core array, with its own characterisation; the amplifier's R_B, R_X and R_Z keep
+  the 26 um unit.
+  - At 13 um (about 6.7 kohm), R0 7 units gives R1/R0 62 / 7 = 8.857 with the current about 1% under its aim.
+  - The present rule (the ratio nearest the least-TC one) would take R0 8: 8.75, with the current 13% under.
+  - Not run.
+
+Runs (8-core machine, 2026-12-21, each in a scratch copy of this tree with the sizing changed as named):
+- EX-27b: `signoff run signoff/bandgap.toml --only spec -j 4`, beside the other runs, 3556 s.
+- SCH-27: `signoff sim signoff/bandgap.toml op --schematic --corner tt --samples 200 --seed 3 --at vdd=1.2 --at
+  temp=27,85` on EX-27b's tree. On the same schematic, signoff's 40 seeds gave 0.500%, 0.586% and 0.672% at -40,
+  27 and 85 C.
+- PR-27: EX-27b's startup, ramp and loop decks run by hand on the extracted netlist of each C_X. The netlist came
+  from `signoff sim signoff/bandgap.toml pd --corner tt`.
+- EX-27c: `signoff sim signoff/bandgap.toml tempco --corner fs_mixed,tt,ff_bcs`, extracted.
+
 MC-8a: `make mc` (RUNS 1000, STARTUP_RUNS 100, SEED 7; samples 70001 on), CWR_JOBS=6, on this circuit.
 - op, tt, 1.2 V, 27 C: 1000 samples, none failed. Mean VREF 0.58421 V, sigma 3.304 mV, sigma/mean 0.5655%
   (3 sigma 1.697%), against the 0.6667% limit: met. The sizing predicted 0.5876% (measured / predicted 0.963).

@@ -1,5 +1,52 @@
 # Sizing of the Banba bandgap
 
+## Issue 27: the spread at every temperature of the row (SZ-27)
+
+SZ-27: `make size` on the commit that adds this section. The locked vref_spread row holds at -40, 27 and 85 C.
+
+What the sizing does now:
+- Every spread term is the core model's finite difference at each temperature of the row (tt, 1.2 V). The mirror's
+  gm/ID is the table's at that temperature and at the mirror's current density there.
+- The budget that picks k is the worst temperature's. That is 85 C: the HBT-area terms scale with V_T, and M2:M1
+  with gm/ID x V_T.
+- Sampling bound: limit x sqrt(39 / chi2(0.95, 39)) = 0.6667% x 0.8454 = 0.5636%.
+  - At that sigma/mean a 40-seed figure stays within the limit 95 times in 100.
+  - The old rule took 0.95 x the limit (0.633%). At that sigma/mean a 40-seed figure is over the limit 30 times
+    in 100.
+- k, from the drawable values (K_DRAWN: 16 and 32):
+  - the smallest that meets the 0.5% aim;
+  - else the smallest within the sampling bound;
+  - else the one of the least spread, printed SPREAD NOT MET, with pending row bandgap:spec:vref_spread.
+- Why 48 and 64 are not drawn: R0 is about 3.5 rppd units at the branch current for every k, and R1 must be even.
+  So R0's count moves R1/R0 or the current.
+  - k = 64: R0 3 units, R1/R0 8.667 against the least-TC 8.764, current 15% over its aim. tc was missed on the
+    extracted block (EX-27b, docs/benches.md).
+  - k = 48: R0 5 units, current 30% under its aim.
+- R3: with R0 odd, the nearest even count. The array's mirror-symmetric order takes one odd count at most, and
+  R1a and R1b are even. k = 64 drew 14 units. At k = 32, R0 is even and R3 stays 19.
+
+| k | worst sigma/mean (first-order R1/R0) | |
+|---|---|---|
+| 16 | 0.835% | |
+| 32 | 0.667% (0.6585% with the final R1/R0) | drawn: SPREAD NOT MET |
+| 48 | 0.592% | over the bound; not drawn |
+| 64 | 0.555% (0.5504% with R0 3, R1 26, R3 14) | within the bound; not drawn |
+
+| term | k = 32 at -40 / 27 / 85 C | k = 64 at -40 / 27 / 85 C |
+|---|---|---|
+| Q1 area (10% a unit / sqrt(k)) | 0.336 / 0.432 / 0.516% | 0.243 / 0.312 / 0.373% |
+| Q2 area | 0.107 / 0.138 / 0.165% | 0.078 / 0.100 / 0.119% |
+| M2:M1 (mirror gm/ID 9.58 / 8.37 / 7.55 at k = 32) | 0.219 / 0.192 / 0.174% | 0.194 / 0.171 / 0.155% |
+| total (root-sum-square) | 0.5289 / 0.5912 / 0.6585% | 0.4686 / 0.5061 / 0.5504% |
+
+The budget against Monte Carlo:
+- k = 32: MC-27a, 1000 samples a point on the schematic (docs/benches.md). Measured / predicted: 0.992, 1.020 and
+  1.036 at -40, 27 and 85 C.
+- The old budget gave 0.588% at 27 C alone. It took the mirror at its design gm/ID of 8; the table's gm/ID at the
+  mirror's current density is 8.37 there.
+- k = 64: SCH-27, 200 samples at 27 and 85 C on the schematic (seed 3), 0.4729% and 0.5316%. Measured / predicted:
+  0.934 and 0.966.
+
 ## Issue 8: the amplifier, start-up and power-down reworked (SZ-8, PR-8, SO-8)
 
 Runs, all on the schematic of the commit that changes this section:
@@ -371,8 +418,9 @@ Runs named here, all on the schematic, at the commit that added this file (issue
 | load offset | 0.10 mV | 0.102% |
 | total (root-sum-square) | | 0.589% (0.597% in the k loop, at the first-order R1/R0) |
 
-- The aim is 0.5%; no k up to 64 meets it with this mirror and pair (k = 64: 0.509%). The sizing takes the smallest
-  k within 95% of the limit (0.667%) and prints AIM NOT MET. Pending row culwakeref:sizing:spread_aim.
+- The aim is 0.5%; no k up to 64 met it at 27 C with this mirror and pair (k = 64: 0.509%). SZ-1 took the smallest
+  k within 95% of the limit (0.667%) at 27 C; since issue 27 the rule is the worst temperature's budget against the
+  sampling bound (above). Pending row culwakeref:sizing:spread_aim.
 - Q1's area term is larger than the plan's 0.37%: Q1's V_BE enters both the CTAT and the PTAT terms.
 
 ## Predictions against ngspice (PR-1; tolerances of specs/bandgap.toml, written before the run)
