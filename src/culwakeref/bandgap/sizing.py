@@ -48,10 +48,10 @@ K_CHOICES = (16, 32, 48, 64)   # HBT units a site; the spread budget picks the s
 # A k that misses the aim is taken only if its worst-temperature spread keeps the row's 40-seed figure within the
 # limit 95 times in 100 (issue 27: at k = 32 the 40 seeds gave 0.740% at 85 C against 0.667%).
 SAMPLING_CONFIDENCE = 0.95
-# The k the block may be drawn with. R0 is about 3.5 rppd units at the branch current for every k, and R1 must be
-# even, so R0's count moves R1/R0 or the current: k = 64 draws R0 3 units, R1/R0 8.667 against 8.764 and the current
-# 15% over its aim, and missed tc on the extracted block (56.0 ppm/C at fs_mixed, 1.08 V; EX-27b, docs/benches.md);
-# k = 48 draws R0 5 units, the current 30% under its aim. A finer rppd unit is the next step (issue 27).
+# The k the block may be drawn with (issue 27, docs/benches.md). R0 is about 3.5 rppd units at the branch current,
+# and R1 must be even. k = 64 drew R0 3 units (R1/R0 8.667 against 8.764, the current 15% over its aim) and missed
+# tc, 56.0 ppm/C at fs_mixed, 1.08 V (EX-27b). On an 18 um unit (R0 5, the current at its aim) tc held, and the wake
+# took 10.13 us at ss_wcs, 1.08 V (EX-27d). k = 48 draws R0 5 units, the current 30% under its aim.
 K_DRAWN = (16, 32)
 IQ_TYPICAL_SHARE = 0.8           # typical IQ at most 80% of the aim: ff and res bcs add about 12%
 M_CORE = 4                       # mirror units: M1..M3 4 each

@@ -22,6 +22,7 @@ What the sizing does now:
   - k = 64: R0 3 units, R1/R0 8.667 against the least-TC 8.764, current 15% over its aim. tc was missed on the
     extracted block (EX-27b, docs/benches.md).
   - k = 48: R0 5 units, current 30% under its aim.
+  - On an 18 um unit, k = 64 takes R0 5 units at the aimed current. tc held, and the wake missed 10 us (EX-27d).
 - R3: with R0 odd, the nearest even count. The array's mirror-symmetric order takes one odd count at most, and
   R1a and R1b are even. k = 64 drew 14 units. At k = 32, R0 is even and R3 stays 19.
 
