@@ -663,52 +663,38 @@ samples at each of the row's points and reports each point alone. The rows below
   85 C. The sizing held its budget at 27 C alone, and so did every Monte Carlo run before (the row named no
   temperature).
 
-The mend: four attempts on the extracted block; none landed. The drawn block is still k = 32, and the row stays
-on signoff/pending.
-
-| run | change | vref_spread, 40 seeds at -40 / 27 / 85 C | what else moved | landed |
-|---|---|---|---|---|
-| EX-27b | k = 64 as the sizing picked it against the sampling bound: R0 3, R1 26, R3 14 units, sized VREF 0.5605 V | 0.4784% / 0.5463% / 0.6141% over 39; sample 26 at 85 C gave no operating point, so the row is unmeasured | tc 56.01 ppm/C at fs_mixed, 1.08 V (limit 50; 37.80 at 1.32 V); startup_ramp 10.15 and 10.03 us at ss_wcs, 1.08 V, -40 and 27 C (stretch, 10 us; met before); psrr at ss_wcs, 85 C, 1.08 V hung 30 min (no value) | no: tc |
-| PR-27 | EX-27b with C_X 50 and 52 um a side (54 drawn), for the wake | DC unchanged | probes: ramp at ss_wcs, 1.08 V, -40 C 9.63 and 9.94 us; startup at ss_wcs, 1.08 V, 85 C 9.82 and 9.70 us (9.05 at 54 um); pm at ff_bcs, 1.32 V, -40 C 53.6 and 58.8 deg (63.6 at 54 um) | no |
-| EX-27c | EX-27b with the followers 20 um wide (15 drawn), for tc at 1.08 V | DC of the core unchanged | tc 56.13 ppm/C at fs_mixed, 1.08 V | no |
-| EX-27d | k = 64 on an 18 um rppd unit (26 drawn) in the core and the amplifier: R0 5, R1 44 (R1/R0 8.8 against the least-TC 8.834), R3 26; R_B 147, R_X 14, R_Z 6 units, the amplifier's array in 4 rows; sized VREF 0.6167 V | 0.4428% / 0.5057% / 0.5647% over 39 of 40 each; at each temperature one sample's operating point hung in gmin stepping (over 14 min) or was not found | tc met, 3.26 to 43.92 ppm/C (fs_mixed, 1.08 V 32.90); startup 10.13 us at ss_wcs, 1.08 V, 27 C and 10.07 us at 85 C; startup_mc 10.09 us (ss_wcs, -40 C, seed 2); iq 11.28 to 16.84 uA; drc, lvs, pex and lef pass | no: startup |
-
-What EX-27b met, beside the misses above: iq 12.48 to 18.26 uA; startup 6.04 to 9.86 us (ss_wcs, 1.08 V, 27 C;
-9.30 us worst on the drawn block); startup_mc 7.04 to 9.88 us; ipd at most 0.379 uA; pm 63.6 to 83.4 deg (48.4
-worst on the drawn block); psrr 23.71 dB worst of the 29 measured points (21.95 dB on the drawn block).
+State: not met at 85 C. The drawn block is k = 32 (the sizing's K_DRAWN, docs/sizing.md). The four attempts at
+k = 64 are in signoff/pending's row and in the commit messages of issue 27.
 
 What holds the row:
-- Only k lowers the largest terms (Q1's and Q2's area: the kit draws each npn13G2's area with sigma 10% whatever its
-  size).
+- Only k lowers the largest terms, Q1's and Q2's area: the kit draws each npn13G2's area with sigma 10% whatever
+  its size.
 - R0 is about 3.5 rppd units (26 um) at the branch current for every k, and R1 must be even.
-- k = 64 therefore has R0 3 (R1/R0 8.667 against the least-TC 8.764, current +15%) or R0 4 (8.5 or 9.0, current
-  -13%). The core model gives a box TC of 105 and 52.8 ppm/C at the hbt / res corners for 8.5 and 9.0.
-- k = 48 rounds R0 to 5 (current -30%).
-- At EX-27b's +15% the TC at 1.08 V is 18 to 20 ppm/C above that at 1.32 V at tt and fs_mixed (EX-27c: not the
-  followers).
-- EX-27d took R0 to its ideal count with a finer unit (18 um: R0 5 units at the aimed current). tc was then met,
-  but the wake missed 10 us at ss_wcs, 1.08 V. k = 64's doubled HBT array (C_Q2 1.98 pF against 0.99 pF in the
-  sizing's loop model) costs 0.1 to 0.9 us of wake at ss_wcs, 1.08 V: 9.74, 9.86, 9.05 us at -40, 27, 85 C in
-  EX-27b against 9.30, 8.96, 8.96 us on the drawn block (SU-27a). EX-27b made the wake only with its current 15% over the aim, and that current cost tc.
-- The extracted k = 64 block also loses operating points under mismatch (1 of 120 in EX-27b, 3 of 120 in EX-27d).
-  Each such op ends in gmin stepping after the npn13G2 thermal node's NaN (selft = 1 after extraction).
-- What the row needs next: a faster wake (the sleep state of X and G, or the start-up's release), so that
-  k = 64 fits within 10 us with the current at its aim. Then the operating-point failures at 677 HBTs.
+  - At k = 64, R0 3 gives R1/R0 8.667 against the least-TC 8.764, with the current +15%. tc was then 56.01 ppm/C at
+    fs_mixed, 1.08 V (EX-27b).
+  - R0 4 gives 8.5 or 9.0, with the current -13%. The core model's box TC at the hbt / res corners is 105 and 52.8
+    ppm/C.
+- With R0 at its ideal count (an 18 um unit, EX-27d), tc held (43.92 ppm/C at worst), and the wake missed:
+  10.13 us at ss_wcs, 1.08 V, 27 C.
+  - k = 64's HBT array doubles C_Q2 (1.98 against 0.99 pF in the sizing's loop model).
+  - The array costs 0.1 to 0.9 us of wake at ss_wcs, 1.08 V: 9.74, 9.86, 9.05 us at -40, 27, 85 C (EX-27b, its
+    current 15% over the aim) against 9.30, 8.96, 8.96 us on the drawn block (SU-27a).
+- The extracted k = 64 block loses an operating point under mismatch now and then: 1 of 120 in EX-27b, 3 of 120 in
+  EX-27d. Each ends in gmin stepping after the npn13G2 thermal node's NaN (selft = 1 after extraction).
+- Next: a faster wake (the sleep state of X and G, or the start-up's release), so that k = 64 fits within 10 us
+  with the current at its aim. Then the operating-point failures at 677 HBTs.
 
-Runs (8-core machine, 2026-12-21, each in a scratch copy of this tree with the sizing changed as named):
-- EX-27b: `signoff run signoff/bandgap.toml --only spec -j 4`, beside the other runs, 3556 s.
-- SCH-27: `signoff sim signoff/bandgap.toml op --schematic --corner tt --samples 200 --seed 3 --at vdd=1.2 --at
-  temp=27,85` on EX-27b's tree. On the same schematic, signoff's 40 seeds gave 0.500%, 0.586% and 0.672% at -40,
-  27 and 85 C.
-- PR-27: EX-27b's startup, ramp and loop decks run by hand on the extracted netlist of each C_X. The netlist came
-  from `signoff sim signoff/bandgap.toml pd --corner tt`.
-- EX-27c: `signoff sim signoff/bandgap.toml tempco --corner fs_mixed,tt,ff_bcs`, extracted.
-- SU-27a: `signoff sim signoff/bandgap.toml startup --corner ss_wcs,ff_bcs` on EX-27a's copy, extracted. It was
-  stopped by hand after the ss_wcs and ff_bcs points and 14 of the 20 start-up samples at ss_wcs. The slowest was
-  9.35 us (ss_wcs, 1.08 V, -40 C, seed 1).
-- EX-27d: `make data views update-views`, then `signoff run signoff/bandgap.toml --only drawn,spec -j 8`. It was
-  stopped by hand once startup had missed, after op, tempco and startup ran; ramp, pd, psrr, loop, line and noise
-  were not run.
+Runs named here and in signoff/pending (8-core machine, 2026-12-21, each in a scratch copy with the change named):
+- EX-27b: k = 64 as sized (R0 3, R1 26, R3 14). `signoff run signoff/bandgap.toml --only spec -j 4`, 3556 s.
+- SCH-27: EX-27b's tree. `signoff sim signoff/bandgap.toml op --schematic --corner tt --samples 200 --seed 3
+  --at vdd=1.2 --at temp=27,85`.
+- PR-27: C_X 50 and 52 um a side on EX-27b. Its startup, ramp and loop decks run by hand at 8 points.
+- EX-27c: the followers 20 um on EX-27b. `signoff sim signoff/bandgap.toml tempco --corner fs_mixed,tt,ff_bcs`.
+- EX-27d: an 18 um rppd unit in the core and the amplifier (R0 5, R1 44, R3 26; R_B 147, R_X 14, R_Z 6).
+  - `signoff run signoff/bandgap.toml --only drawn,spec -j 8`: drc, lvs, pex and lef passed.
+  - Stopped by hand once startup had missed; ramp, pd, psrr, loop, line and noise were not run.
+- SU-27a: EX-27a's copy. `signoff sim signoff/bandgap.toml startup --corner ss_wcs,ff_bcs`. Stopped by hand after
+  the 12 points and 14 of the 20 samples at ss_wcs.
 
 MC-8a: `make mc` (RUNS 1000, STARTUP_RUNS 100, SEED 7; samples 70001 on), CWR_JOBS=6, on this circuit.
 - op, tt, 1.2 V, 27 C: 1000 samples, none failed. Mean VREF 0.58421 V, sigma 3.304 mV, sigma/mean 0.5655%
