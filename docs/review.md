@@ -72,5 +72,5 @@ SCH-20c.
 
 | ID | finding | covering test or run | state |
 |---|---|---|---|
-| IS27 | The spread budget and every Monte Carlo run held 27 C only; at 85 C the 40 seeds give 0.740%. | The budget at -40, 27 and 85 C; `make mc` at each. | Not met: four attempts at k = 64 (signoff/pending); the row stays pending. |
+| IS27 | The spread budget and Monte Carlo held 27 C only; the 40 seeds give 0.740% at 85 C. | The budget at -40, 27 and 85 C; `make mc` at each. | Not met; four attempts at k = 64 on signoff/pending. |
 | IS28 | No document said how long PD must be high before a wake; after 1 us of power-down the wake took 10.57 us. | The startup bench's 10 us sleep. | Documented: least power-down 10 us (docs/cells.md, cwr_bandgap's PD port). |
