@@ -10,7 +10,10 @@ committed as run_log.txt):
   (ff_bcs -40), 3.4, 999 (ff_bcs 85, sample 70002). Over 10 us: 10.01 and 999; 10.0 is at the limit.
 - startup_failed: startup_ok with an ngspice error in ss_wcs -40 sample 70001; values.csv lists no startup_mc.
 - values_*.csv: an empty file, a wrong header, a value that is not a number, a line of 3 fields.
-- The op cases hold one point of row vref_spread (27 C); mc reads each of its points (-40, 27, 85 C) alike.
+- op_temps: the row's three points, 3 samples each. By hand: -40 C 0.581, 0.583, 0.585 V (sigma 2 mV, sigma/mean
+  0.34305 %); 27 C 0.580, 0.584, 0.588 V (4 mV, 0.68493 %, over the 0.6667 % limit); 85 C 0.582, 0.584, 0.586 V
+  (2 mV, 0.34247 %). values.csv holds those three, as signoff writes them.
+- op_ok and op_failed hold the 27 C point alone; mc reads each point of the row alike.
 """
 import argparse
 import json
@@ -374,3 +377,27 @@ def test_command_refuses_a_prediction_without_every_temperature(tmp_path, monkey
         mc.command(args)
     assert "no spread.by_temp total at each of -40, 27, 85 C" in one_line(exc)
     assert not (build / "mc").exists()
+
+
+def test_command_reports_each_temperature_alone(tmp_path, monkeypatch, capsys):
+    """The op row's three points, each its own statistic: 27 C is over the limit, -40 and 85 C within; the widest is
+    named, a histogram drawn for each, and the step exits 1 (a limit missed)."""
+    def fake_signoff(config, bench, corners, vdds, temps, samples, seed, out, log):
+        shutil.copytree(CASES / ("op_temps" if bench == "op" else "startup_ok"), out)
+    monkeypatch.setattr(mc, "run_signoff", fake_signoff)
+    build = tmp_path / "build"
+    (build / "sizing").mkdir(parents=True)
+    write_prediction(build / "sizing" / "predictions.json", BY_TEMP)
+    args = argparse.Namespace(runs=3, startup_runs=2, seed=7, spec=ROOT / "specs" / "bandgap.toml",
+                              config=ROOT / "signoff" / "bandgap.toml", build=build)
+    assert mc.command(args) == 1
+    out = capsys.readouterr().out
+    blocks = out.split("  at ")[1:]
+    assert [b.split(":")[0] for b in blocks] == OP_POINTS
+    for block, rel, verdict in zip(blocks, ("0.3431", "0.6849", "0.3425"), ("met", "MISSED", "met")):
+        assert f"sigma/mean        {rel} %" in block
+        assert f"3 sigma 2.000 %): {verdict}" in block
+    assert "sizing predicts   0.4686 % (" in blocks[0] and "sizing predicts   0.5504 % (" in blocks[2]
+    assert f"widest: sigma/mean 0.6849 % at {OP_POINTS[1]}" in out
+    for t in ("-40", "27", "85"):
+        assert (build / "mc" / f"op_hist_{t}C.png").is_file()
