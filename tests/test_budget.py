@@ -1,8 +1,8 @@
 """Run counts of the signoff configuration (culwakeref.runcount), design review DR3's test.
 
 Hand values stand in each case's first lines (tests/cases/runcount/) and beside the assertions here. The project's
-configuration is held to the architecture's figure (architecture, section 9, Budgets) bench by bench, where the
-bench is in the configuration; benches and faults not in it yet are named by a warning, not failed.
+configuration is held to the architecture's figure (architecture, section 9, Budgets) bench by bench, with the
+lock's two more temperatures of vref_spread (issue 27) added, where the bench is in the configuration; benches and faults not in it yet are named by a warning, not failed.
 """
 import subprocess
 import sys
@@ -20,10 +20,13 @@ CONFIG = ROOT / "signoff" / "bandgap.toml"
 
 # Architecture, section 9: op 70 (with the Monte Carlo), startup 30 and startup_mc 40 (one bench, startup), ramp 30,
 # pd 30, psrr 30, loop 30, line 15, tempco 10, noise 5: 290. Faults re-run tc 10, startup 30, vref_spread 40.
-ARCHITECTURE_RUNS = {"op": 70, "startup": 30 + 40, "ramp": 30, "pd": 30, "psrr": 30, "loop": 30, "line": 15,
-                     "tempco": 10, "noise": 5}
-ARCHITECTURE_TOTAL = 290
-ARCHITECTURE_FAULTS = {"tc": 10, "startup": 30, "vref_spread": 40}
+# The lock since issue 27 holds vref_spread at -40, 27 and 85 C, 40 seeds at each: 80 op runs more than the
+# architecture's count, in the main pass and in the fault copy that re-runs vref_spread.
+LOCK_SPREAD_TEMPS = 3
+ARCHITECTURE_RUNS = {"op": 70 + (LOCK_SPREAD_TEMPS - 1) * 40, "startup": 30 + 40, "ramp": 30, "pd": 30, "psrr": 30,
+                     "loop": 30, "line": 15, "tempco": 10, "noise": 5}
+ARCHITECTURE_TOTAL = 290 + (LOCK_SPREAD_TEMPS - 1) * 40
+ARCHITECTURE_FAULTS = {"tc": 10, "startup": 30, "vref_spread": LOCK_SPREAD_TEMPS * 40}
 # Design review DR6: a fault on ipd (the load's gate grounded in power-down) re-runs pd alone.
 REVIEW_FAULTS = {"ipd": 30}
 
@@ -141,14 +144,14 @@ def test_project_benches_against_the_architecture():
 
 
 def test_project_rows_of_missing_benches_make_the_architecture_total():
-    """The rows of the locked specification, benches present or not, make 290, bench by bench."""
+    """The rows of the locked specification, benches present or not, make 370 (290 and the lock's 80), bench by bench."""
     result = runcount.count(CONFIG, ROOT)
     assert {name: bench.runs for name, bench in benches(result).items()} == ARCHITECTURE_RUNS
     assert result.projected_runs == ARCHITECTURE_TOTAL
 
 
 def test_project_faults_against_the_architecture():
-    """A fault on tc, startup, vref_spread or ipd re-runs that row alone: 10, 30, 40, 30. Faults not configured are
+    """A fault on tc, startup, vref_spread or ipd re-runs that row alone: 10, 30, 120, 30. Faults not configured are
     named."""
     result = runcount.count(CONFIG, ROOT)
     alone = rows(result)
@@ -161,8 +164,8 @@ def test_project_faults_against_the_architecture():
     if missing := [row for row in expected if row not in configured]:
         warnings.warn(f"no [[fault]] with fails = spec:ROW yet for {', '.join(missing)}")
     else:
-        # The clean copy runs the four rows together once: 10 + 30 + 40 + 30.
-        assert result.clean_runs == sum(expected.values()) == 110
+        # The clean copy runs the four rows together once: 10 + 30 + 120 + 30.
+        assert result.clean_runs == sum(expected.values()) == 190
 
 
 def test_command_prints_the_count():

@@ -115,8 +115,8 @@ def test_points_by_hand():
     # tc: 5 corners x 2 supplies, each at its corner's own temperature.
     own_temp = {"tt": 27, "ss_wcs": -40, "ff_bcs": 85, "sf_mixed": 85, "fs_mixed": -40}
     assert sorted(as_tuples["tc"]) == sorted((c, v, own_temp[c]) for c in CORNER_NAMES for v in (1.08, 1.32))
-    # vref_spread: samples at tt, at tt's own 1.2 V and 27 C.
-    assert as_tuples["vref_spread"] == [("tt", 1.2, 27.0)]
+    # vref_spread: samples at tt, at tt's own 1.2 V, at -40, 27 and 85 C (the lock's at, since issue 27).
+    assert as_tuples["vref_spread"] == [("tt", 1.2, -40.0), ("tt", 1.2, 27.0), ("tt", 1.2, 85.0)]
     # startup_mc: the two corners named, 1.08 V, -40 and 85 C.
     assert sorted(as_tuples["startup_mc"]) == sorted((c, 1.08, t) for c in ("ss_wcs", "ff_bcs") for t in (-40, 85))
 

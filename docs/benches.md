@@ -583,7 +583,7 @@ Each patch changes the generator; `make gds views` rebuilds build/views in the c
 
 | bench | rows | points | samples | runs |
 |---|---|---|---|---|
-| op | vref_spread, iq, vref | 30 | 40 | 70 |
+| op | vref_spread, iq, vref | 30 | 120 | 150 |
 | tempco | tc, tc_stretch | 10 | 0 | 10 |
 | startup | startup, startup_mc | 30 | 40 | 70 |
 | pd | ipd | 30 | 0 | 30 |
@@ -592,11 +592,15 @@ Each patch changes the generator; `make gds views` rebuilds build/views in the c
 | line | line | 15 | 0 | 15 |
 | ramp | startup_ramp | 30 | 0 | 30 |
 | noise | noise | 5 | 0 | 5 |
-| main pass | | | | 290 |
+| main pass | | | | 370 |
 
-Fault copies re-run their row alone: tc 10 (rppd_ratio_20pct), startup 30 (no_startup_device), vref_spread 40
-(npn_ratio_1to1), ipd 30 (pd_load_gate_grounded, an operating point each); signoff also runs a clean copy. runcount
-counts the four rows there (110 runs; 80 before pd_load_gate_grounded), from a faults run that was seen running them; FR-8's clean copy (with --only faults) also ran psrr, so that count is not confirmed. The start-up rows, 100 runs of 50 us, are
+- Since issue 27 the locked vref_spread row holds at -40, 27 and 85 C. Its 40 seeds at each make 120 op runs: 80
+  more than the architecture's 70 and 290.
+- The 2-core CI time has not been measured since; CI-22's 3011 s was at 290.
+
+Fault copies re-run their row alone: tc 10 (rppd_ratio_20pct), startup 30 (no_startup_device), vref_spread 120
+(npn_ratio_1to1; 40 before issue 27), ipd 30 (pd_load_gate_grounded, an operating point each); signoff also runs a clean copy. runcount
+counts the four rows there (190 runs since issue 27; 110 before it, 80 before pd_load_gate_grounded), from a faults run that was seen running them; FR-8's clean copy (with --only faults) also ran psrr, so that count is not confirmed. The start-up rows, 100 runs of 50 us, are
 the largest cost.
 
 CI-8: `.ci/run` on a clean clone of d41a067 with shared beside it, an empty HOME and `taskset -c 0,1` (2 cores;
