@@ -27,6 +27,9 @@ ARCHITECTURE_RUNS = {"op": 70 + (LOCK_SPREAD_TEMPS - 1) * 40, "startup": 30 + 40
                      "loop": 30, "line": 15, "tempco": 10, "noise": 5}
 ARCHITECTURE_TOTAL = 290 + (LOCK_SPREAD_TEMPS - 1) * 40
 ARCHITECTURE_FAULTS = {"tc": 10, "startup": 30, "vref_spread": LOCK_SPREAD_TEMPS * 40}
+# npn_ratio_1to1 is caught by spec:iq since issue 27 (signoff/bandgap.toml): spec:vref_spread, the architecture's
+# catch, fails on the clean block at 85 C.
+CONFIGURED_FAULTS = {"tc": 10, "startup": 30, "iq": 30}
 # Design review DR6: a fault on ipd (the load's gate grounded in power-down) re-runs pd alone.
 REVIEW_FAULTS = {"ipd": 30}
 
@@ -151,21 +154,19 @@ def test_project_rows_of_missing_benches_make_the_architecture_total():
 
 
 def test_project_faults_against_the_architecture():
-    """A fault on tc, startup, vref_spread or ipd re-runs that row alone: 10, 30, 120, 30. Faults not configured are
-    named."""
+    """The faults' rows, each alone: tc 10, startup 30, iq 30 (npn_ratio_1to1), ipd 30; vref_spread alone makes 120.
+    The clean copy runs the four configured rows together once."""
     result = runcount.count(CONFIG, ROOT)
     alone = rows(result)
-    expected = {**ARCHITECTURE_FAULTS, **REVIEW_FAULTS}
+    assert {name: alone[name].runs for name in ARCHITECTURE_FAULTS} == ARCHITECTURE_FAULTS
+    expected = {**CONFIGURED_FAULTS, **REVIEW_FAULTS}
     assert {name: alone[name].runs for name in expected} == expected
     configured = {fault.fails.partition(":")[2]: fault for fault in result.faults if fault.fails.startswith("spec:")}
+    assert set(configured) == set(expected)
     for row, runs in expected.items():
-        if row in configured:
-            assert configured[row].runs == runs
-    if missing := [row for row in expected if row not in configured]:
-        warnings.warn(f"no [[fault]] with fails = spec:ROW yet for {', '.join(missing)}")
-    else:
-        # The clean copy runs the four rows together once: 10 + 30 + 120 + 30.
-        assert result.clean_runs == sum(expected.values()) == 190
+        assert configured[row].runs == runs
+    # 10 + 30 + 30 + 30.
+    assert result.clean_runs == sum(expected.values()) == 100
 
 
 def test_command_prints_the_count():

@@ -569,6 +569,10 @@ Each patch changes the generator; `make gds views` rebuilds build/views in the c
   that fault caught. FR-8's verdict was not reached (with --only, its clean copy runs every row on one core; stopped
   after 33 min). CI-8b (.ci/run on a clean clone of ca2ad05, 8 cores, 1547 s): faults 5 of 5 passed, npn_ratio_1to1
   caught by spec:vref_spread; SIGNOFF OPEN.
+  - Since issue 27 its catch is spec:iq: spec:vref_spread fails on the clean block at 85 C, and signoff's faults
+    check counts no catch by a row that fails without the fault (CI-27b).
+  - With the fault, the extracted op bench printed no VREF and no IQ at 12 of 12 points (tt and ff_bcs, FL-27:
+    `signoff sim signoff/bandgap.toml op --samples 0 --corner tt,ff_bcs` in a patched copy).
 - pd_load_gate_grounded (design review DR6): MPM, the PMOS that lifts the load's gate M to VDD in power-down, replaced
   by an NMOS from M to VSS gated by PD. D sits at VDD, so MF2 conducts from VDD into the switch: at ff_bcs, 1.32 V,
   -40 C MF2 and the switch each carry 33.897 uA of the 33.900 uA (device currents printed by hand in FP-9's folder). FP-9 (`signoff run
@@ -598,9 +602,9 @@ Each patch changes the generator; `make gds views` rebuilds build/views in the c
   more than the architecture's 70 and 290.
 - The 2-core CI time has not been measured since; CI-22's 3011 s was at 290.
 
-Fault copies re-run their row alone: tc 10 (rppd_ratio_20pct), startup 30 (no_startup_device), vref_spread 120
-(npn_ratio_1to1; 40 before issue 27), ipd 30 (pd_load_gate_grounded, an operating point each); signoff also runs a clean copy. runcount
-counts the four rows there (190 runs since issue 27; 110 before it, 80 before pd_load_gate_grounded), from a faults run that was seen running them; FR-8's clean copy (with --only faults) also ran psrr, so that count is not confirmed. The start-up rows, 100 runs of 50 us, are
+Fault copies re-run their row alone: tc 10 (rppd_ratio_20pct), startup 30 (no_startup_device), iq 30
+(npn_ratio_1to1; vref_spread's 40 before issue 27), ipd 30 (pd_load_gate_grounded, an operating point each); signoff also runs a clean copy. runcount
+counts the four rows there (100 runs since issue 27; 110 before it, 80 before pd_load_gate_grounded), from a faults run that was seen running them; FR-8's clean copy (with --only faults) also ran psrr, so that count is not confirmed. The start-up rows, 100 runs of 50 us, are
 the largest cost.
 
 CI-8: `.ci/run` on a clean clone of d41a067 with shared beside it, an empty HOME and `taskset -c 0,1` (2 cores;

@@ -8,7 +8,7 @@ builds the covering test; its row stands in signoff/pending.
 |---|---|---|---|
 | DR1 | The start-up row passes a core that never starts (VREF "settles" at 5 uV). | benches/startup.sp counts a wake only against an active operating point within +-10% of the sized VREF and prints 999 otherwise; tests/test_startup_bench.py: a stand-in stuck at zero prints 999; fault no_startup_device (MSU deleted) caught by spec:startup. | Built (issue 8). The fault's copy: startup/schematic 12.7 us to 999 at all 30 points (docs/benches.md). |
 | DR2 | The start-up can release into a second state when it senses A, not Q1's conduction. | Row startup_mc (10 fixed seeds, ss_wcs and ff_bcs) in every signoff run; `make mc` adds 100 start-up samples. | Built (issue 8): 8 npn13G2 replicas on A release S; startup_mc met on the schematic, 6.06 to 9.76 us (SO-8). `make mc` figures: docs/benches.md. |
-| DR3 | CI cannot finish as budgeted. | .ci/run prints the whole run's time on its last line; tests/test_budget.py counts runs per row from the configuration (src/culwakeref/runcount.py). | Built (issue 8): 290 runs in the main pass, held to the architecture's figures bench by bench; the 2-core CI time is in docs/benches.md. Issue 15, the extracted block: CI-22 on 2 cores (taskset -c 0,1, the machine otherwise idle) 3011 s, 50.2 min against the 60 min budget; spec 1824 s, faults 686 s; 510 bench runs in the signoff run. Issue 27: the lock's vref_spread at three temperatures makes the main pass 370 and the faults' rows 190; the 2-core time is not re-measured. |
+| DR3 | CI cannot finish as budgeted. | .ci/run prints the whole run's time on its last line; tests/test_budget.py counts runs per row from the configuration (src/culwakeref/runcount.py). | Built (issue 8): 290 runs in the main pass, held to the architecture's figures bench by bench; the 2-core CI time is in docs/benches.md. Issue 15, the extracted block: CI-22 on 2 cores (taskset -c 0,1, the machine otherwise idle) 3011 s, 50.2 min against the 60 min budget; spec 1824 s, faults 686 s; 510 bench runs in the signoff run. Issue 27: the lock's vref_spread at three temperatures makes the main pass 370; npn_ratio_1to1 is caught by spec:iq, so the faults' rows make 100; the 2-core time is not re-measured. |
 | DR4 | Faults not rebuilt; `says` texts in clean output; ngspice under PDK=sky130A loads no model. | Both layout faults have `build = "make gds"`, never plain `make`. tests/test_layoutcheck.py asserts that no passing case prints "guard ring open" or "dummy missing". src/culwakeref/ngspice.py writes the kit's .spiceinit (then `set num_threads=1`) into each run folder and runs ngspice with PDK=ihp-sg13g2 and PDK_ROOT whatever the caller's environment says. tests/test_ngspice.py: one sg13_lv_nmos deck with an empty HOME and PDK=sky130A in the caller's environment gets the kit's gm through the runner; the same deck run by hand under PDK=sky130A finds no model. | Built: layout part in step 1, runner and gm test in step 2 (issue 6). The circuit faults' `build = "make gds views"` waits for them (step 3). |
 | DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built: sizing.py prints every term at -40, 27 and 85 C (k = 32: 0.5912% at 27 C, 0.6585% at 85 C; SZ-27); `make mc` at each temperature (docs/benches.md). vref_spread is missed at 85 C (IS27). The 0.5% aim is not met. Pending: bandgap:spec:vref_spread, culwakeref:sizing:spread_aim. |
 | DR6 | Power-down as first planned draws 10 to 33 uA. | pd bench at every corner, supply and temperature; a schematic case that grounds the load's gate fails ipd. | Built (issue 8): cwr_pd puts G, M, X and D at VDD and A, B, NB, S at VSS; ipd/schematic met, at most 0.382 uA at ff_bcs, 1.32 V, 85 C (SO-8). The case that grounds the load's gate: fault pd_load_gate_grounded (spec:ipd), 10.5 to 33.9 uA in its copy (FP-9, docs/benches.md). |
