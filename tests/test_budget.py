@@ -2,7 +2,8 @@
 
 Hand values stand in each case's first lines (tests/cases/runcount/) and beside the assertions here. The project's
 configuration is held to the architecture's figure (architecture, section 9, Budgets) bench by bench, with the
-lock's two more temperatures of vref_spread (issue 27) added, where the bench is in the configuration; benches and faults not in it yet are named by a warning, not failed.
+lock's two more temperatures of vref_spread (issue 27) added, where the bench is in the configuration; benches not
+in it yet are named by a warning, not failed.
 """
 import subprocess
 import sys
@@ -21,7 +22,7 @@ CONFIG = ROOT / "signoff" / "bandgap.toml"
 # Architecture, section 9: op 70 (with the Monte Carlo), startup 30 and startup_mc 40 (one bench, startup), ramp 30,
 # pd 30, psrr 30, loop 30, line 15, tempco 10, noise 5: 290. Faults re-run tc 10, startup 30, vref_spread 40.
 # The lock since issue 27 holds vref_spread at -40, 27 and 85 C, 40 seeds at each: 80 op runs more than the
-# architecture's count, in the main pass and in the fault copy that re-runs vref_spread.
+# architecture's count in the main pass, and 120 for the row alone.
 LOCK_SPREAD_TEMPS = 3
 ARCHITECTURE_RUNS = {"op": 70 + (LOCK_SPREAD_TEMPS - 1) * 40, "startup": 30 + 40, "ramp": 30, "pd": 30, "psrr": 30,
                      "loop": 30, "line": 15, "tempco": 10, "noise": 5}

@@ -410,9 +410,10 @@ def command(args) -> int:
     listed = read_values(values_path)
     limit = spec.row(SPREAD_ROW).max
     spreads = {}
+    temp_of = {point_name(c, v, t): t for c in corners for v in vdds for t in temps}
     for point in points:
         here = [s for s in samples if s.point == point]
-        temp_c = float(re.search(r"temp=(\S+)", point).group(1))
+        temp_c = temp_of[point]
         valued = [s.value for s in here if s.value is not None]
         sp = spread(valued) if len(valued) >= 2 else None
         listed_rel = check_spread_listed(listed, SPREAD_ROW, point, here, sp, values_path)
