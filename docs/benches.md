@@ -462,6 +462,8 @@ Runs named here (8-core machine, 2026-12-21):
   netlists of d3c84dd, where the sizing's C_D became 20 um), -j 4 beside another -j 4 run, 1200 s.
 - **SCH-15b**: `signoff sim signoff/bandgap.toml startup ramp loop psrr --schematic -j 8` on EX-15b's tree, 213 s.
 - **MC-15**: `signoff sim signoff/bandgap.toml op --corner tt --samples 1000` on EX-15b's tree (extracted).
+- **CI-27c**: `.ci/run` on a clean clone of 6c5f31c, empty HOME, 8 cores, 1738 s: SIGNOFF OPEN (vref_spread at 85 C,
+  psrr); faults 8 of 8. The circuit is EX-15b's, and its rows at 27 C and the corners' own points equal EX-15b's.
 - **RR5-15**: EX-15b's start-up run folder at ss_wcs, 1.08 V, -40 C run by hand, one thread, machine otherwise idle.
 - **FR-15**: `signoff run signoff/bandgap.toml --only faults -j 8` on d3c84dd's tree (C_D 20 um), stopped by hand
   after 6 min, once each circuit fault's copy had shown its catch (with --only, the clean copy runs every row on
