@@ -1,8 +1,8 @@
 """cwr_amp: the error amplifier. MOS rows in rings beside an rppd array with the two MIM capacitors over it.
 
-Left to right: the rppd array (R_B, R_X, R_Z in serpentine rows inside one p+ ring), the pair in a p+ ring under
-the loads and MPB in one n-well with an n+ ring, the followers, the two rows of NMOS bias units (each row in a p+
-ring). Every ring's outer bottom edge lies on one line; below it a channel of Metal2 straps, one a net, joins the
+Left to right: the rppd array (R_B, R_X, R_Z in serpentine rows inside one p+ ring), the pair in a p+ ring (a p+
+tie strip across it between every two units) under the loads and MPB in one n-well with an n+ ring, the followers,
+the two rows of NMOS bias units (each row in a p+ ring). Every ring's outer bottom edge lies on one line; below it a channel of Metal2 straps, one a net, joins the
 Metal3 tracks that come down from the rows and the array; the ports are those tracks' ends at the bottom edge.
 The MIM capacitors (plates Metal5 and TopMetal1) reach the array's Metal3 through Via3, Metal4 and Via4.
 """
@@ -50,8 +50,11 @@ def draw_amp(drawer: Drawer, devices: dict):
                      for u in pair_u + load_u) + STRAP_HALF
     load_span = row_x_span(drawer, load_u, load_left, ["X", "D"], right_edge)
     x0 = res.ring.outer.right + GROUP_GAP + NWELL_OVER_NTAP + RING_WIDTH + RING_GAP - load_span[0]
-    pair = mos_row(drawer, pair_u, x0, y_row, PAIR_LEFT, ["X", "D"], x0 + right_edge)
+    # The pair's channels are 40 um long: a tie between every two units keeps each part of their Activ within
+    # the kit's LU.b (20 um) of a substrate tie; the ring's sides alone are 22 um from the channels' middle.
+    pair = mos_row(drawer, pair_u, x0, y_row, PAIR_LEFT, ["X", "D"], x0 + right_edge, ties=True)
     pair_ring = drawer.ring_around(pair.box, pair.kind)
+    drawer.tie_strips(pair, pair_ring)
     drawer.tap(pair.track("VSS"), pair_ring)
     y_load = pair_ring.outer.top + GROUP_GAP + RING_WIDTH + RING_GAP
     loads = mos_row(drawer, load_u, x0, y_load, load_left, ["X", "D"], x0 + right_edge)

@@ -19,6 +19,7 @@ TOP_PAD = 1000       # Metal5 under a TopVia1: 0.29 um round it (TV1.c 0.1 um)
 VIA_END = 100        # metal past a via's edge at a wire's end (endcap rule 0.05 um, with margin)
 CONT_SIZE, CONT_PITCH = 160, 360
 PSD_OVER_ACTIV = 180
+PSD_OVER_ACTIV_TIE = 30   # pSD.c1: pSD round a p+ tie's Activ in the p-well, where the room is tight
 
 STUB = 300
 TRACK, TRACK_PITCH = 300, 600   # Metal2 stubs and Metal3 tracks of a routing channel
@@ -133,6 +134,18 @@ class Drawer:
             raise ValueError(f"no ring for a {kind!r} group: 'nmos' or 'pmos'")
         return Ring(x1, y1, x2, y2, RING_WIDTH)
 
+    def tie_strips(self, row: "Row", ring: "Ring"):
+        """The row's p+ tie strips (Row.ties) drawn across the ring from side to side: Activ, pSD and Metal1 merge
+        with the ring's sides, so each strip is on the ring's net; a row of Cont along each."""
+        half = CONT_SIZE // 2
+        for y1, y2, y_m1 in row.ties:
+            self.box(ACTIV, ring.x1, y1, ring.x2, y2)
+            self.box(PSD, ring.x1, y1 - PSD_OVER_ACTIV_TIE, ring.x2, y2 + PSD_OVER_ACTIV_TIE)
+            self.box(M1, ring.x1, y_m1, ring.x2, y2)
+            yc = (y1 + y2) // 2
+            for xc in _cont_row(ring.x1 + CONT_PITCH - CONT_SIZE, ring.x2 - CONT_PITCH + CONT_SIZE):
+                self.box(CONT, xc - half, yc - half, xc + half, yc + half)
+
     def tap(self, track: "Track", ring: "Ring"):
         """A track tied to a ring on both of the ring's horizontal sides (the track is carried to them)."""
         for y in (ring.bottom_y, ring.top_y):
@@ -215,6 +228,13 @@ POLY_SPACE = 180        # Gat.b: a gate pad to the next unit's poly
 VIA1_PITCH = 410        # Via1 0.19 um + V1.b 0.22 um
 CH_CLEAR = 450          # a strap's edge to its channel's first track centre
 REACH = VIA // 2 + VIA_END
+# A p+ tie strip between two NMOS units (mos_row ties=True), in the pad's frame: the strip's Activ from
+# pad.top + TIE_OVER_PAD, TIE_H high; its Metal1 from pad.top + TIE_M1_OVER_PAD to the Activ's top; the next unit's
+# Activ TIE_TO_ACTIV above the strip's Activ.
+TIE_OVER_PAD = 100      # Gat.d 0.07 um from the pad's poly; the strip's pSD (0.03 um round its Activ) clear of it
+TIE_H = 320             # a Cont (0.16 um) with 0.08 um of Activ above and below (Cnt.c 0.07 um)
+TIE_M1_OVER_PAD = 150   # M1.b 0.18 um from the gate strip's Metal1, which ends 0.05 um inside the pad
+TIE_TO_ACTIV = 350      # pSD.j: the strip's pSD 0.3 um from the next NFET gate, with 0.02 um to spare
 
 
 class MosShape:
@@ -230,6 +250,7 @@ class MosShape:
         def region(ld):
             return db.Region(self.cell.begin_shapes_rec(ly.layer(*ld))).merged()
         act, self.gate = region(ACTIV).bbox(), region(GATPOLY).bbox()
+        self.activ = act
         m1 = sorted((poly.bbox() for poly in region(M1).each()), key=lambda b: b.left)
         if len(m1) != 2:
             raise RuntimeError(f"{self.kind} w={w_um}u l={l_um}u: {len(m1)} Metal1 shapes, not a source and a drain")
@@ -298,13 +319,15 @@ def row_channels(units: list) -> tuple:
 
 class Row:
     """A drawn row: units (device name and the y of its Activ's centre, bottom to top), its tracks by side and
-    net, the box of all it drew, and the kind ('nmos', 'pmos') and bulk net of all its units (the ring it needs)."""
+    net, the box of all it drew, the kind ('nmos', 'pmos') and bulk net of all its units (the ring it needs), and
+    the room left for tie strips between units ((Activ y1, Activ y2, Metal1 y1) each; Drawer.tie_strips)."""
 
     def __init__(self, kind: str, bulk: str):
         self.units = []
         self.tracks = {"left": {}, "right": {}}
         self.box = db.Box()
         self.kind, self.bulk = kind, bulk
+        self.ties = []
 
     def track(self, net: str) -> Track:
         found = [t for side in self.tracks.values() for n, t in side.items() if n == net]
@@ -327,7 +350,7 @@ def row_x_span(drawer: Drawer, units: list, left: list, right: list, right_edge:
 
 
 def mos_row(drawer: Drawer, units: list, x0: int, y_bottom: int, left: list | None = None,
-            right: list | None = None, right_edge: int | None = None) -> Row:
+            right: list | None = None, right_edge: int | None = None, ties: bool = False) -> Row:
     """Units (device dicts: name, model, params w_um and l_um, pins d g s b) drawn up the y axis in the order given,
     the first one's lowest shape at y_bottom, every source at x0 + 150 nm.
 
@@ -335,6 +358,9 @@ def mos_row(drawer: Drawer, units: list, x0: int, y_bottom: int, left: list | No
     takes the outermost left track. right_edge: x of the right straps' outer edge, to line up the right channels
     of several rows (default the row's own). All units of a row share one bulk net (Row.bulk), which the caller
     ties to the row's ring (Drawer.ring_around, Drawer.tap).
+
+    ties: room for a p+ tie strip between every two units (NMOS only), which the caller draws across the ring
+    (Drawer.tie_strips), so that every unit has a tie on either side.
     """
     derived = row_channels(units)
     left = derived[0] if left is None else left
@@ -350,6 +376,8 @@ def mos_row(drawer: Drawer, units: list, x0: int, y_bottom: int, left: list | No
     kinds = sorted({s.kind for s in shapes})
     if len(bulks) != 1 or len(kinds) != 1:
         raise ValueError(f"a row's units are of one kind on one bulk net, not {kinds} on {bulks}")
+    if ties and kinds[0] != "nmos":
+        raise ValueError(f"tie strips are p+ substrate ties: an nmos row's, not a {kinds[0]} row's")
     if bulks[0] not in left + right:
         left = left + bulks     # a track of its own, for the ring's tap
     left_edge = x0 + min(s.source.center().x for s in shapes) - STRAP_HALF
@@ -365,6 +393,11 @@ def mos_row(drawer: Drawer, units: list, x0: int, y_bottom: int, left: list | No
     for u, shape, route in zip(units, shapes, routes):
         if previous is not None:
             y = previous[0] + previous[1].pad.top + POLY_SPACE - shape.gate.bottom
+            if ties:
+                pad_top = previous[0] + previous[1].pad.top
+                tie = (pad_top + TIE_OVER_PAD, pad_top + TIE_OVER_PAD + TIE_H, pad_top + TIE_M1_OVER_PAD)
+                row.ties.append(tie)
+                y = max(y, tie[1] + TIE_TO_ACTIV - shape.activ.bottom)
             if shape.kind == "pmos":
                 # pSD and NWell of neighbouring units closed over the gap between them (pSD.b, NW.b).
                 for ld in (PSD, NWELL):
