@@ -8,7 +8,7 @@ RUN := PYTHONPATH=src $(PYTHON)
 export PDK := ihp-sg13g2
 CELLS := cwr_npn_cc cwr_rppd_array cwr_mirror cwr_amp cwr_pd cwr_startup cwr_bandgap
 
-.PHONY: all test venv budget gmid hbt leakage data size predict mc psrr-paths table6 gds views update-views layoutcheck signoff pending clean
+.PHONY: all test venv budget gmid hbt leakage data size predict mc psrr-paths table6 gds views update-views layoutcheck latchup signoff pending clean
 all: data views signoff
 
 # The Python packages of pyproject.toml (dependencies and the test extra), in a venv under build/.
@@ -84,6 +84,10 @@ update-views: views
 # Every cell that layoutcheck has a check for (layoutcheck.CHECKED_CELLS), from build/gds; fails if any fails.
 layoutcheck: venv
 	$(RUN) -m culwakeref.layoutcheck --all build/gds
+
+# The kit's LU.b on each part of N+Activ, every cell from build/gds; fails if any part lies beyond 20 um of a tie.
+latchup: venv
+	$(RUN) -m culwakeref.latchup $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 signoff:
 	signoff run signoff/bandgap.toml

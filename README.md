@@ -36,7 +36,7 @@ Other targets:
   their sum against the plain run, the worst group; build/psrr_paths.
 - `make table6 [PAPER=...]`: regenerates specs/sun_option4_table6.csv from the paper's Markdown copy.
 - `make gds`, `make views` (both after `make size`), `make update-views` (copies the views just built over the committed ones in
-  views/), `make layoutcheck`, `make pending`.
+  views/), `make layoutcheck`, `make latchup`, `make pending`.
 - `make views AMP=folded`: the second amplifier topology (issue 20; params.FoldedAmpParams): a folded cascode whose
   output is G. SPICE of every cell; the cells it changes (cwr_mirror, cwr_amp, cwr_startup, cwr_pd, cwr_bandgap) have
   no layout yet, so no GDS or LEF. The default stays the follower amplifier, which signoff judges.
@@ -76,6 +76,8 @@ specification -> sizing -> parameters -> device list -> views -> signoff -> data
 - `layoutcheck.py`: the project's own structure checks of the matched arrays' GDS: cwr_npn_cc (guard ring
   closed, dummy ring whole, Q1 and Q2 centroids within 5 nm) and the MOS arrays of its table MOS_ARRAYS, now
   cwr_mirror (a dummy at each end of every row, M1, M2 and M3 centroids within 5 nm).
+- `latchup.py`: the kit's LU.b on each part of N+Activ in the p-well (within 20 um of a p+ substrate tie), every cell
+  of build/gds; the farthest part's distance printed (docs/cells.md, cwr_amp).
 - `wiring.py`: a flat extracted netlist (signoff's pex) -> each named net's capacitance in fF and its three
   largest partners: `python -m culwakeref.wiring build/signoff/bandgap/netlists/cwr_bandgap.spice qb VREF`.
 - views/: the committed netlists and LEFs; signoff's `[[rebuilt]]` holds them equal to the built ones.
@@ -87,6 +89,15 @@ Built so far: the two central cells, cwr_npn_cc and cwr_rppd_array, and the mirr
 cells, cwr_mirror, cwr_pd and cwr_startup (docs/cells.md); the budget, the ngspice
 runner, the gm/ID tables and the npn13G2 and rppd characterisation (docs/characterisation.md). Review findings and
 the tests that keep them: docs/review.md.
+
+## Known issues
+
+Misses of the kit's rules or of the project's own limits that signoff does not show, each by the name it was
+reported under, with its figure. They are not on signoff/pending.
+
+- None open.
+- signoff's drc runs the kit's LU.b, which judges a whole N+Activ polygon. `make latchup` reads it on each part;
+  every cell passes, farthest N+Activ 5.612 um from a tie (cwr_amp and cwr_bandgap, LU-31b, docs/cells.md).
 
 ## Bad input
 

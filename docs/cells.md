@@ -177,6 +177,11 @@ drc,lvs,pex,lef -j 2` under `taskset -c 4,5` (2 cores), from the worktree's root
 2026-12-20. Verdict SIGNOFF PARTIAL (--only): drc, lvs, pex and lef passed on cwr_npn_cc, cwr_rppd_array, cwr_mirror,
 cwr_amp and cwr_pd; cwr_startup and cwr_bandgap are not laid out. 24 s.
 
+Run named below as **LAY-31a**: `make gds views`, then `signoff run signoff/bandgap.toml --only drc,lvs,pex,lef`
+on the tree of f03b0ea (the tie strips), 2026-12-24, 8 cores: drc, lvs and pex passed on all seven cells, 18 s; lef
+failed on cwr_amp and cwr_bandgap against the committed LEFs (the old height), and after `make update-views`
+`--only lef,rebuilt` passed.
+
 Drawn by bandgap/layout/amp.py from circuit.amp_devices; every size is the sizing's (build/sizing/bandgap.json).
 Left to right: the rppd array with the two cmim over it, the pair under the loads, the followers, two rows of bias
 units; below them a Metal2 channel.
@@ -185,7 +190,7 @@ units; below them a Metal2 channel.
 
 - Pair: MIA and MIB (19.5 / 40 um each in the netlist) each drawn as 2 units of 9.75 / 40 um. One NMOS row, bottom to
   top: MDP_0, MIA, MIB, MIB, MIA, MDP_1 (ABBA). MIA in slots 1 and 4, MIB in 2 and 3: both sum to 5, so both
-  centroids lie at slot 2.5, the row's centre (equal unit pitch, 10.63 um); a linear gradient along the row cancels.
+  centroids lie at slot 2.5, the row's centre (equal unit pitch, 11.04 um); a linear gradient along the row cancels.
 - Loads: MLD and MLX (4.5 / 40 um) as 2 units of 2.25 / 40 um, the same pattern: MDL_0, MLD, MLX, MLX, MLD, MDL_1.
 - Followers: MF and MF2 (15 / 1 um) as 2 units of 7.5 / 1 um: MDF_0, MF, MF2, MF2, MF, MDF_1.
 - Bias units (4 / 5 um, one unit for MNB, MNT, MNSM, MNSG): two rows, each mirror-symmetric (circuit.interdigitate).
@@ -200,6 +205,29 @@ units; below them a Metal2 channel.
   the count line differ; build/views/cwr_bandgap.spice unchanged.
 - Rings: the pair, the followers and each bias row in a closed p+ ring on VSS; the loads and MPB in one n-well with
   a closed n+ ring on VDD.
+- Tie strips: a p+ strip across the pair's ring between every two units (5 strips; Activ 0.32 um high, Cont, Metal1,
+  merged with the ring's sides on VSS), so every unit has a tie on either side. Why: the channels are 40 um long and
+  their middle lies 22.7 um from the ring's sides, past the kit's LU.b (each part of N+Activ in the p-well within
+  20 um of a substrate tie). The strip sets the gap between units: 0.1 um from the gate pad (Gat.d), 0.35 um to the
+  next Activ (pSD.j); 1.29 um in all.
+
+### Latch-up (LU.b)
+
+signoff's drc runs the kit's deck, whose LU.b judges a whole N+Activ polygon: it passes one with any part within
+20 um of a tie. `make latchup` (src/culwakeref/latchup.py) reads the rule on each part, by Euclidean distance.
+
+| run | tree | cwr_amp | cwr_bandgap |
+|---|---|---|---|
+| LU-31a | dd7542c (no tie strips) | 22.737 um: 4 parts past 20 um, at (86.055, 27.330), (86.055, 33.665), (86.055, 44.295), (86.055, 50.800) | 22.737 um: the same 4 parts |
+| LU-31b | f03b0ea (tie strips) | 5.612 um | 5.612 um |
+
+- Figures: the farthest part of N+Activ from the nearest tie. LU-31b on the other cells: cwr_npn_cc 2.102 um,
+  cwr_pd 3.215 um, cwr_startup 2.145 um; cwr_mirror and cwr_rppd_array hold no N+Activ in the p-well.
+- By hand: the farthest part is the middle of the pair's top dummy. The strip below ends 0.35 um under its Activ;
+  above it the gate pad (0.52 um) and RING_GAP (0.6 um) to the ring: (0.35 + 9.75 + 0.52 + 0.6) / 2 = 5.61 um
+  (tests/test_latchup.py).
+- Fault pair_no_ties (the strips not drawn) is caught by `make latchup`: in a scratch copy of this tree the patch
+  gave LU-31a's figures again.
 
 ### Resistors and capacitors
 
@@ -225,10 +253,10 @@ units; below them a Metal2 channel.
 
 | figure | value | run |
 |---|---|---|
-| area | 13,733 um^2 (145.29 x 94.52 um) | LAY-14c, signoff lvs and lef: cwr_amp.area_um2 |
-| rppd array (ring, outer edge) | 5,220 um^2 (60.10 x 86.86 um): 38% of the cell, its largest part; the cmim (4,471 um^2 with their plates) over it | LAY-14c GDS |
-| MOS groups (rings, outer edge) | pair 3,080, loads and MPB 1,081, followers 403, bias rows 688 and 673 um^2: 5,924 um^2, 43% | LAY-14c GDS |
-| channel below the rings | 894 um^2 (145.29 x 6.15 um), 7% | LAY-14c GDS |
+| area | 14,031 um^2 (145.29 x 96.57 um) | LAY-31a, signoff lvs and lef: cwr_amp.area_um2 |
+| rppd array (ring, outer edge) | 5,220 um^2 (60.10 x 86.86 um): 37% of the cell, its largest part; the cmim (4,471 um^2 with their plates) over it | LAY-14c GDS; LAY-31a for the share |
+| MOS groups (rings, outer edge) | pair 3,176 (46.67 x 68.05 um), loads and MPB 1,081, followers 403, bias rows 688 and 673 um^2: 6,021 um^2, 43% | LAY-14c GDS; LAY-31a GDS for the pair |
+| channel below the rings | 894 um^2 (145.29 x 6.15 um), 6% | LAY-14c GDS |
 | wiring capacitance | 1,098.7 fF | LAY-14c, signoff pex: cwr_amp.wiring_fF |
 | by net (sum of the net's wiring capacitors) | A 107.6, B 103.8, G 48.4, X 62.9, D 86.3, M 159.2, NB 121.7, PD 14.6, T 55.4, RBT 36.8, XC 18.6, DZ 12.7, VDD 178.8, VSS 723.0 fF | LAY-14c, build/signoff/bandgap/netlists/cwr_amp.spice |
 | devices matched in LVS | 145 (129 sized, 16 dummies), 10 ports | LAY-14c, signoff lvs |
@@ -274,8 +302,8 @@ SIGNOFF OPEN; drc, lvs, pex and lef pass on all six cells; layoutcheck clean; fa
 | cwr_pd | 347.2 | 33.3 |
 | sum | 41,688.7 | |
 
-- Against the 30,000 um^2 stretch row: 139% before the top cell's placement and wiring. With them (issue 15) the
-  block is 60,182 um^2, 201% (cwr_bandgap, below).
+- Against the 30,000 um^2 stretch row: 139% before the top cell's placement and wiring. With them the block is
+  60,760 um^2, 203% (LAY-31a; cwr_bandgap, below).
 - The two largest: the HBT array (44%) and the amplifier (33%); in the amplifier the resistor array (R_B 102, R_X
   10, R_Z 4 units) takes 5,220 um^2 and the two cmim sit over it (LAY-14c).
 
@@ -329,12 +357,12 @@ cwr_amp's MIM plate; EX-15b's pex is the extraction of d3c84dd's layout.
 
 | figure | value | run |
 |---|---|---|
-| area | 60,182 um^2 (282.095 x 213.340 um) | LAY-15a, signoff lvs: cwr_bandgap.area_um2 |
-| against the 30,000 um^2 stretch row | 201% (missed; a stretch row gates nothing) | from the line above |
-| the six cells' own area | 41,726 um^2 (69%); the channel, gaps and lanes and the empty room above cwr_rppd_array (about 133 x 55 um) and below cwr_startup and cwr_pd (about 66 x 72 um) the rest | LAY-15a GDS |
+| area | 60,760 um^2 (282.095 x 215.390 um) | LAY-31a, signoff lvs: cwr_bandgap.area_um2 |
+| against the 30,000 um^2 stretch row | 203% (missed; a stretch row gates nothing) | from the line above |
+| the six cells' own area | 42,024 um^2 (69%); the channel, gaps and lanes and the empty room above cwr_rppd_array (about 133 x 55 um) and below cwr_startup and cwr_pd (about 66 x 72 um) the rest | LAY-31a (the area); LAY-15a GDS (the rooms) |
 | wiring capacitance | 2,452.1 fF (the six cells' own and the top's) | CI-22, signoff pex: cwr_bandgap.wiring_fF |
 | devices | 636 in the extracted netlist (dummies included) | FL-15 (clean tree's count) |
-| drc, lvs, pex, lef | pass on cwr_bandgap and the six cells | LAY-15a, and every EX-15 run's tree |
+| drc, lvs, pex, lef | pass on cwr_bandgap and the six cells | LAY-15a, every EX-15 run's tree, LAY-31a |
 
 Wiring capacitance of the core's nets in the extracted block (`python -m culwakeref.wiring` on EX-15b's pex netlist;
 each net's every wiring capacitor, the cells' own wiring included), beside the node's own capacitance from the
@@ -377,6 +405,9 @@ route).
 | mirror_no_dummies | 60,182 um^2 | all 7 pass | cwr_mirror's 2 dummies not drawn; the same |
 | mirror_units_swapped | 60,182 um^2 | all 7 pass | no netlist change (M1 and M3 are each one line, m = 4) |
 
+The areas are FL-15's, drawn before the tie strips in cwr_amp's pair (2.05 um taller since, 578 um^2 on the block);
+FL-15 was not run again.
+
 Every circuit fault's copy is LVS-clean on the whole block: a catch is the planted change, not a short from a stale
 route. The layout faults are caught by layoutcheck, not by a simulation.
 
@@ -403,6 +434,7 @@ Metal3 and a label. `make layoutcheck` runs both cells and fails if either fails
 | no_dummy_row | tests/faults/no_dummy_row.patch: the top dummy row not drawn | `make gds`, `make layoutcheck` | CI-1 and LAY-14d, says "dummy missing" |
 | mirror_no_dummies | tests/faults/mirror_no_dummies.patch: layout/mirror.py draws cwr_mirror's row without its first and last units, the two dummies (the device list keeps them) | `make gds`, `make layoutcheck` | LAY-14d, says "dummy missing" |
 | mirror_units_swapped | tests/faults/mirror_units_swapped.patch: circuit.mirror_devices exchanges the first M1 and the first M3 unit in the row order (slots 1 and 3) | `make gds`, `make layoutcheck` | LAY-14d, says "centroids apart" |
+| pair_no_ties | tests/faults/pair_no_ties.patch: layout/amp.py draws cwr_amp's pair without its tie strips | `make gds`, `make latchup` | says "LU.b 20 um: FAIL"; caught in a scratch copy of this tree by hand (LU-31a's figures); CI: see IS31 |
 
 What layoutcheck printed for cwr_mirror in the two new faults' copies (LAY-14d; cwr_npn_cc passed in both):
 - mirror_no_dummies: `row 1 (x 12.975 um, bottom to top): M1 M2 M3 M1 M2 M3 M3 M2 M1 M3 M2 M1`,
@@ -414,6 +446,8 @@ What layoutcheck printed for cwr_mirror in the two new faults' copies (LAY-14d; 
   M1-M3 6630.0 nm over 5 nm; M1 (12.975, 51.035), M2 (12.975, 47.720), M3 (12.975, 44.405) um`.
 
 A clean run prints "centroid offset" for both cells, so no fault's says text is that (fourth review, TR3).
+A clean `make latchup` prints "LU.b 20 um: pass" for every cell that holds N+Activ; tests/test_latchup.py asserts
+that every built cell passes.
 tests/test_layoutcheck_mos.py asserts that the clean mirror prints neither "dummy missing" nor "centroids apart".
 
 ## Pictures

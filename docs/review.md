@@ -74,3 +74,4 @@ SCH-20c.
 |---|---|---|---|
 | IS27 | The spread budget and Monte Carlo held 27 C only; the 40 seeds give 0.740% at 85 C. | The budget at -40, 27 and 85 C; `make mc` at each. | Not met; four attempts at k = 64 on signoff/pending. |
 | IS28 | No document said how long PD must be high before a wake; after 1 us of power-down the wake took 10.57 us. | The startup bench's 10 us sleep. | Documented: least power-down 10 us (docs/cells.md, cwr_bandgap's PD port). |
+| IS31 | bandgap:drc:cwr_amp/LU.b and bandgap:drc:cwr_bandgap/LU.b: the middle of the pair's 40 um channels lay 22.74 um from a substrate tie (LU.b: 20 um); signoff's drc passed it. | `make latchup` (tests/test_latchup.py: the built cells and a hand figure); fault pair_no_ties. | Met: a p+ tie strip between every two units of the pair; farthest N+Activ 5.612 um in both cells (LU-31b, docs/cells.md). |
