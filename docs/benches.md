@@ -464,6 +464,12 @@ Runs named here (8-core machine, 2026-12-21):
 - **MC-15**: `signoff sim signoff/bandgap.toml op --corner tt --samples 1000` on EX-15b's tree (extracted).
 - **CI-27c**: `.ci/run` on a clean clone of 6c5f31c, empty HOME, 8 cores, 1738 s: SIGNOFF OPEN (vref_spread at 85 C,
   psrr); faults 8 of 8. The circuit is EX-15b's, and its rows at 27 C and the corners' own points equal EX-15b's.
+- **CI-31a**: `.ci/run` on a clean clone of f03b0ea (issue 31's tie strips in cwr_amp's pair), empty HOME, 8 cores,
+  2026-12-24, 2678 s (spec 1516 s, faults 620 s), with other work on the machine: green, SIGNOFF OPEN (spec open on
+  vref_spread and psrr, both pending); faults 8 of 8; pytest 1194 passed.
+- **PX-31**: the pex netlists of cwr_bandgap at dd7542c (`signoff run --only pex` in a worktree) and at f03b0ea
+  (CI-31a) compared line by line: 668 device lines each, the same devices on the same nets, 425 of them at the same
+  place in the order.
 - **RR5-15**: EX-15b's start-up run folder at ss_wcs, 1.08 V, -40 C run by hand, one thread, machine otherwise idle.
 - **FR-15**: `signoff run signoff/bandgap.toml --only faults -j 8` on d3c84dd's tree (C_D 20 um), stopped by hand
   after 6 min, once each circuit fault's copy had shown its catch (with --only, the clean copy runs every row on
@@ -492,7 +498,17 @@ Extracted: EX-15b (C_D 20 um, the design of d3c84dd). Schematic: the same circui
 | startup_ramp (stretch) | <= 10 us | 999 at ff_bcs, 1.32 V, -40 C (SCH-15b) | 5.93 to 9.49 | fs_mixed, 1.08 V, -40 C | 0.51 us | met |
 | tc_stretch | <= 25 ppm/C | 42.32 | 42.51 | sf_mixed, 1.32 V | -17.5 ppm/C | missed |
 | noise (stretch) | <= 50 uVrms | 167 to 214 (SO-8) | 167.7 to 213.7 | sf_mixed | -163.7 uVrms | missed (DR9) |
-| area (stretch) | <= 30,000 um^2 | - | 60,182 um^2 | - | -30,182 um^2 | missed |
+| area (stretch) | <= 30,000 um^2 | - | 60,760 um^2 (LAY-31a) | - | -30,760 um^2 | missed |
+
+- CI-31a, the block with issue 31's tie strips: tc 3.89 to 42.51 ppm/C, iq 10.60 to 16.04 uA, startup 5.83 to 9.32 us,
+  startup_mc 6.85 to 9.34 us, ipd 0.0003 to 0.379 uA, psrr 21.95 to 31.49 dB, pm 48.29 to 79.67 deg, vref 0.5767 to
+  0.5930 V, line 9365 to 36138 ppm/V, startup_ramp 5.94 to 9.51 us, noise 167.7 to 213.8 uVrms. Each row met or
+  missed as in the table.
+- vref_spread in CI-31a: no operating point at tt, 27 C, sample 10, so the row is not measured. The other seeds give
+  0.4021, 0.4717 (39 of 40) and 0.5388% at -40, 27 and 85 C, lower than EX-27a's. The devices and their nets are
+  the same (PX-31), their order is not; read as the cause: a seed's draws go to the devices in the order ngspice
+  reads them, so the 40 seeds deal anew (not tested here). The estimate that stands is MC-27a's 1000 samples,
+  0.6821% at 85 C, over the limit.
 
 - Met on the schematic before and still met after extraction: vref_spread, tc, iq, ipd, pm. startup and
   startup_mc were met on the schematic at C_D 24 um and missed after extraction at C_D 24 um (EX-15a: 10.33 us,

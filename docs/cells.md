@@ -257,11 +257,12 @@ signoff's drc runs the kit's deck, whose LU.b judges a whole N+Activ polygon: it
 | rppd array (ring, outer edge) | 5,220 um^2 (60.10 x 86.86 um): 37% of the cell, its largest part; the cmim (4,471 um^2 with their plates) over it | LAY-14c GDS; LAY-31a for the share |
 | MOS groups (rings, outer edge) | pair 3,176 (46.67 x 68.05 um), loads and MPB 1,081, followers 403, bias rows 688 and 673 um^2: 6,021 um^2, 43% | LAY-14c GDS; LAY-31a GDS for the pair |
 | channel below the rings | 894 um^2 (145.29 x 6.15 um), 6% | LAY-14c GDS |
-| wiring capacitance | 1,098.7 fF | LAY-14c, signoff pex: cwr_amp.wiring_fF |
-| by net (sum of the net's wiring capacitors) | A 107.6, B 103.8, G 48.4, X 62.9, D 86.3, M 159.2, NB 121.7, PD 14.6, T 55.4, RBT 36.8, XC 18.6, DZ 12.7, VDD 178.8, VSS 723.0 fF | LAY-14c, build/signoff/bandgap/netlists/cwr_amp.spice |
+| wiring capacitance | 1,124.7 fF | CI-31a, signoff pex: cwr_amp.wiring_fF |
+| by net (sum of the net's wiring capacitors) | A 115.0, B 118.4, G 48.4, X 63.3, D 84.2, M 159.8, NB 121.4, PD 14.9, T 55.9, RBT 36.6, XC 18.3, DZ 9.4, VDD 178.9, VSS 758.0 fF | CI-31a, build/signoff/bandgap/netlists/cwr_amp.spice (`python -m culwakeref.wiring`) |
 | devices matched in LVS | 145 (129 sized, 16 dummies), 10 ports | LAY-14c, signoff lvs |
 
-- A and B: 86.2 and 76.2 fF of it to VSS (the gate strips along the 40 um gates); A to B 16.5 fF (neighbouring tracks).
+- A and B: 100.6 and 97.6 fF of it to VSS (the gate strips along the 40 um gates, each beside a tie strip); A to B
+  9.5 fF (CI-31a). Before the tie strips: 86.2, 76.2 and 16.5 fF (LAY-14c).
 - M: 79.5 fF to VDD (the loads' gate strips over the n-well). X and D beside C_X (4.37 pF) and C_D (0.86 pF), from the
   kit's cmim_caspec of 1.5 fF/um^2.
 - TR1: with lef.py's OBS on Metal1 to Metal3 only, signoff's lef check on this GDS failed ("10 pieces of metal under
@@ -360,7 +361,7 @@ cwr_amp's MIM plate; EX-15b's pex is the extraction of d3c84dd's layout.
 | area | 60,760 um^2 (282.095 x 215.390 um) | LAY-31a, signoff lvs: cwr_bandgap.area_um2 |
 | against the 30,000 um^2 stretch row | 203% (missed; a stretch row gates nothing) | from the line above |
 | the six cells' own area | 42,024 um^2 (69%); the channel, gaps and lanes and the empty room above cwr_rppd_array (about 133 x 55 um) and below cwr_startup and cwr_pd (about 66 x 72 um) the rest | LAY-31a (the area); LAY-15a GDS (the rooms) |
-| wiring capacitance | 2,452.1 fF (the six cells' own and the top's) | CI-22, signoff pex: cwr_bandgap.wiring_fF |
+| wiring capacitance | 2,483.6 fF (the six cells' own and the top's) | CI-31a, signoff pex: cwr_bandgap.wiring_fF |
 | devices | 636 in the extracted netlist (dummies included) | FL-15 (clean tree's count) |
 | drc, lvs, pex, lef | pass on cwr_bandgap and the six cells | LAY-15a, every EX-15 run's tree, LAY-31a |
 
@@ -378,6 +379,8 @@ sizing at tt (build/sizing/predictions.json, loop):
 | D | 90.8 | X 21.8, VDD 16.8, NB 13.6 | C_D 0.60 pF since d3c84dd (0.87 pF before) | 15% |
 | M | 168.5 | VDD 79.9, VSS 23.5, G 23.2 | C_M 3.04 pF | 5.5% |
 
+- Since the tie strips (CI-31a): A 263.2 fF (VSS 185.3, B 40.5), B 188.2 fF (VSS 102.3, VREF 24.9); G, X, VREF, D
+  and M within 1 fF of the table.
 - Most of it is the cells' own: cwr_amp alone gave A 107.6 and B 103.8 fF (the pair's gate strips), cwr_mirror G
   174.9 fF (LAY-14a, LAY-14c). The top's channel adds tens of fF: QB's own top-level wiring is 5.8 fF (below).
 - A to B 47.4 fF: 16.5 in cwr_amp, the rest the neighbouring tracks and their branches.
