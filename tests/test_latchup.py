@@ -21,8 +21,14 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "latchup" / "cases.toml").read_text())
 BUILT = ROOT / "build" / "gds"
 CELLS = ("cwr_npn_cc", "cwr_rppd_array", "cwr_mirror", "cwr_amp", "cwr_startup", "cwr_pd", "cwr_bandgap")
-# The figure: bisection to 5 nm, and the reach polygon inside the circle by 1.5 nm at most.
-FIGURE_TOL_UM = FIGURE_STEP_UM + 0.002
+# The figure: at most two bisection steps over the distance (latchup's docstring), never under it by more than the
+# polygon's corners' rounding to the 1 nm grid.
+FIGURE_TOL_UM = 2 * FIGURE_STEP_UM
+ROUNDING_UM = 0.001
+
+
+def assert_figure(figure_um: float, hand_um: float):
+    assert hand_um - ROUNDING_UM <= figure_um <= hand_um + FIGURE_TOL_UM, (figure_um, hand_um)
 
 
 def draw(path: Path, case: dict, dbu: float = 0.001, cells: int = 1) -> Path:
@@ -63,7 +69,7 @@ def test_case(tmp_path, name):
     if math.isinf(case["farthest_um"]):
         assert math.isinf(result.farthest_um)
     else:
-        assert result.farthest_um == pytest.approx(case["farthest_um"], abs=FIGURE_TOL_UM)
+        assert_figure(result.farthest_um, case["farthest_um"])
     if "far_centre_um" in case:
         assert result.far_parts[0] == pytest.approx(tuple(case["far_centre_um"]), abs=0.002)
 
@@ -145,5 +151,5 @@ def test_amp_figure_by_hand(built):
     0.35 um under the unit's Activ (TIE_TO_ACTIV). Above: the gate pad 0.52 um (0.18 um to the pad, 0.34 um of pad),
     then RING_GAP 0.6 um to the ring. Across W = 9.75 um: (0.35 + 9.75 + 0.52 + 0.6) / 2 = 5.61 um."""
     hand_um = (0.35 + 9.75 + 0.52 + 0.6) / 2
-    assert built["cwr_amp"].farthest_um == pytest.approx(hand_um, abs=FIGURE_TOL_UM)
-    assert built["cwr_bandgap"].farthest_um == pytest.approx(hand_um, abs=FIGURE_TOL_UM)
+    assert_figure(built["cwr_amp"].farthest_um, hand_um)
+    assert_figure(built["cwr_bandgap"].farthest_um, hand_um)

@@ -9,7 +9,8 @@ Layers and derivations as the kit's deck: p-well = the cell's extent less PWell:
 less pSD and nSD:block, in the p-well; tie = Activ and pSD, in the p-well.
 Distance: Euclidean. A tie's reach is its Minkowski sum with a polygon of REACH_VERTICES corners on the circle, which
 falls short of the circle by 1.5 nm at 20 um: a part reported out of reach is more than 19.998 um from every tie.
-Figure: the farthest part's distance from the nearest tie, by bisection to FIGURE_STEP_UM (5 nm).
+Figure: the farthest part's distance from the nearest tie, by bisection in steps of FIGURE_STEP_UM (5 nm) on a polygon
+that falls short of the circle by no more than a step: at most two steps (10 nm) over the distance, never under.
 
 CLI: python -m culwakeref.latchup GDS [GDS ...]    (each file's single top cell)
 Exit: 0 all pass, 1 a part out of reach, 2 bad input (missing, unreadable, not one top cell, nothing to read).

@@ -2,8 +2,9 @@
 
 Left to right: the rppd array (R_B, R_X, R_Z in serpentine rows inside one p+ ring), the pair in a p+ ring (a p+
 tie strip across it between every two units) under the loads and MPB in one n-well with an n+ ring, the followers,
-the two rows of NMOS bias units (each row in a p+ ring). Every ring's outer bottom edge lies on one line; below it a channel of Metal2 straps, one a net, joins the
-Metal3 tracks that come down from the rows and the array; the ports are those tracks' ends at the bottom edge.
+the two rows of NMOS bias units (each row in a p+ ring). Every ring's outer bottom edge lies on one line; below it a
+channel of Metal2 straps, one a net, joins the Metal3 tracks that come down from the rows and the array; the ports
+are those tracks' ends at the bottom edge.
 The MIM capacitors (plates Metal5 and TopMetal1) reach the array's Metal3 through Via3, Metal4 and Via4.
 """
 import klayout.db as db

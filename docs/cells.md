@@ -226,7 +226,7 @@ signoff's drc runs the kit's deck, whose LU.b judges a whole N+Activ polygon: it
 - By hand: the farthest part is the middle of the pair's top dummy. The strip below ends 0.35 um under its Activ;
   above it the gate pad (0.52 um) and RING_GAP (0.6 um) to the ring: (0.35 + 9.75 + 0.52 + 0.6) / 2 = 5.61 um
   (tests/test_latchup.py).
-- Fault pair_no_ties (the strips not drawn) is caught by `make latchup`: in a scratch copy of this tree the patch
+- Fault pair_no_ties (the strips not drawn) is caught by `make latchup`: in a scratch copy of 8ae3966's code the patch
   gave LU-31a's figures again.
 
 ### Resistors and capacitors
@@ -437,7 +437,7 @@ Metal3 and a label. `make layoutcheck` runs both cells and fails if either fails
 | no_dummy_row | tests/faults/no_dummy_row.patch: the top dummy row not drawn | `make gds`, `make layoutcheck` | CI-1 and LAY-14d, says "dummy missing" |
 | mirror_no_dummies | tests/faults/mirror_no_dummies.patch: layout/mirror.py draws cwr_mirror's row without its first and last units, the two dummies (the device list keeps them) | `make gds`, `make layoutcheck` | LAY-14d, says "dummy missing" |
 | mirror_units_swapped | tests/faults/mirror_units_swapped.patch: circuit.mirror_devices exchanges the first M1 and the first M3 unit in the row order (slots 1 and 3) | `make gds`, `make layoutcheck` | LAY-14d, says "centroids apart" |
-| pair_no_ties | tests/faults/pair_no_ties.patch: layout/amp.py draws cwr_amp's pair without its tie strips | `make gds`, `make latchup` | says "LU.b 20 um: FAIL"; caught in a scratch copy of this tree by hand (LU-31a's figures); CI: see IS31 |
+| pair_no_ties | tests/faults/pair_no_ties.patch: layout/amp.py draws cwr_amp's pair without its tie strips | `make gds`, `make latchup` | says "LU.b 20 um: FAIL"; in a scratch copy of 8ae3966's code, `make gds` then `make latchup` gave LU-31a's figures |
 
 What layoutcheck printed for cwr_mirror in the two new faults' copies (LAY-14d; cwr_npn_cc passed in both):
 - mirror_no_dummies: `row 1 (x 12.975 um, bottom to top): M1 M2 M3 M1 M2 M3 M3 M2 M1 M3 M2 M1`,
