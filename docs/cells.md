@@ -216,18 +216,24 @@ units; below them a Metal2 channel.
 signoff's drc runs the kit's deck, whose LU.b judges a whole N+Activ polygon: it passes one with any part within
 20 um of a tie. `make latchup` (src/culwakeref/latchup.py) reads the rule on each part, by Euclidean distance.
 
-| run | tree | cwr_amp | cwr_bandgap |
-|---|---|---|---|
-| LU-31a | dd7542c (no tie strips) | 22.737 um: 4 parts past 20 um, at (86.055, 27.330), (86.055, 33.665), (86.055, 44.295), (86.055, 50.800) | 22.737 um: the same 4 parts |
-| LU-31b | f03b0ea (tie strips) | 5.612 um | 5.612 um |
+Run **LU-31b**: `make latchup` on the build/gds of f03b0ea, 2026-12-24. The farthest part of N+Activ from the
+nearest tie:
 
-- Figures: the farthest part of N+Activ from the nearest tie. LU-31b on the other cells: cwr_npn_cc 2.102 um,
-  cwr_pd 3.215 um, cwr_startup 2.145 um; cwr_mirror and cwr_rppd_array hold no N+Activ in the p-well.
+| cell | farthest | LU.b 20 um |
+|---|---|---|
+| cwr_amp | 5.612 um | pass |
+| cwr_bandgap | 5.612 um | pass |
+| cwr_pd | 3.215 um | pass |
+| cwr_startup | 2.145 um | pass |
+| cwr_npn_cc | 2.102 um | pass |
+| cwr_mirror, cwr_rppd_array | no N+Activ in the p-well | nothing to judge |
+
 - By hand: the farthest part is the middle of the pair's top dummy. The strip below ends 0.35 um under its Activ;
   above it the gate pad (0.52 um) and RING_GAP (0.6 um) to the ring: (0.35 + 9.75 + 0.52 + 0.6) / 2 = 5.61 um
   (tests/test_latchup.py).
-- Fault pair_no_ties (the strips not drawn) is caught by `make latchup`: in a scratch copy of 8ae3966's code the patch
-  gave LU-31a's figures again.
+- Run **LU-31c**: fault pair_no_ties (the strips not drawn) in a scratch copy of 8ae3966's code, `make gds` then
+  `make latchup`: cwr_amp and cwr_bandgap 22.737 um, 4 parts past 20 um each, in cwr_amp at (86.055, 27.330),
+  (86.055, 33.665), (86.055, 44.295) and (86.055, 50.800) um; exit 1.
 
 ### Resistors and capacitors
 
@@ -437,7 +443,7 @@ Metal3 and a label. `make layoutcheck` runs both cells and fails if either fails
 | no_dummy_row | tests/faults/no_dummy_row.patch: the top dummy row not drawn | `make gds`, `make layoutcheck` | CI-1 and LAY-14d, says "dummy missing" |
 | mirror_no_dummies | tests/faults/mirror_no_dummies.patch: layout/mirror.py draws cwr_mirror's row without its first and last units, the two dummies (the device list keeps them) | `make gds`, `make layoutcheck` | LAY-14d, says "dummy missing" |
 | mirror_units_swapped | tests/faults/mirror_units_swapped.patch: circuit.mirror_devices exchanges the first M1 and the first M3 unit in the row order (slots 1 and 3) | `make gds`, `make layoutcheck` | LAY-14d, says "centroids apart" |
-| pair_no_ties | tests/faults/pair_no_ties.patch: layout/amp.py draws cwr_amp's pair without its tie strips | `make gds`, `make latchup` | says "LU.b 20 um: FAIL"; in a scratch copy of 8ae3966's code, `make gds` then `make latchup` gave LU-31a's figures |
+| pair_no_ties | tests/faults/pair_no_ties.patch: layout/amp.py draws cwr_amp's pair without its tie strips | `make gds`, `make latchup` | says "LU.b 20 um: FAIL"; LU-31c |
 
 What layoutcheck printed for cwr_mirror in the two new faults' copies (LAY-14d; cwr_npn_cc passed in both):
 - mirror_no_dummies: `row 1 (x 12.975 um, bottom to top): M1 M2 M3 M1 M2 M3 M3 M2 M1 M3 M2 M1`,

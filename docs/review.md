@@ -10,7 +10,7 @@ builds the covering test; its row stands in signoff/pending.
 | DR2 | The start-up can release into a second state when it senses A, not Q1's conduction. | Row startup_mc (10 fixed seeds, ss_wcs and ff_bcs) in every signoff run; `make mc` adds 100 start-up samples. | Built (issue 8): 8 npn13G2 replicas on A release S; startup_mc met on the schematic, 6.06 to 9.76 us (SO-8). `make mc` figures: docs/benches.md. |
 | DR3 | CI cannot finish as budgeted. | .ci/run prints the whole run's time on its last line; tests/test_budget.py counts runs per row from the configuration (src/culwakeref/runcount.py). | Built (issue 8): 290 runs in the main pass, held to the architecture's figures bench by bench; the 2-core CI time is in docs/benches.md. Issue 15, the extracted block: CI-22 on 2 cores (taskset -c 0,1, the machine otherwise idle) 3011 s, 50.2 min against the 60 min budget; spec 1824 s, faults 686 s; 510 bench runs in the signoff run. Issue 27: the lock's vref_spread at three temperatures makes the main pass 370; npn_ratio_1to1 is caught by spec:iq, so the faults' rows make 100; the 2-core time is not re-measured. |
 | DR4 | Faults not rebuilt; `says` texts in clean output; ngspice under PDK=sky130A loads no model. | Both layout faults have `build = "make gds"`, never plain `make`. tests/test_layoutcheck.py asserts that no passing case prints "guard ring open" or "dummy missing". src/culwakeref/ngspice.py writes the kit's .spiceinit (then `set num_threads=1`) into each run folder and runs ngspice with PDK=ihp-sg13g2 and PDK_ROOT whatever the caller's environment says. tests/test_ngspice.py: one sg13_lv_nmos deck with an empty HOME and PDK=sky130A in the caller's environment gets the kit's gm through the runner; the same deck run by hand under PDK=sky130A finds no model. | Built: layout part in step 1, runner and gm test in step 2 (issue 6). The circuit faults' `build = "make gds views"` waits for them (step 3). |
-| DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built: sizing.py prints every term at -40, 27 and 85 C (k = 32: 0.5912% at 27 C, 0.6585% at 85 C; SZ-27); `make mc` at each temperature (docs/benches.md). vref_spread is missed at 85 C (IS27). The 0.5% aim is not met. Pending: bandgap:spec:vref_spread, culwakeref:sizing:spread_aim. |
+| DR5 | The VREF spread budget left out the one-for-one terms. | Predicted sigma/mean printed beside the 40-sample Monte Carlo; `make mc` runs 1000. | Built: sizing.py prints every term at -40, 27 and 85 C (k = 32: 0.5912% at 27 C, 0.6585% at 85 C; SZ-27); `make mc` at each temperature (docs/benches.md). vref_spread is missed at 85 C (IS27; MC-27a's 1000 samples 0.6821%); in CI-31a one of its 120 runs found no operating point, so signoff measured no figure (docs/benches.md). The 0.5% aim is not met. Pending: bandgap:spec:vref_spread, culwakeref:sizing:spread_aim. |
 | DR6 | Power-down as first planned draws 10 to 33 uA. | pd bench at every corner, supply and temperature; a schematic case that grounds the load's gate fails ipd. | Built (issue 8): cwr_pd puts G, M, X and D at VDD and A, B, NB, S at VSS; ipd/schematic met, at most 0.382 uA at ff_bcs, 1.32 V, 85 C (SO-8). The case that grounds the load's gate: fault pd_load_gate_grounded (spec:ipd), 10.5 to 33.9 uA in its copy (FP-9, docs/benches.md). |
 | DR7 | No plain deck can measure the loop's phase margin after extraction. | src/culwakeref/loopgain.py (the loop bench) on a two-pole case with a hand-calculated phase margin, within 2 deg (tests/test_loopgain.py). | Built (issue 8): hand case 65.59 deg, script 65.589 deg; pm/schematic met, 49.5 to 78.4 deg (SO-8). Issue 15: on the flat extracted block, G is found as the gate net of the PMOS units from VDD to VREF (M3), and a net named G must be it; a flat stand-in with 1.6 pF on G, 0.9 pF of it wiring capacitors, gives 51.782 deg against 51.79 by hand (tests/test_loopgain.py). pm met on the extracted block, 48.4 to 79.7 deg (EX-15b). |
 | DR8 | A one-stage amplifier has no headroom at ss_wcs, -40 C, 1.08 V. | psrr and loop rows at ss_wcs, 1.08 V, -40 C; a sizing test just past the headroom inequality refuses the design. The PSRR path split (`make psrr-paths`, tests/test_psrr_paths.py) is the study that covers the psrr row. | Headroom built (issue 7; slack 142 mV at fs_mixed, 1.08 V, 85 C after issue 8). Loop gain 28.9 to 38.5 dB (CI-8), not 60: psrr/schematic missed, 22.6 to 32.7 dB (SO-8). Pending: bandgap:spec:psrr/schematic, culwakeref:sizing:loop_gain. Study S-9 (docs/benches.md): two stages gave 62.5 to 68.8 dB and psrr 24.3 to 33.0 dB; not landed. Issue 13: the split of the present circuit (PS-13a) and tries 6 to 9 with a diode on G (docs/benches.md); try 6 shows the headroom failure again with a plain mirror load (pair V_DS 58 mV at ss_wcs, 1.08 V, -40 C); none landed. |
