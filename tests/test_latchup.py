@@ -14,13 +14,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from culwakeref.cli import LAID_OUT
 from culwakeref.latchup import (ACTIV, FIGURE_STEP_UM, LU_B_UM, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK,
                                 LatchupInputError, check, corners_within)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "latchup" / "cases.toml").read_text())
 BUILT = ROOT / "build" / "gds"
-CELLS = ("cwr_npn_cc", "cwr_rppd_array", "cwr_mirror", "cwr_amp", "cwr_startup", "cwr_pd", "cwr_bandgap")
+CELLS = LAID_OUT
 # The figure: at most two bisection steps over the distance (latchup's docstring), never under it by more than the
 # polygon's corners' rounding to the 1 nm grid.
 FIGURE_TOL_UM = 2 * FIGURE_STEP_UM

@@ -20,19 +20,19 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 
 import klayout.db as db
+
+from culwakeref.layoutcheck import ACTIV, NWELL, PSD, LayoutCheckError, read_layout
 
 LU_B_UM = 20.0            # the kit's LU.b: N+Activ in the p-well to a pSD tie, at most
 REACH_VERTICES = 256
 FIGURE_STEP_UM = 0.005
 FIGURE_STEP_DBU = 5       # the same at the kit's 1 nm database unit; check() refuses another unit
 
-ACTIV, PSD, NSD_BLOCK = (1, 0), (14, 0), (7, 21)
-NWELL, PWELL_BLOCK = (31, 0), (46, 21)
+NSD_BLOCK, PWELL_BLOCK = (7, 21), (46, 21)    # beside layoutcheck's Activ, pSD and NWell
 LIST_MAX = 4
 
 
@@ -43,7 +43,6 @@ class LatchupInputError(Exception):
 @dataclass
 class Result:
     cell: str
-    n_parts: int                  # N+Activ polygons in the p-well
     farthest_um: float | None     # None: no N+Activ in the p-well
     far_parts: list               # centres (x, y) um of the parts beyond LU_B_UM, left to right
 
@@ -67,13 +66,10 @@ class Result:
 
 
 def read_cell(gds_path: str) -> tuple[db.Layout, db.Cell]:
-    if not os.path.isfile(gds_path):
-        raise LatchupInputError(f"{gds_path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(gds_path)
-    except RuntimeError as exc:
-        raise LatchupInputError(f"{gds_path}: not a readable layout: {exc}") from None
+        layout = read_layout(gds_path)
+    except LayoutCheckError as exc:
+        raise LatchupInputError(str(exc)) from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LatchupInputError(f"{gds_path}: {len(tops)} top cells, not one")
@@ -166,12 +162,12 @@ def check(gds_path: str) -> Result:
         raise LatchupInputError(f"{gds_path}: database unit {layout.dbu} um, not the kit's 0.001 um")
     nact, ties = layers(layout, cell)
     if nact.is_empty():
-        return Result(cell.name, 0, None, [])
+        return Result(cell.name, None, [])
     dbu = layout.dbu
     pieces = tie_pieces(ties)
     far = beyond(nact, pieces, LU_B_UM / dbu)
     parts = sorted((p.bbox().center().x * dbu, p.bbox().center().y * dbu) for p in far.each())
-    return Result(cell.name, nact.count(), farthest(nact, pieces, dbu), parts)
+    return Result(cell.name, farthest(nact, pieces, dbu), parts)
 
 
 def main(argv: list[str] | None = None) -> int:
